@@ -1,0 +1,17 @@
+* RIBFLO start-up on a 10 us supply ramp with PD low
+.include spice/ribflo.spice
+.include benches/macro.inc
+.options method=gear reltol=1e-4
+
+.control
+save v(xdut.rst_n) v(ready) v(clk_out) v(vdda)
+alterparam supply_start = 0
+reset
+tran 2n 80u
+let half = v(vdda)[length(v(vdda)) - 1]/2
+meas tran rst_rise when v(xdut.rst_n)=$&half rise=1
+let start_us = (rst_rise - 10u)*1e6
+echo "start_us = $&start_us"
+meas tran clk_out_before_reset_v max v(clk_out) from=0 to=$&rst_rise
+.endc
+.end

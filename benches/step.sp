@@ -1,0 +1,18 @@
+* RIBFLO answer to a trim step of eight codes
+.include spice/ribflo.spice
+.include benches/macro.inc
+.options method=gear reltol=1e-4
+.ic v(xdut.vn)={vn_preset} v(xdut.vctrl)={vctrl_preset}
+
+.control
+save v(xdut.clk)
+op
+let vp_op = v(xdut.vp)
+alterparam vn_preset = $&vp_op
+alterparam step_bit3 = 1
+alterparam tstep = 60u
+reset
+tran 1n 140u
+wrdata clk.txt v(xdut.clk)
+.endc
+.end

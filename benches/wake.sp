@@ -1,0 +1,14 @@
+* RIBFLO wake-up from power-down at the mid code
+.include spice/ribflo.spice
+.include benches/macro.inc
+.options method=gear reltol=1e-4
+
+.control
+save v(ready) v(xdut.clk) v(xdut.vn)
+alterparam pd_before = 1
+alterparam tpd = 2u
+reset
+tran 1n 150u
+wrdata wake.txt v(ready) v(xdut.clk) v(xdut.vn)
+.endc
+.end

@@ -1,0 +1,88 @@
+"""Figures printed after each RIBFLO bench run, from the waveforms it wrote in SIGNOFF_DIR."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+from . import measure
+from .freq import MeasureError, load_wrdata, mid_swing, rising_edges, settled_frequency, window_series
+
+
+def run_folder():
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasureError("SIGNOFF_DIR is not set")
+    return Path(folder)
+
+
+def clock(path, column=1):
+    time, value = load_wrdata(path, column)
+    return time, value, mid_swing(value)
+
+
+def locked(args, folder):
+    time, value, level = clock(folder / "clk_out.txt")
+    print(f"freq_mhz = {settled_frequency(time, value, level, args.stop, args.window) / 1e6:.6f}")
+
+    time, value, level = clock(folder / "clk.txt")
+    for k, freq in enumerate(window_series(time, value, level, args.stop - 60e-6, args.stop, 5e-6)):
+        print(f"window_{k:02d}_mhz = {freq / 1e6:.6f}")
+
+
+def supply(args, folder):
+    freqs = []
+    for name in ("clk_low.txt", "clk_high.txt"):
+        time, value, level = clock(folder / name)
+        freqs.append(settled_frequency(time, value, level, args.stop, args.window))
+    print(f"freq_low_mhz = {freqs[0] / 1e6:.6f}")
+    print(f"freq_high_mhz = {freqs[1] / 1e6:.6f}")
+    print(f"change_pct = {measure.change_pct(freqs):.5f}")
+
+
+def wake(args, folder):
+    path = folder / "wake.txt"
+    time, ready = load_wrdata(path, 1)
+    _, clk = load_wrdata(path, 2)
+    _, vn = load_wrdata(path, 3)
+
+    ready_time = measure.first_rise(time, ready, mid_swing(ready), after=args.release)
+    settled = settled_frequency(time, clk, mid_swing(clk), args.stop, args.window)
+    edges = rising_edges(time, clk, mid_swing(clk))
+    print(f"ready_us = {(ready_time - args.release) * 1e6:.4f}")
+    print(f"ready_error_pct = {measure.ready_error_pct(edges, ready_time, settled):.4f}")
+    print(f"settled_mhz = {settled / 1e6:.6f}")
+    print(f"vn_peak_v = {vn[time > args.release].max():.4f}")
+
+
+def step(args, folder):
+    time, value, level = clock(folder / "clk.txt")
+    edges = rising_edges(time, value, level)
+    before = settled_frequency(time, value, level, args.step, args.window)
+    final = settled_frequency(time, value, level, args.stop, args.window)
+    print(f"freq_before_mhz = {before / 1e6:.6f}")
+    print(f"freq_after_mhz = {final / 1e6:.6f}")
+    print(f"overshoot_pct = {measure.overshoot_pct(edges, args.step, before, final):.3f}")
+
+
+BENCHES = {"locked": locked, "supply": supply, "wake": wake, "step": step}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--stop", type=float, required=True, help="end of the last window, s")
+    parser.add_argument("--window", type=float, default=10e-6, help="averaging window, s")
+    parser.add_argument("--release", type=float, default=0.0, help="power-down release, s")
+    parser.add_argument("--step", type=float, default=0.0, help="trim step time, s")
+    args = parser.parse_args(argv)
+    try:
+        BENCHES[args.bench](args, run_folder())
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,108 @@
+"""One-point trim of RIBFLO: measure at 27 C with the mid code, choose the pins, verify, then run -20 and 80 C."""
+
+import os
+import sys
+from pathlib import Path
+
+from . import measure, spice
+from .freq import MeasureError, load_wrdata, mid_swing, settled_frequency
+
+TARGET = 4e6
+MID_CODE = 64
+STOP = 100e-6
+WINDOW = 10e-6
+TEMPS = (-20, 80)
+
+# Trim capacitance of one C_S in fF: fixed part, then the weight of each pin TRIM0..TRIM6.
+FIXED_FF = 272.0
+WEIGHTS_FF = (1.075, 2.15, 4.3, 8.6, 17.2, 34.4, 68.8)
+
+
+def capacitance(code):
+    return FIXED_FF + sum(weight for bit, weight in enumerate(WEIGHTS_FF) if code >> bit & 1)
+
+
+def choose_code(freq_mid, target=TARGET):
+    """Code whose capacitance brings the mid-code frequency to the target."""
+    wanted = capacitance(MID_CODE) * freq_mid / target
+    lowest, highest = capacitance(0), capacitance(127)
+    step = min(WEIGHTS_FF)
+    if wanted < lowest - step / 2 or wanted > highest + step / 2:
+        raise MeasureError(
+            f"no code reaches {target / 1e6:.3f} MHz: {freq_mid / 1e6:.4f} MHz at code {MID_CODE} "
+            f"needs {wanted:.1f} fF, the trim spans {lowest:.1f} to {highest:.1f} fF")
+    return min(range(128), key=lambda code: abs(capacitance(code) - wanted))
+
+
+def deck(temp, code, root, header, netlist):
+    bits = "\n".join(f"alterparam b{bit} = {code >> bit & 1}" for bit in range(7))
+    return f"""* RIBFLO trim point, code {code} at {temp} C
+.include {header}
+.include {netlist}
+.temp {temp}
+.include {root}/spice/ribflo.spice
+.include {root}/benches/macro.inc
+.options method=gear reltol=1e-4
+.ic v(xdut.vn)={{vn_preset}} v(xdut.vctrl)={{vctrl_preset}}
+
+.control
+save v(xdut.clk)
+{bits}
+reset
+op
+let vp_op = v(xdut.vp)
+alterparam vn_preset = $&vp_op
+reset
+tran 1n {STOP * 1e6:g}u
+wrdata clk.txt v(xdut.clk)
+.endc
+.end
+"""
+
+
+def locked_frequency(folder, temp, code, context):
+    spice.run(folder, deck(temp, code, **context))
+    time, value = load_wrdata(Path(folder) / "clk.txt")
+    return settled_frequency(time, value, mid_swing(value), STOP, WINDOW)
+
+
+def main():
+    try:
+        context = {"root": Path.cwd(),
+                   "header": os.environ["SIGNOFF_HEADER"],
+                   "netlist": os.environ["SIGNOFF_NETLIST"]}
+        folder = Path(os.environ["SIGNOFF_DIR"])
+    except KeyError as missing:
+        print(f"error: {missing} is not set", file=sys.stderr)
+        return 1
+
+    try:
+        freq_mid = locked_frequency(folder / "mid_27", 27, MID_CODE, context)
+        print(f"freq_mid_mhz = {freq_mid / 1e6:.6f}")
+        code = choose_code(freq_mid)
+        freq = {27: locked_frequency(folder / f"code{code}_27", 27, code, context)}
+
+        # one neighbour, where the first choice lands more than half a step away
+        step_pct = 100 * min(WEIGHTS_FF) / capacitance(code)
+        if abs(freq[27] / TARGET - 1) * 100 > step_pct / 2:
+            other = code + 1 if freq[27] > TARGET else code - 1
+            if 0 <= other <= 127:
+                other_freq = locked_frequency(folder / f"code{other}_27", 27, other, context)
+                if abs(other_freq - TARGET) < abs(freq[27] - TARGET):
+                    code, freq[27] = other, other_freq
+        print(f"code = {code}")
+        print(f"freq_trimmed_mhz = {freq[27] / 1e6:.6f}")
+        print(f"error_pct = {abs(freq[27] / TARGET - 1) * 100:.4f}")
+
+        for temp in TEMPS:
+            freq[temp] = locked_frequency(folder / f"code{code}_{temp}", temp, code, context)
+            print(f"freq_{'cold' if temp < 27 else 'hot'}_mhz = {freq[temp] / 1e6:.6f}")
+        print(f"drift_pct = {measure.drift_pct(freq):.4f}")
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
