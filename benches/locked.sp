@@ -1,11 +1,11 @@
 * RIBFLO locked at the mid code
 .include spice/ribflo.spice
 .include benches/macro.inc
-.options method=gear reltol=1e-4
+.options reltol=1e-3
 .ic v(xdut.vn)={vn_preset} v(xdut.vctrl)={vctrl_preset}
 
 .control
-save v(clk_out) v(xdut.clk) i(vdda) v(vdda)
+save v(clk_out) v(xdut.clk) v(xdut.vp) i(vdda) v(vdda)
 op
 let vp_op = v(xdut.vp)
 alterparam vn_preset = $&vp_op

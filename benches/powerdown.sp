@@ -1,11 +1,11 @@
 * RIBFLO power-down entered from lock, at a CLK-high and at a CLK-low instant
 .include spice/ribflo.spice
 .include benches/macro.inc
-.options method=gear reltol=1e-4
+.options reltol=1e-3
 .ic v(xdut.vn)={vn_preset} v(xdut.vctrl)={vctrl_preset}
 
 .control
-save v(xdut.clk) v(clk_out) v(ready) i(vdda) v(vdda)
+save v(xdut.clk) v(clk_out) v(ready) v(xdut.vp) i(vdda) v(vdda)
 op
 let vp_op = v(xdut.vp)
 let half = v(vdda)/2

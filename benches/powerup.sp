@@ -1,7 +1,7 @@
 * RIBFLO start-up on a 10 us supply ramp with PD low
 .include spice/ribflo.spice
 .include benches/macro.inc
-.options method=gear reltol=1e-4
+.options reltol=1e-3
 
 .control
 save v(xdut.rst_n) v(ready) v(clk_out) v(vdda)

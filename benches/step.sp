@@ -1,11 +1,11 @@
 * RIBFLO answer to a trim step of eight codes
 .include spice/ribflo.spice
 .include benches/macro.inc
-.options method=gear reltol=1e-4
+.options reltol=1e-3
 .ic v(xdut.vn)={vn_preset} v(xdut.vctrl)={vctrl_preset}
 
 .control
-save v(xdut.clk)
+save v(xdut.clk) v(xdut.vp)
 op
 let vp_op = v(xdut.vp)
 alterparam vn_preset = $&vp_op

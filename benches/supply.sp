@@ -1,13 +1,13 @@
 * RIBFLO frequency change from 1.1 to 1.3 V
 .include spice/ribflo.spice
 .include benches/macro.inc
-.options method=gear reltol=1e-4
+.options reltol=1e-3
 .param high_side=0
 .param vsupply={vdd_min + high_side*(vdd_max - vdd_min)}
 .ic v(xdut.vn)={vn_preset} v(xdut.vctrl)={vctrl_preset}
 
 .control
-save v(xdut.clk)
+save v(xdut.clk) v(xdut.vp)
 
 * LOW SUPPLY
 op

@@ -1,7 +1,7 @@
 * RIBFLO wake-up from power-down at the mid code
 .include spice/ribflo.spice
 .include benches/macro.inc
-.options method=gear reltol=1e-4
+.options reltol=1e-3
 
 .control
 save v(ready) v(xdut.clk) v(xdut.vn)

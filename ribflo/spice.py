@@ -28,7 +28,7 @@ def run(folder, deck):
     text = (folder / "run.log").read_text(errors="replace")
     if result.returncode != 0:
         raise MeasureError(f"ngspice failed in {folder} (exit {result.returncode})")
-    for marker in ("Error:", "error:", "Timestep too small", "doAnalyses:"):
+    for marker in ("Error:", "error:", "Timestep too small", "doAnalyses:", "mismatched XSPICE"):
         if marker in text:
             raise MeasureError(f"ngspice reported '{marker}' in {folder / 'run.log'}")
     return text

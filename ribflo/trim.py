@@ -13,9 +13,9 @@ STOP = 100e-6
 WINDOW = 10e-6
 TEMPS = (-20, 80)
 
-# Trim capacitance of one C_S in fF: fixed part, then the weight of each pin TRIM0..TRIM6.
-FIXED_FF = 272.0
-WEIGHTS_FF = (1.075, 2.15, 4.3, 8.6, 17.2, 34.4, 68.8)
+# C_S of the refnet bench at typical in fF: code 0, then the weight of each pin TRIM0..TRIM6
+FIXED_FF = 324.3
+WEIGHTS_FF = (1.776, 3.447, 6.414, 12.81, 25.61, 51.18, 102.36)
 
 
 def capacitance(code):
@@ -36,17 +36,18 @@ def choose_code(freq_mid, target=TARGET):
 
 def deck(temp, code, root, header, netlist):
     bits = "\n".join(f"alterparam b{bit} = {code >> bit & 1}" for bit in range(7))
+    macro = (Path(root) / "spice" / "ribflo.spice").read_text().replace("$ROOT", str(root))
     return f"""* RIBFLO trim point, code {code} at {temp} C
 .include {header}
 .include {netlist}
 .temp {temp}
-.include {root}/spice/ribflo.spice
+{macro}
 .include {root}/benches/macro.inc
-.options method=gear reltol=1e-4
+.options reltol=1e-3
 .ic v(xdut.vn)={{vn_preset}} v(xdut.vctrl)={{vctrl_preset}}
 
 .control
-save v(xdut.clk)
+save v(xdut.clk) v(xdut.vp)
 {bits}
 reset
 op
