@@ -1,65 +1,77 @@
 * RIBFLO power-down entered from lock, at a CLK-high and at a CLK-low instant
 .include spice/ribflo.spice
 .include benches/macro.inc
+.include benches/preset.inc
 .options reltol=1e-3
-.ic v(xdut.vn)={vn_preset} v(xdut.vctrl)={vctrl_preset}
 
+* The d_cosim sequencer runs once per ngspice process, so both entries are made in one
+* transient: it stops at the chosen CLK instants and raises PD through vpd_hold.
 .control
-save v(xdut.clk) v(clk_out) v(ready) v(xdut.vp) i(vdda) v(vdda)
-op
-let vp_op = v(xdut.vp)
-let half = v(vdda)/2
-set half = $&half
-alterparam vn_preset = $&vp_op
-reset
-
-* CLOCK INSTANTS
-tran 1n 12u
-meas tran clk_rise when v(xdut.clk)=$half rise=30
-meas tran clk_fall when v(xdut.clk)=$half fall=1 td=$&clk_rise
-let pd_high = clk_rise + 20n
-let pd_low = clk_fall + 20n
-let high_clear = pd_high + 10n
-let high_settle = pd_high + 10u
-let high_stop = pd_high + 15u
-let low_clear = pd_low + 10n
-let low_settle = pd_low + 10u
-let low_stop = pd_low + 15u
-set pd_high = $&pd_high
-set pd_low = $&pd_low
-set high_clear = $&high_clear
-set high_settle = $&high_settle
-set high_stop = $&high_stop
-set low_clear = $&low_clear
-set low_settle = $&low_settle
-set low_stop = $&low_stop
+save v(xdut.clk) v(clk_out) v(ready) i(vdda) v(vdda)
+stop when time > 12u
+tran 1n 52u
 
 * ENTRY WHILE CLK IS HIGH
-alterparam pd_after = 1
-alterparam tpd = $pd_high
-reset
-tran 1n $high_stop
-meas tran idd_high avg i(vdda) from=$high_settle to=$high_stop
-meas tran clk_high_v max v(xdut.clk) from=$high_clear to=$high_stop
-meas tran clk_out_high_v max v(clk_out) from=$high_clear to=$high_stop
-let idd_high_na = -idd_high*1e9
-echo "idd_high_na = $&idd_high_na"
-set idd_high_na = $&idd_high_na
+let vhigh = v(vdda)[length(v(vdda)) - 1]
+let clk_high = 0.8*vhigh
+let clk_low = 0.2*vhigh
+set vhigh = $&vhigh
+set clk_high = $&clk_high
+set clk_low = $&clk_low
+delete all
+stop when v(xdut.clk) > $clk_high
+resume
+let pd_high = time[length(time) - 1]
+set pd_high = $&pd_high
+alter vpd_hold dc = $vhigh
+let release = pd_high + 15u
+delete all
+stop when time > $&release
+resume
+alter vpd_hold dc = 0
 
 * ENTRY WHILE CLK IS LOW
-alterparam tpd = $pd_low
-reset
-tran 1n $low_stop
-meas tran idd_low avg i(vdda) from=$low_settle to=$low_stop
-meas tran clk_low_v max v(xdut.clk) from=$low_clear to=$low_stop
-meas tran clk_out_low_v max v(clk_out) from=$low_clear to=$low_stop
-let idd_low_na = -idd_low*1e9
-echo "idd_low_na = $&idd_low_na"
+let restart = time[length(time) - 1] + 8u
+delete all
+stop when time > $&restart
+resume
+delete all
+stop when v(xdut.clk) > $clk_high
+resume
+delete all
+stop when v(xdut.clk) < $clk_low
+resume
+let pd_low = time[length(time) - 1]
+set pd_low = $&pd_low
+alter vpd_hold dc = $vhigh
+delete all
+resume
 
-let idd_na = idd_low_na
-if $idd_high_na > idd_low_na
-  let idd_na = $idd_high_na
+* FIGURES
+let from_high = $pd_high + 10u
+let to_high = $pd_high + 15u
+let clear_high = $pd_high + 10n
+let from_low = $pd_low + 10u
+let to_low = $pd_low + 15u
+let clear_low = $pd_low + 10n
+meas tran idd_high avg i(vdda) from=$&from_high to=$&to_high
+meas tran idd_low avg i(vdda) from=$&from_low to=$&to_low
+meas tran clk_high_v max v(xdut.clk) from=$&clear_high to=$&to_high
+meas tran clk_low_v max v(xdut.clk) from=$&clear_low to=$&to_low
+meas tran clk_out_high_v max v(clk_out) from=$&clear_high to=$&to_high
+meas tran clk_out_low_v max v(clk_out) from=$&clear_low to=$&to_low
+let idd_high_na = -idd_high*1e9
+let idd_low_na = -idd_low*1e9
+let idd_na = idd_high_na
+if idd_low_na > idd_high_na
+  let idd_na = idd_low_na
 end
+let pd_high_us = $pd_high*1e6
+let pd_low_us = $pd_low*1e6
+echo "pd_high_us = $&pd_high_us"
+echo "pd_low_us = $&pd_low_us"
+echo "idd_high_na = $&idd_high_na"
+echo "idd_low_na = $&idd_low_na"
 echo "idd_na = $&idd_na"
 .endc
 .end

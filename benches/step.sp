@@ -2,13 +2,10 @@
 .include spice/ribflo.spice
 .include benches/macro.inc
 .options reltol=1e-3
-.ic v(xdut.vn)={vn_preset} v(xdut.vctrl)={vctrl_preset}
+.include benches/preset.inc
 
 .control
 save v(xdut.clk) v(xdut.vp)
-op
-let vp_op = v(xdut.vp)
-alterparam vn_preset = $&vp_op
 alterparam step_bit3 = 1
 alterparam tstep = 60u
 reset

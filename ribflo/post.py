@@ -6,7 +6,8 @@ import sys
 from pathlib import Path
 
 from . import measure
-from .freq import MeasureError, load_wrdata, mid_swing, rising_edges, settled_frequency, window_series
+from .freq import (MeasureError, load_wrdata, mid_swing, rising_edges, settled_frequency,
+                   window_frequency, window_series)
 
 
 def run_folder():
@@ -22,19 +23,23 @@ def clock(path, column=1):
 
 
 def locked(args, folder):
-    time, value, level = clock(folder / "clk_out.txt")
-    print(f"freq_mhz = {settled_frequency(time, value, level, args.stop, args.window) / 1e6:.6f}")
-
     time, value, level = clock(folder / "clk.txt")
-    for k, freq in enumerate(window_series(time, value, level, args.stop - 60e-6, args.stop, 5e-6)):
+    for k, freq in enumerate(window_series(time, value, level, 0, args.stop, 5e-6)):
         print(f"window_{k:02d}_mhz = {freq / 1e6:.6f}")
+    settled = settled_frequency(time, value, level, args.stop, args.window)
+
+    # the same frequency must reach CLK_OUT once READY has risen
+    time, value, level = clock(folder / "clk_out.txt")
+    output = window_frequency(rising_edges(time, value, level), args.stop - args.window, args.stop)
+    if abs(output / settled - 1) > 1e-4:
+        raise MeasureError(f"CLK_OUT runs at {output / 1e6:.5f} MHz, CLK at {settled / 1e6:.5f} MHz")
+    print(f"freq_mhz = {output / 1e6:.6f}")
 
 
 def supply(args, folder):
-    freqs = []
-    for name in ("clk_low.txt", "clk_high.txt"):
-        time, value, level = clock(folder / name)
-        freqs.append(settled_frequency(time, value, level, args.stop, args.window))
+    time, value, level = clock(folder / "clk.txt")
+    freqs = [settled_frequency(time, value, level, stop, args.window)
+             for stop in (args.step, args.stop)]
     print(f"freq_low_mhz = {freqs[0] / 1e6:.6f}")
     print(f"freq_high_mhz = {freqs[1] / 1e6:.6f}")
     print(f"change_pct = {measure.change_pct(freqs):.5f}")
@@ -74,7 +79,7 @@ def main(argv=None):
     parser.add_argument("--stop", type=float, required=True, help="end of the last window, s")
     parser.add_argument("--window", type=float, default=10e-6, help="averaging window, s")
     parser.add_argument("--release", type=float, default=0.0, help="power-down release, s")
-    parser.add_argument("--step", type=float, default=0.0, help="trim step time, s")
+    parser.add_argument("--step", type=float, default=0.0, help="supply or trim step time, s")
     args = parser.parse_args(argv)
     try:
         BENCHES[args.bench](args, run_folder())

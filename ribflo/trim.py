@@ -14,8 +14,8 @@ WINDOW = 10e-6
 TEMPS = (-20, 80)
 
 # C_S of the refnet bench at typical in fF: code 0, then the weight of each pin TRIM0..TRIM6
-FIXED_FF = 324.3
-WEIGHTS_FF = (1.776, 3.447, 6.414, 12.81, 25.61, 51.18, 102.36)
+FIXED_FF = 298.35
+WEIGHTS_FF = (1.697, 3.410, 6.868, 13.746, 27.491, 55.020, 110.050)
 
 
 def capacitance(code):
@@ -44,15 +44,11 @@ def deck(temp, code, root, header, netlist):
 {macro}
 .include {root}/benches/macro.inc
 .options reltol=1e-3
-.ic v(xdut.vn)={{vn_preset}} v(xdut.vctrl)={{vctrl_preset}}
+.include {root}/benches/preset.inc
 
 .control
 save v(xdut.clk) v(xdut.vp)
 {bits}
-reset
-op
-let vp_op = v(xdut.vp)
-alterparam vn_preset = $&vp_op
 reset
 tran 1n {STOP * 1e6:g}u
 wrdata clk.txt v(xdut.clk)

@@ -16,12 +16,13 @@ xphases VDDA VSS PD CLK PH1 PH1B PH2 PH2B ribflo_phases
 xoutbuf VDDA VSS CLK READY RST_N CLK_OUT ribflo_outbuf
 
 * SEQUENCER
-* The bridges sense CLK and RST_N at mid-supply and give READY 1 ns edges on VDDD's level,
-* so VDDD must sit at vdd as in the chip.
+* The input bridge has a single threshold at mid-supply. A band between in_low and in_high
+* gives X on the slow edges, and Icarus counts 0-X and X-1 as two posedges.
+* READY gets 1 ns edges on the level of vdd, where VDDD sits in the chip.
 aseq_in  [CLK RST_N] [clk_d rst_n_d] ribflo_seq_in
 aseq     [clk_d rst_n_d] [ready_d] null ribflo_seq_vvp
 aseq_out [ready_d] [READY] ribflo_seq_out
-.model ribflo_seq_in  adc_bridge in_low={0.45*vdd} in_high={0.55*vdd}
+.model ribflo_seq_in  adc_bridge in_low={0.5*vdd} in_high={0.5*vdd}
 .model ribflo_seq_vvp d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/ribflo_seq.vvp"]
 .model ribflo_seq_out dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
 

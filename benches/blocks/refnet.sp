@@ -1,6 +1,6 @@
 * ribflo_refnet at a fixed 4 MHz clock, trim weights and composite resistor
 
-* Off stacks and the series-LSB mid nodes are nearly floating at -20 C, and a 1 TOhm shunt keeps the ss run from crawling.
+* The mid nodes of the off stacks are nearly floating at -20 C, and a 1 TOhm shunt keeps the ss run from crawling.
 .options reltol=1e-5 rshunt=1e12
 .param tper=250n tgap=2n thalf={tper/2} tclk=1u
 
@@ -47,9 +47,12 @@ xmain vdda_main 0 pd_main iin_main 0 0 0 0 0 0 vdda ph1 ph1b ph2 ph2b vp vn ribf
 .ic v(vn)=0.3 v(vp)=0.3
 
 * STATIC INSTANCE FOR I_N, I_P AND R
+* TRIM5..TRIM0 and TRIM6 have their own sources, so the leakage on VN can be compared at codes 0 and 127.
 vamn vforce vn_dc 0
 vamp vforce vp_dc 0
-xdc vdda 0 0 iin_dc 0 0 0 0 0 0 vdda vdda 0 0 vdda vp_dc vn_dc ribflo_refnet
+vtlow tlow 0 0
+vthigh thigh 0 {vdd}
+xdc vdda 0 0 iin_dc tlow tlow tlow tlow tlow tlow thigh vdda 0 0 vdda vp_dc vn_dc ribflo_refnet
 
 * HELD INSTANCE STEPPED THROUGH THE TRIM CODES
 * VN is held at 0.3 V, so a code settles within a cycle. Code k of the list runs from k+1 us to k+2 us.
@@ -103,6 +106,53 @@ end
 let step0 = (cs_1 - cs_0)/cs_0*100
 echo "step_at_code0_pct = $&step0"
 
+* All 128 codes from the bit weights
+let weights = vector(7)
+let bit = 0
+foreach code 1 2 4 8 16 32 64
+  let weights[$&bit] = cs_$code - cs_0
+  let bit = bit + 1
+end
+let table = vector(128)
+let code = 0
+while code < 128
+  let rest = code
+  let cap = cs_0
+  let bit = 6
+  while bit >= 0
+    let value = 2^bit
+    if rest >= value
+      let cap = cap + weights[$&bit]
+      let rest = rest - value
+    end
+    let bit = bit - 1
+  end
+  let table[$&code] = cap
+  let code = code + 1
+end
+
+* Steps between neighbouring codes
+let step_max = 0
+let step_min = 1
+let code_max = 0
+let code = 0
+while code < 127
+  let step = (table[$&code + 1] - table[$&code])/table[$&code]*100
+  if step > step_max
+    let step_max = step
+    let code_max = code
+  end
+  if step < step_min
+    let step_min = step
+  end
+  let code = code + 1
+end
+let sum_error = cs_127 - table[127]
+echo "largest_step_pct = $&step_max"
+echo "largest_step_code = $&code_max"
+echo "smallest_step_pct = $&step_min"
+echo "superposition_error_127 = $&sum_error"
+
 * Free-running instance over the last four cycles
 let ta = 11u
 let tb = 12u
@@ -149,6 +199,7 @@ set keep_emeas = "$&e_meas"
 * Static instance at the run temperature
 * The free-running instance is put in power-down first, because with no loop its VN has no DC solution.
 let vdd_value = v(vdda_main)[0]
+set keep_vdd = "$&vdd_value"
 alter vpd_main dc = $&vdd_value
 dc vforce 0.29 0.31 0.01
 let i_n = -i(vamn)[1]
@@ -186,6 +237,42 @@ echo "f_lock_e_meas = $&f_e_meas"
 echo "f_fixed_clock_estimate = $&f_fixed"
 echo "f_lock_code0 = $&f_code0"
 echo "f_lock_code127 = $&f_code127"
+
+* Code for 4 MHz and the step there
+let wanted = cs64*f_e/4e6
+let best = 0
+let code = 0
+while code < 128
+  if abs(tran1.table[$&code] - wanted) < abs(tran1.table[$&best] - wanted)
+    let best = code
+  end
+  let code = code + 1
+end
+if best < 127
+  let step_best = (tran1.table[$&best + 1] - tran1.table[$&best])/tran1.table[$&best]*100
+else
+  let step_best = (tran1.table[127] - tran1.table[126])/tran1.table[126]*100
+end
+echo "code_for_4mhz = $&best"
+echo "step_at_code_for_4mhz_pct = $&step_best"
+
+* Leakage on VN at codes 0 and 127
+* VP carries no trim, so the change of I_N alone shows what the code adds to the leakage on VN.
+alter vthigh dc = 0
+dc vforce 0.29 0.31 0.01
+let i_n0 = -i(vamn)[1]
+set keep_in0 = "$&i_n0"
+alter vtlow dc = $keep_vdd
+alter vthigh dc = $keep_vdd
+dc vforce 0.29 0.31 0.01
+let i_n127 = -i(vamn)[1]
+let i_n0 = $keep_in0
+let leak_shift = i_n127 - i_n0
+let leak_shift_ppm = leak_shift/i_n0*1e6
+echo "i_n_shift_0_to_127 = $&leak_shift"
+echo "i_n_shift_0_to_127_ppm = $&leak_shift_ppm"
+alter vtlow dc = 0
+alter vthigh dc = $keep_vdd
 
 * Composite resistor across temperature
 option temp=-20

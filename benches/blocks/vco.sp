@@ -37,7 +37,8 @@ xp y a vdd vdd sg13_lv_pmos w=1u l=0.13u
 xn y a vss vss sg13_lv_nmos w=0.5u l=0.13u
 .ends
 
-.options method=gear reltol=1e-4
+* A 1 TOhm shunt on every node and tight charge tolerances avoid timestep-too-small stops at vctrl.
+.options method=gear reltol=1e-4 rshunt=1e12 chgtol=1e-16 abstol=1e-14
 .save v(mid) v(clk) v(pd) v(vref) i(vdd)
 .control
 set fprev = 0

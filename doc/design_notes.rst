@@ -1,0 +1,38 @@
+Design notes
+============
+
+These are the design failures met while building the first whole circuit, each with its cause and the fix that is now in the schematics or benches. Figures come from the block benches under ``benches/blocks`` (schematic, no extraction) unless a note says otherwise.
+
+Bias and OTA
+------------
+
+- Long-channel NMOS leak like short ones at ff and 80 C. The halo implants give 2 to 10 nA per um at VGS = 0, and L = 0.13 um leaks least. The bias output legs first leaked 6 nA each. We put a PMOS header on the bias core and short, narrow NMOS switches in the output legs.
+- A single NMOS pull-down on the OTA output (W = 1 um, L = 0.5 um) leaked 7 nA into C_F at fast_hot, which is a 2.8 mV offset. It is now a stacked pair of minimum NMOS.
+- The folding sinks first sat at 0.13 V, out of saturation, and the OTA gain was 55 dB. Raising the NMOS cascode gate put the folding nodes near 0.24 V and gave 70 to 80 dB, while the output still reaches 0.13 V at slow_cold.
+- With L = 2 um the beta multiplier ran at 2.5 times its design current, because the diode and output drains sit at different voltages. The core now uses L = 8 um, with the resistor retuned at typical.
+- The OTA power-down pull-up on its bias line was first wired to an unconnected net. Reading the netlist found it.
+
+Reference network
+-----------------
+
+- Gear integration misstated the switched-capacitor charge by about 1.5 % (code 64 read 100.8 fF against 102.3 fF from an AC check). Charge and frequency benches use the default trapezoidal integration.
+- The tie switch of the series LSBs added about 0.7 fF in the off state only, so bit 0 measured 0.87 fF where 1.6 fF was meant and left a 0.9 % gap under bit 2. Each series bit now carries a mirrored dummy stack.
+- With all phases low (power-down) the two C_S nodes touched only off switches and capacitors, and the operating point failed. PD-gated discharge stacks now hold both nodes at VSS.
+- NMOS with L = 0.5 um leaked 10 to 20 times more than L = 0.13 um at ff and 80 C. Static switches and logic pull-downs are stacked minimum devices, and logic PMOS use L = 1 um.
+- A plain 2.13 fF LSB (the kit's smallest cap_cmim) gives a 0.66 % step at the slow_cold codes, and a binary ladder on a series pair of units spans only 136 fF, which does not reach the corners. The LSB is one unit in series with three (0.75 unit).
+- A DC sweep with a free-running instance present has no solution, because VN rises to the mirror's compliance without the loop. The bench powers that instance down before its sweeps.
+
+VCO, phases and output gate
+---------------------------
+
+- The output latch first had a PMOS pull-up from VDDA, and the transparent input stage connected it to the virtual rail, so the header was bypassed (8 nA at 27 C). The latch polarity is inverted, so reset is a pull-down to VSS and the keeper is NAND(Q, RST_N).
+- The VCO offset resistor R0 is 23,000 squares of rppd with about 300 fF to the substrate. With a switch at its bottom only, it charged to VDDA in power-down and drew 150 nA for microseconds after PD. With a switch at its top only, it rested at 0 V and the ring started at 14 MHz. Switches at both ends now let R0 float in power-down with its operating charge, and the ring restarts within 10 ns near its offset frequency.
+- An NMOS enable switch passing VBP (about 0.7 V) is barely on at slow_cold and 1.1 V, and lowered the offset frequency from 1.9 to 1.6 MHz at typical. The bias switches are PMOS gated by PD.
+- ngspice's ``alterparam`` needs ``reset``, and ``reset`` drops earlier ``alter`` commands, so every supply change in a bench goes through ``alterparam``. Vectors do not survive a new plot, so results between runs are kept in ``set`` variables.
+
+Whole loop
+----------
+
+- The first whole-loop run at typical locked at 3.823 MHz at code 64, against the 3.88 to 4.12 MHz of frequency_typical. C_S at code 64 was 426.6 fF. The fixed part of each C_S was reduced by about 4.4 %.
+- A 30 us whole-loop run took 335 CPU seconds (11 s per simulated microsecond), 90 % of it in device evaluation (ngspice ``rusage``), and the reference network held 292 of the 461 MOS devices. Its static trim network was reduced, because the CPU budget of the plan (2.5 CPU minutes for a 60 us locked run) was exceeded fourfold.
+- The d_cosim instance reads its compiled sequencer through ``$ROOT``, which sign-off resolves in its decks. Decks that the project's own scripts write substitute it themselves, and a run whose log reports mismatched co-simulator ports is an error.
