@@ -1,0 +1,79 @@
+Design review
+=============
+
+The plan was reviewed by reading and arithmetic before design work started, and the findings below were folded into it. A second reading of the plan added R1. Each line gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A run named here is a ``signoff run`` or ``signoff sim`` bench on the schematic, or a block bench under ``benches/blocks`` (``make bench-NAME``). Where the covering run is not built yet, the line says so and the item stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - DR1
+     - Charge sharing on VN: each empty C_S pulls VN down and leaves at the end-of-phase value, so f runs about 2.4 % below the plain equation at typical.
+     - high
+     - The term e is in the lock equation, and C_S was sized with it (code 64 at 408 fF).
+     - Refnet bench (``make bench-refnet``) prints mean and end-of-phase VN and f with and without e. The typical locked run against the model is not built yet (model pending).
+   * - DR2
+     - In power-down the starved ring is an undriven odd loop, and the output latch can keep CLK_OUT high.
+     - high
+     - One ring stage and the restoring stage are gated by PD and drive CLK low, the phases are pulled low, and RST_N clears the output gate.
+     - Bench powerdown: entries at a CLK-high and a CLK-low instant in one transient, with CLK and CLK_OUT after 10 ns. READY is still low at both entries, so the latch-holding case is shown by the outbuf block bench alone.
+   * - DR3
+     - Leakage of the VDDA logic alone can exceed 50 nA at fast_hot.
+     - high
+     - PMOS headers on ring, phases and output gate, pull-downs on their outputs, stacked minimum NMOS where a leak path remains.
+     - Bench powerdown at every corner, and each block bench's power-down current.
+   * - DR4
+     - With PD low during the supply ramp the sequencer is never reset.
+     - high
+     - ribflo_bias gives RST_N, low in power-down and while the supply ramps.
+     - Bench powerup (RST_N and CLK_OUT). The Icarus reset test with rst_n low from time zero is not built yet (sequencer bench pending).
+   * - DR5
+     - At slow_cold the OTA swing cannot cover the range with a plain V-to-I, and the phase margin falls.
+     - high
+     - Fixed offset current in the VCO (about 1.6 MHz at VCTRL = 0 at typical), degenerated V-to-I.
+     - VCO block bench (f against VCTRL at 1.1 and 1.3 V, K_V/f at 4 MHz), bench step at every corner.
+   * - DR6
+     - Presetting VCTRL alone leaves the locked runs far from lock.
+     - high
+     - Locked decks preset VN and VCTRL, hold PD high until 1 ns with the ring in its power-down state, and accept a frequency only where two windows agree within 0.02 %. VP is not preset, because it settles in well under a microsecond from its own resistor.
+     - Bench locked prints f in 5 us windows. The test ``test_unsettled_clock_fails`` on a synthetic clock.
+   * - DR7
+     - Off-switch leakage on VN at 80 C adds to the resistor drift.
+     - high
+     - Stacked minimum static switches, exactly one off stack between each C_S and VSS at every code, and equal off stacks on VP.
+     - Refnet block bench (change of I_N from code 0 to 127), bench trim at fast_hot.
+   * - DR8
+     - Trim steps are uneven at the 63 to 64 carry.
+     - medium
+     - Each group's switch parasitic is balanced by an NMOS capacitor, and the code is computed from measured weights. The upper three bits are binary, not thermometer-coded as the plan had them: the thermometer segments cost about 160 more devices, and the balanced binary code is monotonic with its largest step at 0.58 %.
+     - Refnet block bench (full step table at three corners), bench trim.
+   * - DR9
+     - The CPU budget of a whole run left out faults and the drawn blocks.
+     - high
+     - Faults aim at single-run rows, and the CPU time of each bench is recorded. The measured cost is about four times the plan's 2.5 CPU minutes for a 60 us locked run.
+     - The CI run, with CPU minutes per bench in the README.
+   * - DR10
+     - A fixed cycle count meets a wide untrimmed frequency spread at wake-up.
+     - medium
+     - The VCO starts at its offset frequency, and N_READY is chosen from the wake bench at every corner.
+     - Bench wake at every corner (ready time, error at ready, peak of VN).
+   * - DR11
+     - The power table left out the reference mirror's input branch.
+     - medium
+     - 1 to 4 mirror with a 0.25 uA input.
+     - Bench locked (power at typical), block benches for each block's current.
+   * - DR12
+     - The drawn blocks' configurations have no locked limits.
+     - medium
+     - Each drawn block gets its own locked limits file when it is drawn.
+     - Not built yet (layouts pending).
+   * - R1
+     - READY follows a fixed cycle count, so a part trimmed up from a slow corner counts faster and asserts READY earlier than the wake bench at mid code shows.
+     - medium
+     - Not fixed yet. The wake bench runs at the mid code only.
+     - Listed in signoff/pending until the wake bench also runs at the trimmed code.
