@@ -2,11 +2,11 @@
 .include spice/ribflo.spice
 .include benches/macro.inc
 .include benches/preset.inc
-.options reltol=1e-3
+.options reltol=1e-4 rshunt=1e12
 
 .control
 save v(clk_out) v(xdut.clk) i(vdda) v(vdda)
-tran 1n 70u
+tran 10n 70u
 wrdata clk_out.txt v(clk_out)
 wrdata clk.txt v(xdut.clk)
 let power = -v(vdda)*i(vdda)

@@ -2,14 +2,14 @@
 .include spice/ribflo.spice
 .include benches/macro.inc
 .include benches/preset.inc
-.options reltol=1e-3
+.options reltol=1e-4 rshunt=1e12
 
 * The d_cosim sequencer runs once per ngspice process, so both entries are made in one
 * transient: it stops at the chosen CLK instants and raises PD through vpd_hold.
 .control
 save v(xdut.clk) v(clk_out) v(ready) i(vdda) v(vdda)
 stop when time > 12u
-tran 1n 52u
+tran 10n 52u
 
 * ENTRY WHILE CLK IS HIGH
 let vhigh = v(vdda)[length(v(vdda)) - 1]

@@ -1,13 +1,13 @@
 * RIBFLO start-up on a 10 us supply ramp with PD low
 .include spice/ribflo.spice
 .include benches/macro.inc
-.options reltol=1e-3
+.options reltol=1e-4 rshunt=1e12
 
 .control
 save v(xdut.rst_n) v(ready) v(clk_out) v(vdda)
 alterparam supply_start = 0
 reset
-tran 2n 40u
+tran 10n 40u
 let half = v(vdda)[length(v(vdda)) - 1]/2
 meas tran rst_rise when v(xdut.rst_n)=$&half rise=1
 let start_us = (rst_rise - 10u)*1e6

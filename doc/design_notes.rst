@@ -36,3 +36,7 @@ Whole loop
 - The first whole-loop run at typical locked at 3.823 MHz at code 64, against the 3.88 to 4.12 MHz of frequency_typical. C_S at code 64 was 426.6 fF. The fixed part of each C_S was reduced by about 4.4 %.
 - A 30 us whole-loop run took 335 CPU seconds (11 s per simulated microsecond), 90 % of it in device evaluation (ngspice ``rusage``), and the reference network held 292 of the 461 MOS devices. Its static trim network was reduced, because the CPU budget of the plan (2.5 CPU minutes for a 60 us locked run) was exceeded fourfold.
 - The d_cosim instance reads its compiled sequencer through ``$ROOT``, which sign-off resolves in its decks. Decks that the project's own scripts write substitute it themselves, and a run whose log reports mismatched co-simulator ports is an error.
+- Icarus runs once in an ngspice process. A second analysis (an operating point before the transient, or a second transient after ``reset``) finds a co-simulator with no ports, and the sequencer is dead from then on. Every deck makes exactly one transient. The presets no longer read VP from an operating point, and the power-down bench makes both of its entries in one transient with ``stop`` and ``resume``.
+- The first READY came after about 100 VCO cycles where 200 were meant. The input bridge had a band between in_low and in_high, which gives X on the slow edges of CLK, and Icarus counts both 0 to X and X to 1 as a posedge. The bridge now has a single threshold at mid-supply.
+- With PD low in the operating point of a preset run, RST_N was already high at t = 0, so the sequencer never saw a reset and its count stayed unknown. The presets now hold PD high until 1 ns, as the power-up does.
+- Transients with reltol = 1e-3 stopped with 'Timestep too small' about once in every 50 to 150 us, at a CLK edge. Gear integration made it more frequent, and so did a 10 ns print step, while reltol = 1e-4 with trapezoidal integration passed the same points. The benches use reltol = 1e-4, and the project's commands retry a stalled run at two other print steps.

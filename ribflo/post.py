@@ -45,21 +45,6 @@ def supply(args, folder):
     print(f"change_pct = {measure.change_pct(freqs):.5f}")
 
 
-def wake(args, folder):
-    path = folder / "wake.txt"
-    time, ready = load_wrdata(path, 1)
-    _, clk = load_wrdata(path, 2)
-    _, vn = load_wrdata(path, 3)
-
-    ready_time = measure.first_rise(time, ready, mid_swing(ready), after=args.release)
-    settled = settled_frequency(time, clk, mid_swing(clk), args.stop, args.window)
-    edges = rising_edges(time, clk, mid_swing(clk))
-    print(f"ready_us = {(ready_time - args.release) * 1e6:.4f}")
-    print(f"ready_error_pct = {measure.ready_error_pct(edges, ready_time, settled):.4f}")
-    print(f"settled_mhz = {settled / 1e6:.6f}")
-    print(f"vn_peak_v = {vn[time > args.release].max():.4f}")
-
-
 def step(args, folder):
     time, value, level = clock(folder / "clk.txt")
     edges = rising_edges(time, value, level)
@@ -70,7 +55,7 @@ def step(args, folder):
     print(f"overshoot_pct = {measure.overshoot_pct(edges, args.step, before, final):.3f}")
 
 
-BENCHES = {"locked": locked, "supply": supply, "wake": wake, "step": step}
+BENCHES = {"locked": locked, "supply": supply, "step": step}
 
 
 def main(argv=None):
@@ -78,7 +63,6 @@ def main(argv=None):
     parser.add_argument("bench", choices=sorted(BENCHES))
     parser.add_argument("--stop", type=float, required=True, help="end of the last window, s")
     parser.add_argument("--window", type=float, default=10e-6, help="averaging window, s")
-    parser.add_argument("--release", type=float, default=0.0, help="power-down release, s")
     parser.add_argument("--step", type=float, default=0.0, help="supply or trim step time, s")
     args = parser.parse_args(argv)
     try:

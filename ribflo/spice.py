@@ -2,6 +2,7 @@
 
 import os
 import subprocess
+import sys
 from pathlib import Path
 
 from .freq import MeasureError
@@ -16,6 +17,15 @@ def spiceinit():
     return "\n".join(lines) + "\n"
 
 
+# Print steps of the transient, tried in turn. A time point where the SG13G2 models stop
+# converging ('Timestep too small') has been passed at another step pattern.
+STEPS = ("10n", "7n", "13n")
+
+
+class Stalled(MeasureError):
+    pass
+
+
 def run(folder, deck):
     """Writes deck into folder, runs ngspice there and returns its log."""
     folder = Path(folder)
@@ -26,9 +36,22 @@ def run(folder, deck):
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
                                 stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
     text = (folder / "run.log").read_text(errors="replace")
+    if "Timestep too small" in text:
+        raise Stalled(f"ngspice stopped converging in {folder / 'run.log'}")
     if result.returncode != 0:
         raise MeasureError(f"ngspice failed in {folder} (exit {result.returncode})")
-    for marker in ("Error:", "error:", "Timestep too small", "doAnalyses:", "mismatched XSPICE"):
+    for marker in ("Error:", "error:", "doAnalyses:", "mismatched XSPICE"):
         if marker in text:
             raise MeasureError(f"ngspice reported '{marker}' in {folder / 'run.log'}")
     return text
+
+
+def run_stepped(folder, make_deck):
+    """Runs the deck that make_deck writes for each print step in turn, and returns the folder that converged."""
+    for attempt, step in enumerate(STEPS):
+        try:
+            run(Path(folder) / f"step{attempt}", make_deck(step))
+            return Path(folder) / f"step{attempt}"
+        except Stalled as error:
+            print(f"note: {error}; trying the next print step", file=sys.stderr)
+    raise MeasureError(f"ngspice stopped converging at every print step {', '.join(STEPS)} in {folder}")

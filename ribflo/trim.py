@@ -1,15 +1,14 @@
 """One-point trim of RIBFLO: measure at 27 C with the mid code, choose the pins, verify, then run -20 and 80 C."""
 
-import os
 import sys
 from pathlib import Path
 
-from . import measure, spice
+from . import decks, measure, spice
 from .freq import MeasureError, load_wrdata, mid_swing, settled_frequency
 
 TARGET = 4e6
 MID_CODE = 64
-STOP = 100e-6
+STOP = 70e-6
 WINDOW = 10e-6
 TEMPS = (-20, 80)
 
@@ -34,46 +33,25 @@ def choose_code(freq_mid, target=TARGET):
     return min(range(128), key=lambda code: abs(capacitance(code) - wanted))
 
 
-def deck(temp, code, root, header, netlist):
-    bits = "\n".join(f"alterparam b{bit} = {code >> bit & 1}" for bit in range(7))
-    macro = (Path(root) / "spice" / "ribflo.spice").read_text().replace("$ROOT", str(root))
-    return f"""* RIBFLO trim point, code {code} at {temp} C
-.include {header}
-.include {netlist}
-.temp {temp}
-{macro}
-.include {root}/benches/macro.inc
-.options reltol=1e-3
-.include {root}/benches/preset.inc
-
-.control
-save v(xdut.clk) v(xdut.vp)
-{bits}
+def deck(temp, code, root, header, netlist, step):
+    body = f"""save v(xdut.clk)
 reset
-tran 1n {STOP * 1e6:g}u
-wrdata clk.txt v(xdut.clk)
-.endc
-.end
-"""
+tran {step} {STOP * 1e6:g}u
+wrdata clk.txt v(xdut.clk)"""
+    return decks.macro_deck(f"RIBFLO trim point, code {code} at {temp} C", root, header, netlist,
+                            temp, code, body)
 
 
 def locked_frequency(folder, temp, code, context):
-    spice.run(folder, deck(temp, code, **context))
-    time, value = load_wrdata(Path(folder) / "clk.txt")
+    done = spice.run_stepped(folder, lambda step: deck(temp, code, step=step, **context))
+    time, value = load_wrdata(done / "clk.txt")
     return settled_frequency(time, value, mid_swing(value), STOP, WINDOW)
 
 
 def main():
     try:
-        context = {"root": Path.cwd(),
-                   "header": os.environ["SIGNOFF_HEADER"],
-                   "netlist": os.environ["SIGNOFF_NETLIST"]}
-        folder = Path(os.environ["SIGNOFF_DIR"])
-    except KeyError as missing:
-        print(f"error: {missing} is not set", file=sys.stderr)
-        return 1
-
-    try:
+        root, header, netlist, folder = decks.context()
+        context = {"root": root, "header": header, "netlist": netlist}
         freq_mid = locked_frequency(folder / "mid_27", 27, MID_CODE, context)
         print(f"freq_mid_mhz = {freq_mid / 1e6:.6f}")
         code = choose_code(freq_mid)
@@ -96,8 +74,7 @@ def main():
             print(f"freq_{'cold' if temp < 27 else 'hot'}_mhz = {freq[temp] / 1e6:.6f}")
         print(f"drift_pct = {measure.drift_pct(freq):.4f}")
     except MeasureError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
+        return decks.fail(error)
     return 0
 
 

@@ -54,20 +54,6 @@ def square(time, edges, high=1.2):
     return value
 
 
-def test_wake_figures(tmp_path, monkeypatch, capsys):
-    time = np.arange(0, 150e-6, 5e-9)
-    edges = np.concatenate([np.arange(3e-6, 40e-6, 1 / 3.5e6), np.arange(40e-6, 150e-6, 250e-9)])
-    ready = np.where(time > 52e-6, 1.2, 0.0)
-    vn = 0.3 + 0.2 * np.exp(-((time - 20e-6) / 5e-6) ** 2)
-    write_columns(tmp_path / "wake.txt", time, ready, square(time, edges), vn)
-    status, figures = run("wake", tmp_path, monkeypatch, capsys, "--release", "2e-6", "--stop", "149e-6")
-    assert status == 0
-    assert figures["ready_us"] == pytest.approx(50.0, abs=0.01)
-    assert figures["ready_error_pct"] == pytest.approx(0.0, abs=0.01)
-    assert figures["settled_mhz"] == pytest.approx(4.0, rel=1e-4)
-    assert figures["vn_peak_v"] == pytest.approx(0.5, abs=1e-3)
-
-
 def test_supply_change(tmp_path, monkeypatch, capsys):
     time = np.arange(0, 110e-6, 5e-9)
     edges = np.concatenate([np.arange(0, 60e-6, 250e-9), np.arange(60e-6, 110e-6, 1 / 4.01e6)])

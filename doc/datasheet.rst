@@ -1,0 +1,95 @@
+RIBFLO datasheet
+================
+
+RIBFLO is a 4 MHz wake-up timer macro on IHP SG13G2 (sg13_lv devices, 1.1 to 1.3 V, -20 to 80 C). A frequency-locked loop sets the VCO so that two antiphase switched capacitors match a 300 kOhm rppd and rhigh resistor. A 7-bit static trim of the capacitors is set once at 27 C. After power-down is released, the output stays low until a fixed count of VCO cycles has passed, and then runs with whole pulses only.
+
+Every figure below comes from the schematic (xschem netlists with junction areas and estimated wire loads, no extraction). The whole-macro figures are from the sign-off benches named in the README, and the block figures from the block benches under ``benches/blocks`` at the corner given. Nothing here comes from a layout, because none is drawn yet, and nothing comes from the model, which is not built yet.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - VDDA
+     - supply
+     - analog blocks and output gate, 1.1 to 1.3 V
+   * - VDDD
+     - supply
+     - sequencer, on the same rail as VDDA at chip level
+   * - VSS
+     - ground
+     - common ground and substrate
+   * - PD
+     - input
+     - power-down, active high; all blocks stop, READY and CLK_OUT fall
+   * - TRIM0 to TRIM6
+     - input
+     - static binary trim code, TRIM6 the MSB, code 64 the mid code; a higher code gives a lower frequency
+   * - CLK_OUT
+     - output
+     - 4 MHz clock for a 50 fF load, low until READY
+   * - READY
+     - output
+     - asserted 200 VCO cycles after RST_N rises inside the macro
+
+Operation
+---------
+
+After PD falls, the bias starts and releases its internal reset RST_N after a delay (7.3 us at typical, 15.6 us at slow_cold and 1.6 us at fast_hot after a 10 us supply ramp, bias block bench). The VCO starts at its offset frequency (1.5 to 2.3 MHz over the corners, VCO block bench), and the loop pulls it up to lock. The sequencer counts 200 VCO cycles from the release of RST_N and then asserts READY, and the output gate passes CLK from its next rising edge.
+
+The trim code is chosen at 27 C from one measurement at code 64. The capacitor weights are measured by the reference network bench at typical (TRIM0 to TRIM6: 1.697, 3.410, 6.868, 13.746, 27.491, 55.020 and 110.050 fF on 298.35 fF at code 0). The largest step is 0.58 % and every code is monotonic at the three corners.
+
+Blocks
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Function
+     - Supply current, typical
+     - Power-down current, fast_hot 80 C 1.3 V
+   * - ribflo_bias
+     - weak-inversion beta multiplier on rppd, start-up, RST_N delay; sinks IREF 0.25 uA and IOTA 0.19 uA
+     - 0.63 uA
+     - 1.7 nA
+   * - ribflo_refnet
+     - 1 to 4 cascoded PMOS mirror, 300 kOhm rppd and rhigh, two 408 fF switched capacitors, 10 pF on VN, 7-bit trim
+     - 2.26 uA
+     - 3.5 nA
+   * - ribflo_ota
+     - folded cascode, 400 um2 PMOS input quad, 10 pF C_F, gm 2.1 uS, gain 77 dB
+     - 0.82 uA
+     - 3.7 nA
+   * - ribflo_vco
+     - five starved stages with an offset current and a degenerated V-to-I, K_V/f 1.8 to 2.3 per volt at 4 MHz
+     - 1.21 uA at 4 MHz
+     - 2.8 nA
+   * - ribflo_phases
+     - non-overlapping two-phase generator, gap 1.5 to 2.4 ns
+     - 0.69 uA at 4 MHz
+     - 0.8 nA
+   * - ribflo_outbuf
+     - glitch-free output gate and 50 fF driver, cleared by RST_N within 0.5 ns
+     - 0.33 uA at 4 MHz
+     - 1.4 nA
+
+The block currents are from each block bench at typical, and the power-down currents from the same benches at fast_hot. The sum of the power-down currents (13.9 nA) is an addition of separate benches, and the powerdown bench of the whole macro is the figure that the specification holds.
+
+Results of the whole macro
+--------------------------
+
+RESULTS_TABLE
+
+Plots
+-----
+
+The plots in ``doc/plots`` are made by ``tools/plots.py`` from the waveforms of the sign-off run named in the README.
+
+.. image:: plots/locked_settling.png
+
+.. image:: plots/wake.png

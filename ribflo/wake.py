@@ -1,0 +1,72 @@
+"""Wake-up of RIBFLO from power-down, at the mid code and at the code that trims the part to 4 MHz."""
+
+import os
+import sys
+
+from . import decks, measure, spice, trim
+from .freq import MeasureError, load_wrdata, mid_swing, rising_edges, settled_frequency
+
+RELEASE = 2e-6
+STOP = 140e-6
+SAME_CODE = 2         # a trimmed code this close to the mid code is not run again
+WINDOW = 10e-6
+
+BODY = f"""save v(ready) v(xdut.clk) v(xdut.vn)
+alterparam pd_before = 1
+alterparam tpd = {RELEASE * 1e6:g}u
+reset
+tran STEP {STOP * 1e6:g}u
+wrdata wake.txt v(ready) v(xdut.clk) v(xdut.vn)"""
+
+
+def figures(path):
+    """Ready time after release, error at ready against the settled frequency, and the peak of VN."""
+    time, ready = load_wrdata(path, 1)
+    _, clk = load_wrdata(path, 2)
+    _, vn = load_wrdata(path, 3)
+    ready_time = measure.first_rise(time, ready, mid_swing(ready), after=RELEASE)
+    settled = settled_frequency(time, clk, mid_swing(clk), STOP, WINDOW)
+    edges = rising_edges(time, clk, mid_swing(clk))
+    return {"ready_us": (ready_time - RELEASE) * 1e6,
+            "ready_error_pct": measure.ready_error_pct(edges, ready_time, settled),
+            "settled_mhz": settled / 1e6,
+            "vn_peak_v": float(vn[time > RELEASE].max())}
+
+
+def worst(runs):
+    """The largest ready time and ready error over the runs."""
+    return {name: max(run[name] for run in runs) for name in ("ready_us", "ready_error_pct")}
+
+
+def run_code(folder, code, root, header, netlist, temp):
+    def deck(step):
+        return decks.macro_deck(f"RIBFLO wake-up at code {code}", root, header, netlist, temp, code,
+                                BODY.replace("STEP", step), preset=False)
+    return figures(spice.run_stepped(folder, deck) / "wake.txt")
+
+
+def main():
+    try:
+        root, header, netlist, folder = decks.context()
+        temp = float(os.environ["SIGNOFF_TEMP"])
+        runs = [run_code(folder / "mid", trim.MID_CODE, root, header, netlist, temp)]
+        code = trim.choose_code(runs[0]["settled_mhz"] * 1e6)
+        if abs(code - trim.MID_CODE) > SAME_CODE:
+            runs.append(run_code(folder / f"code{code}", code, root, header, netlist, temp))
+        else:
+            print(f"note: the trimmed code {code} is within {SAME_CODE} of the mid code, "
+                  "so the mid-code run stands for it", file=sys.stderr)
+
+        for label, run in zip(("mid", "trimmed"), runs):
+            for name, value in run.items():
+                print(f"{label}_{name} = {value:.4f}")
+        print(f"code = {code}")
+        for name, value in worst(runs).items():
+            print(f"{name} = {value:.4f}")
+    except (MeasureError, KeyError, ValueError) as error:
+        return decks.fail(error)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,50 @@
+import numpy as np
+import pytest
+
+from ribflo import wake
+from ribflo.freq import MeasureError
+
+from test_post import square, write_columns
+
+
+def test_figures_known_wake(tmp_path):
+    time = np.arange(0, 140.5e-6, 5e-9)
+    edges = np.concatenate([np.arange(3e-6, 40e-6, 1 / 3.5e6), np.arange(40e-6, 141e-6, 250e-9)])
+    ready = np.where(time > 52e-6, 1.2, 0.0)
+    vn = 0.3 + 0.2 * np.exp(-((time - 20e-6) / 5e-6) ** 2)
+    write_columns(tmp_path / "wake.txt", time, ready, square(time, edges), vn)
+    found = wake.figures(tmp_path / "wake.txt")
+    assert found["ready_us"] == pytest.approx(50.0, abs=0.01)
+    assert found["ready_error_pct"] == pytest.approx(0.0, abs=0.01)
+    assert found["settled_mhz"] == pytest.approx(4.0, rel=1e-4)
+    assert found["vn_peak_v"] == pytest.approx(0.5, abs=1e-3)
+
+
+def test_figures_error_before_settling(tmp_path):
+    time = np.arange(0, 140.5e-6, 5e-9)
+    edges = np.concatenate([np.arange(3e-6, 60e-6, 1 / 3.9e6), np.arange(60e-6, 141e-6, 250e-9)])
+    ready = np.where(time > 30e-6, 1.2, 0.0)
+    vn = np.full_like(time, 0.3)
+    write_columns(tmp_path / "wake.txt", time, ready, square(time, edges), vn)
+    assert wake.figures(tmp_path / "wake.txt")["ready_error_pct"] == pytest.approx(2.5, abs=0.2)
+
+
+def test_figures_fail_without_ready(tmp_path):
+    time = np.arange(0, 140.5e-6, 5e-9)
+    edges = np.arange(3e-6, 141e-6, 250e-9)
+    write_columns(tmp_path / "wake.txt", time, np.zeros_like(time), square(time, edges), time * 0)
+    with pytest.raises(MeasureError):
+        wake.figures(tmp_path / "wake.txt")
+
+
+def test_figures_fail_on_missing_file(tmp_path):
+    with pytest.raises(MeasureError):
+        wake.figures(tmp_path / "wake.txt")
+
+
+@pytest.mark.parametrize("first,second", [((60.0, 0.1), (80.0, 0.3)), ((80.0, 0.3), (60.0, 0.1)),
+                                          ((60.0, 0.3), (80.0, 0.1)), ((80.0, 0.1), (60.0, 0.3))])
+def test_worst_in_either_order(first, second):
+    runs = [{"ready_us": first[0], "ready_error_pct": first[1]},
+            {"ready_us": second[0], "ready_error_pct": second[1]}]
+    assert wake.worst(runs) == {"ready_us": 80.0, "ready_error_pct": 0.3}
