@@ -6,7 +6,7 @@
 
 .control
 save v(clk_out) v(xdut.clk) i(vdda) v(vdda)
-tran 10n 70u
+tran 1n 70u
 wrdata clk_out.txt v(clk_out)
 wrdata clk.txt v(xdut.clk)
 let power = -v(vdda)*i(vdda)

@@ -9,7 +9,7 @@
 .control
 save v(xdut.clk) v(clk_out) v(ready) i(vdda) v(vdda)
 stop when time > 12u
-tran 10n 52u
+tran 1n 52u
 
 * ENTRY WHILE CLK IS HIGH
 let vhigh = v(vdda)[length(v(vdda)) - 1]

@@ -9,7 +9,7 @@ save v(xdut.clk) v(xdut.vp)
 alterparam step_bit3 = 1
 alterparam tstep = 60u
 reset
-tran 10n 120u
+tran 1n 120u
 wrdata clk.txt v(xdut.clk)
 .endc
 .end

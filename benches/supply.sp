@@ -9,7 +9,7 @@ save v(xdut.clk) v(xdut.vp)
 alterparam supply_sweep = 1
 alterparam tchange = 60u
 reset
-tran 10n 110u
+tran 1n 110u
 wrdata clk.txt v(xdut.clk)
 .endc
 .end

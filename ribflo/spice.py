@@ -19,7 +19,7 @@ def spiceinit():
 
 # Print steps of the transient, tried in turn. A time point where the SG13G2 models stop
 # converging ('Timestep too small') has been passed at another step pattern.
-STEPS = ("10n", "7n", "13n")
+STEPS = ("1n", "0.7n", "1.4n")
 
 
 class Stalled(MeasureError):

@@ -7,7 +7,7 @@ from . import decks, measure, spice, trim
 from .freq import MeasureError, load_wrdata, mid_swing, rising_edges, settled_frequency
 
 RELEASE = 2e-6
-STOP = 140e-6
+STOP = 160e-6
 SAME_CODE = 2         # a trimmed code this close to the mid code is not run again
 WINDOW = 10e-6
 

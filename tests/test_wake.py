@@ -8,8 +8,8 @@ from test_post import square, write_columns
 
 
 def test_figures_known_wake(tmp_path):
-    time = np.arange(0, 140.5e-6, 5e-9)
-    edges = np.concatenate([np.arange(3e-6, 40e-6, 1 / 3.5e6), np.arange(40e-6, 141e-6, 250e-9)])
+    time = np.arange(0, 160.5e-6, 5e-9)
+    edges = np.concatenate([np.arange(3e-6, 40e-6, 1 / 3.5e6), np.arange(40e-6, 161e-6, 250e-9)])
     ready = np.where(time > 52e-6, 1.2, 0.0)
     vn = 0.3 + 0.2 * np.exp(-((time - 20e-6) / 5e-6) ** 2)
     write_columns(tmp_path / "wake.txt", time, ready, square(time, edges), vn)
@@ -21,8 +21,8 @@ def test_figures_known_wake(tmp_path):
 
 
 def test_figures_error_before_settling(tmp_path):
-    time = np.arange(0, 140.5e-6, 5e-9)
-    edges = np.concatenate([np.arange(3e-6, 60e-6, 1 / 3.9e6), np.arange(60e-6, 141e-6, 250e-9)])
+    time = np.arange(0, 160.5e-6, 5e-9)
+    edges = np.concatenate([np.arange(3e-6, 60e-6, 1 / 3.9e6), np.arange(60e-6, 161e-6, 250e-9)])
     ready = np.where(time > 30e-6, 1.2, 0.0)
     vn = np.full_like(time, 0.3)
     write_columns(tmp_path / "wake.txt", time, ready, square(time, edges), vn)
@@ -30,8 +30,8 @@ def test_figures_error_before_settling(tmp_path):
 
 
 def test_figures_fail_without_ready(tmp_path):
-    time = np.arange(0, 140.5e-6, 5e-9)
-    edges = np.arange(3e-6, 141e-6, 250e-9)
+    time = np.arange(0, 160.5e-6, 5e-9)
+    edges = np.arange(3e-6, 161e-6, 250e-9)
     write_columns(tmp_path / "wake.txt", time, np.zeros_like(time), square(time, edges), time * 0)
     with pytest.raises(MeasureError):
         wake.figures(tmp_path / "wake.txt")
