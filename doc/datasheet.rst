@@ -83,7 +83,7 @@ The block currents are from each block bench at typical, and the power-down curr
 Results of the whole macro
 --------------------------
 
-RESULTS_TABLE
+The results of the whole macro and the runs that made them are listed in the README, because the sign-off run that gives them was not finished when this datasheet was written.
 
 Plots
 -----

@@ -39,4 +39,4 @@ Whole loop
 - Icarus runs once in an ngspice process. A second analysis (an operating point before the transient, or a second transient after ``reset``) finds a co-simulator with no ports, and the sequencer is dead from then on. Every deck makes exactly one transient. The presets no longer read VP from an operating point, and the power-down bench makes both of its entries in one transient with ``stop`` and ``resume``.
 - The first READY came after about 100 VCO cycles where 200 were meant. The input bridge had a band between in_low and in_high, which gives X on the slow edges of CLK, and Icarus counts both 0 to X and X to 1 as a posedge. The bridge now has a single threshold at mid-supply.
 - With PD low in the operating point of a preset run, RST_N was already high at t = 0, so the sequencer never saw a reset and its count stayed unknown. The presets now hold PD high until 1 ns, as the power-up does.
-- Transients with reltol = 1e-3 stopped with 'Timestep too small' about once in every 50 to 150 us, at a CLK edge. Gear integration made it more frequent, and so did a 10 ns print step, while reltol = 1e-4 with trapezoidal integration passed the same points. The benches use reltol = 1e-4, and the project's commands retry a stalled run at two other print steps.
+- Transients with reltol = 1e-3 stopped with 'Timestep too small' about once in every 50 to 150 us, at a CLK edge. Gear integration made it more frequent, and a 10 ns print step (which is also the largest step) much more frequent. The stall stayed with the sequencer and its bridges removed, so it is analog. One stalled point passed once the 55 mOhm series resistor inside the kit's cap_cmim was left out, which points at its very stiff internal nodes. That was a diagnosis only, and the kit's model is used unchanged. The benches use trapezoidal integration with reltol = 1e-4 and 1 ns steps, and the project's commands retry a stalled run at two other print steps (0.7 and 1.4 ns).

@@ -55,7 +55,7 @@ The plan was reviewed by reading and arithmetic before design work started, and 
    * - DR9
      - The CPU budget of a whole run left out faults and the drawn blocks.
      - high
-     - Faults aim at single-run rows, and the CPU time of each bench is recorded. The measured cost is about four times the plan's 2.5 CPU minutes for a 60 us locked run.
+     - Faults aim at single-run rows, and the CPU time of each bench is recorded. The measured cost is about four times the plan's 2.5 CPU minutes for a 60 us locked run (9.7 CPU minutes at reltol 1e-4 and 1 ns steps), so a whole run on eight cores takes well over the 30 minutes that CI aims at. The cost is not cut yet.
      - The CI run, with CPU minutes per bench in the README.
    * - DR10
      - A fixed cycle count meets a wide untrimmed frequency spread at wake-up.
@@ -75,5 +75,5 @@ The plan was reviewed by reading and arithmetic before design work started, and 
    * - R1
      - READY follows a fixed cycle count, so a part trimmed up from a slow corner counts faster and asserts READY earlier than the wake bench at mid code shows.
      - medium
-     - Not fixed yet. The wake bench runs at the mid code only.
-     - Listed in signoff/pending until the wake bench also runs at the trimmed code.
+     - The wake bench runs at the mid code and at the code that trims the corner to 4 MHz, and holds the worse of the two to both limits. N_READY = 200 was chosen from the mid-code runs at typical and slow_cold. The loop itself is not yet faster at slow_cold, so the case stays open where it misses.
+     - Bench wake (``ribflo.wake``) at every corner, figures mid_* and trimmed_*.
