@@ -22,19 +22,19 @@ VDDA -> [ribflo_bias] -IREF-> [ribflo_refnet] -VP,VN-> [ribflo_ota] -VCTRL-> [ri
 
 Every figure comes from the schematic (xschem netlists with junction areas and estimated wire loads), simulated by the whole `signoff run signoff/ribflo.toml` that is named above the table. No layout is drawn yet, and the model is not built yet. Rows that are not met stand in signoff/pending with their reason.
 
-Run A is the whole `signoff run signoff/ribflo.toml` of `.ci/run` on commit 4fee6fb in a clean clone, at reltol 1e-4 and 1 ns steps. It had not finished when this table was written, so some rows carry figures from single-bench `signoff sim` runs (runs B) made earlier on the same schematics with looser simulator settings (reltol 1e-3, or 10 ns steps), as the last column says.
+Run A is the whole `signoff run signoff/ribflo.toml` of `.ci/run` on commit 4fee6fb in a clean clone, at reltol 1e-4 and 1 ns steps. It had not finished when this table was written, so some rows carry figures from single-bench `signoff sim` runs (runs B) made earlier on the same schematics with looser simulator settings (reltol 1e-3, or 10 ns steps), as the last column says. Run C is the wake run at the trimmed code 23 at slow_cold, made by `ribflo.wake` with the header and netlist of run A.
 
 | Row (limit) | Figure | Corner | Status | Run |
 |---|---|---|---|---|
 | frequency_typical (3.88 to 4.12 MHz) | 4.0173 MHz | typical | met | A |
 | active_power (at most 14 uW) | 5.95 uW, CLK_OUT running into 50 fF | typical | met | A |
-| mismatch_sigma (at most 0.8 %) | 0.45 % over the first 10 of 20 samples | typical | not judged yet | A |
+| mismatch_sigma (at most 0.8 %) | 0.40 % over the first 17 of 20 samples | typical | not judged yet | A |
 | frequency_trimmed (at most 0.5 %) | 0.006 % (code 65), 0.102 % (code 121); no figure at slow_cold | typical, fast_hot, slow_cold | missed, pending | A |
-| drift (at most 0.5 %) | 0.142 %; no figure at slow_cold | typical, slow_cold | missed, pending | A |
+| drift (at most 0.5 %) | 0.142 %, 0.242 %; no figure at slow_cold | typical, fast_hot, slow_cold | missed, pending | A |
 | supply_change (at most 0.4 %) | no figure: the loop is not settled to 0.02 % in the high-supply windows | every point | missed, pending | A |
-| ready_time (at most 100 us) | 65.6 us, 94.9 us at the mid code | typical, slow_cold | not judged yet | B |
-| ready_accuracy (at most 0.5 %) | 0.07 %, 0.25 % at the mid code | typical, slow_cold | not judged yet, pending for the trimmed code | B |
-| powerdown_current (at most 50 nA) | 4.3 nA, 15.2 nA at 80 C | typical, fast_hot | not judged yet | B |
+| ready_time (at most 100 us) | 65.6 us, 94.9 us at the mid code; 90.8 us at the trimmed code 23 | typical, slow_cold | not judged yet | B, C |
+| ready_accuracy (at most 0.5 %) | 0.07 %, 0.25 % at the mid code; 0.81 % at the trimmed code 23 | typical, slow_cold | missed at the trimmed code, pending | B, C |
+| powerdown_current (at most 50 nA) | 4.41 nA, 1.79 nA, 15.19 nA at 80 C | typical, slow_cold, fast_hot | not judged yet | A |
 | loop_stability (at most 25 %) | 3.6 % for a step of 8 codes | typical | pending, slow_cold unsettled before the step | B |
 | bias_startup (at most 20 us) | 7.27 us | typical | not judged yet | B |
 | model_agreement, drift_model, jitter_model | model not built | | pending | |
