@@ -28,7 +28,7 @@ Run A is the whole `signoff run signoff/ribflo.toml` of `.ci/run` on commit 4fee
 |---|---|---|---|---|
 | frequency_typical (3.88 to 4.12 MHz) | 4.0173 MHz | typical | met | A |
 | active_power (at most 14 uW) | 5.95 uW, CLK_OUT running into 50 fF | typical | met | A |
-| mismatch_sigma (at most 0.8 %) | 0.40 % over the first 17 of 20 samples | typical | not judged yet | A |
+| mismatch_sigma (at most 0.8 %) | 0.39 % over 20 samples (sample standard deviation) | typical | not judged yet | A |
 | frequency_trimmed (at most 0.5 %) | 0.006 % (code 65), 0.102 % (code 121); no figure at slow_cold | typical, fast_hot, slow_cold | missed, pending | A |
 | drift (at most 0.5 %) | 0.142 %, 0.242 %; no figure at slow_cold | typical, fast_hot, slow_cold | missed, pending | A |
 | supply_change (at most 0.4 %) | no figure: the loop is not settled to 0.02 % in the high-supply windows | every point | missed, pending | A |
@@ -36,7 +36,7 @@ Run A is the whole `signoff run signoff/ribflo.toml` of `.ci/run` on commit 4fee
 | ready_accuracy (at most 0.5 %) | 0.07 %, 0.25 % at the mid code; 0.81 % at the trimmed code 23 | typical, slow_cold | missed at the trimmed code, pending | B, C |
 | powerdown_current (at most 50 nA) | 4.41 nA, 1.79 nA, 15.19 nA at 80 C | typical, slow_cold, fast_hot | not judged yet | A |
 | loop_stability (at most 25 %) | 3.6 % for a step of 8 codes | typical | pending, slow_cold unsettled before the step | B |
-| bias_startup (at most 20 us) | 7.27 us | typical | not judged yet | B |
+| bias_startup (at most 20 us) | 7.28 us, 15.58 us; no figure at fast_hot (run stalled at 9.1 us) | typical, slow_cold, fast_hot | missed at fast_hot, pending | A |
 | model_agreement, drift_model, jitter_model | model not built | | pending | |
 | sequencer_bench, sequencer_slack, sequencer_violations, sequencer_leakage | bench and flow not built | | pending | |
 
