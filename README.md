@@ -32,10 +32,10 @@ Run A is the whole `signoff run signoff/ribflo.toml` of `.ci/run` on commit 4fee
 | frequency_trimmed (at most 0.5 %) | 0.006 % (code 65), 0.102 % (code 121); no figure at slow_cold | typical, fast_hot, slow_cold | missed, pending | A |
 | drift (at most 0.5 %) | 0.142 %, 0.242 %; no figure at slow_cold | typical, fast_hot, slow_cold | missed, pending | A |
 | supply_change (at most 0.4 %) | no figure: the loop is not settled to 0.02 % in the high-supply windows | every point | missed, pending | A |
-| ready_time (at most 100 us) | 65.6 us, 94.9 us at the mid code; 90.8 us at the trimmed code 23 | typical, slow_cold | not judged yet | B, C |
-| ready_accuracy (at most 0.5 %) | 0.07 %, 0.25 % at the mid code; 0.81 % at the trimmed code 23 | typical, slow_cold | missed at the trimmed code, pending | B, C |
+| ready_time (at most 100 us) | 65.5 us (typical, trimmed code 65 within 2 of the mid code, run A); 94.9 us at the mid code (slow_cold, run B); 90.8 us at the trimmed code 23 (slow_cold, run C) | typical, slow_cold | not judged yet | A, B, C |
+| ready_accuracy (at most 0.5 %) | 0.073 % (typical, run A); 0.25 % at the mid code (slow_cold, run B); 0.81 % at the trimmed code 23 (slow_cold, run C) | typical, slow_cold | missed at the trimmed code, pending | A, B, C |
 | powerdown_current (at most 50 nA) | 4.41 nA, 1.79 nA, 15.19 nA at 80 C | typical, slow_cold, fast_hot | not judged yet | A |
-| loop_stability (at most 25 %) | 3.6 % for a step of 8 codes | typical | pending, slow_cold unsettled before the step | B |
+| loop_stability (at most 25 %) | 3.60 % for a step of 8 codes (4.0169 to 3.8844 MHz); no figure at slow_cold, unsettled before the step | typical, slow_cold | missed at slow_cold, pending | A |
 | bias_startup (at most 20 us) | 7.28 us, 15.58 us; no figure at fast_hot (run stalled at 9.1 us) | typical, slow_cold, fast_hot | missed at fast_hot, pending | A |
 | model_agreement, drift_model, jitter_model | model not built | | pending | |
 | sequencer_bench, sequencer_slack, sequencer_violations, sequencer_leakage | bench and flow not built | | pending | |
@@ -49,9 +49,12 @@ Each ngspice run uses one thread. The CPU minutes below are the wall time of eac
 | locked (also each of the 20 mismatch samples) | 70 us | 11.3 |
 | supply, each temperature | 110 us | 17.8 |
 | trim (four runs in turn) | 4 x 70 us | 45.2 |
-| wake, step, powerup, powerdown | 160, 120, 40, 52 us | not reached in run A when this was written |
+| wake (one run at typical, where the trimmed code is within 2 of the mid code) | 160 us | 27.8 |
+| step | 120 us | 22.1 |
+| powerup | 40 us | 5.3 |
+| powerdown (two entries in one transient) | 52 us | 4.9 |
 
-A locked run of 60 us takes about 9.7 CPU minutes, four times the 2.5 minutes that the plan allowed. The whole run A had taken more than 55 minutes of wall time on eight cores when this was written, against the 30 minutes that CI aims at.
+A locked run of 60 us takes about 9.7 CPU minutes, four times the 2.5 minutes that the plan allowed. The whole run A had taken more than 95 minutes of wall time on eight cores when this was written and had not finished, against the 30 minutes that CI aims at and close to the 120 minutes that CI allows.
 
 ## Use
 
