@@ -75,5 +75,5 @@ The plan was reviewed by reading and arithmetic before design work started, and 
    * - R1
      - READY follows a fixed cycle count, so a part trimmed up from a slow corner counts faster and asserts READY earlier than the wake bench at mid code shows.
      - medium
-     - The wake bench runs at the mid code and at the code that trims the corner to 4 MHz, and holds the worse of the two to both limits. N_READY = 200 was chosen from the mid-code runs at typical and slow_cold. The case holds: at slow_cold the part trimmed to code 23 asserts READY at 90.8 us with the frequency 0.81 % from its settled value, against 0.25 % at the mid code. The loop is not yet faster at slow_cold, so the row stays in signoff/pending.
-     - Bench wake (``ribflo.wake``) at every corner, figures mid_* and trimmed_*.
+     - The wake bench can run at the mid code and at the code that trims the corner to 4 MHz, and then holds the worse of the two to both limits. In CI it runs the mid code only, because the trimmed runs do not fit in CI's time. N_READY = 200 was chosen from the mid-code runs at typical and slow_cold. The case holds: at slow_cold the part trimmed to code 23 asserts READY at 90.8 us with the frequency 0.81 % from its settled value, against 0.25 % at the mid code. The loop is not yet faster at slow_cold, so the row stays in signoff/pending.
+     - ``make wake-trimmed`` (``ribflo.wake`` with RIBFLO_WAKE_TRIMMED=1), outside CI. The case is listed in signoff/pending as wake-trimmed.
