@@ -22,20 +22,20 @@ VDDA -> [ribflo_bias] -IREF-> [ribflo_refnet] -VP,VN-> [ribflo_ota] -VCTRL-> [ri
 
 Every figure comes from the schematic (xschem netlists with junction areas and estimated wire loads), simulated by the whole `signoff run signoff/ribflo.toml` that is named above the table. No layout is drawn yet, and the model is not built yet. Rows that are not met stand in signoff/pending with their reason.
 
-Run A is the whole `signoff run signoff/ribflo.toml` of `.ci/run` on commit 4fee6fb in a clean clone, at reltol 1e-4 and 1 ns steps. It had not finished when this table was written, so some rows carry figures from single-bench `signoff sim` runs (runs B) made earlier on the same schematics with looser simulator settings (reltol 1e-3, or 10 ns steps), as the last column says. Run C is the wake run at the trimmed code 23 at slow_cold, made by `ribflo.wake` with the header and netlist of run A. The wake bench in CI runs the mid code only, and `make wake-trimmed CORNER=...` adds the trimmed code.
+Run A is the whole `signoff run signoff/ribflo.toml` of `.ci/run` on commit 4fee6fb in a clean clone, at reltol 1e-4 and 1 ns steps. It had not printed its verdict when this table was written, so the statuses here are read from its run folders, and some rows carry figures from single-bench `signoff sim` runs (runs B) made earlier on the same schematics with looser simulator settings (reltol 1e-3, or 10 ns steps), as the last column says. Run C is the wake run at the trimmed code 23 at slow_cold, made by `ribflo.wake` with the header and netlist of run A. The wake bench in CI runs the mid code only, and `make wake-trimmed CORNER=...` adds the trimmed code.
 
 | Row (limit) | Figure | Corner | Status | Run |
 |---|---|---|---|---|
 | frequency_typical (3.88 to 4.12 MHz) | 4.0173 MHz | typical | met | A |
 | active_power (at most 14 uW) | 5.95 uW, CLK_OUT running into 50 fF | typical | met | A |
-| mismatch_sigma (at most 0.8 %) | 0.39 % over 20 samples (sample standard deviation) | typical | not judged yet | A |
+| mismatch_sigma (at most 0.8 %) | 0.39 % over 20 samples (sample standard deviation) | typical | met in its runs | A |
 | frequency_trimmed (at most 0.5 %) | 0.006 % (code 65), 0.102 % (code 121); no figure at slow_cold | typical, fast_hot, slow_cold | missed, pending | A |
 | drift (at most 0.5 %) | 0.142 %, 0.242 %; no figure at slow_cold | typical, fast_hot, slow_cold | missed, pending | A |
 | supply_change (at most 0.4 %) | no figure: the loop is not settled to 0.02 % in the high-supply windows | every point | missed, pending | A |
-| ready_time (at most 100 us) | 65.5 us, 94.8 us, 47.6 us at the mid code; 90.8 us at the trimmed code 23 of slow_cold (run C) | typical, slow_cold, fast_hot | not judged yet | A, C |
+| ready_time (at most 100 us) | 65.5 us, 94.8 us, 47.6 us at the mid code; 90.8 us at the trimmed code 23 of slow_cold (run C) | typical, slow_cold, fast_hot | met at the mid code | A, C |
 | ready_accuracy (at most 0.5 %) | 0.073 %, 0.25 %, 0.074 % at the mid code; 0.81 % at the trimmed code 23 of slow_cold (run C, outside CI, pending as wake-trimmed) | typical, slow_cold, fast_hot | met at the mid code, missed at the trimmed code | A, C |
-| powerdown_current (at most 50 nA) | 4.41 nA, 1.79 nA, 15.19 nA at 80 C | typical, slow_cold, fast_hot | not judged yet | A |
-| loop_stability (at most 25 %) | 3.60 % for a step of 8 codes (4.0169 to 3.8844 MHz); no figure at slow_cold, unsettled before the step | typical, slow_cold | missed at slow_cold, pending | A |
+| powerdown_current (at most 50 nA) | 4.41 nA, 1.79 nA, 15.19 nA at 80 C | typical, slow_cold, fast_hot | met | A |
+| loop_stability (at most 25 %) | 3.60 % (typical, 4.0169 to 3.8844 MHz), 6.64 % (fast_hot); no figure at slow_cold, unsettled before the step | typical, fast_hot, slow_cold | missed at slow_cold, pending | A |
 | bias_startup (at most 20 us) | 7.28 us, 15.58 us; no figure at fast_hot (run stalled at 9.1 us) | typical, slow_cold, fast_hot | missed at fast_hot, pending | A |
 | model_agreement, drift_model, jitter_model | model not built | | pending | |
 | sequencer_bench, sequencer_slack, sequencer_violations, sequencer_leakage | bench and flow not built | | pending | |
