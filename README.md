@@ -20,9 +20,9 @@ VDDA -> [ribflo_bias] -IREF-> [ribflo_refnet] -VP,VN-> [ribflo_ota] -VCTRL-> [ri
 
 ## Results
 
-Every figure comes from the schematic (xschem netlists with junction areas and estimated wire loads), simulated by the whole `signoff run signoff/ribflo.toml` that is named above the table. No layout is drawn yet, and the model is not built yet. Rows that are not met stand in signoff/pending with their reason.
+Every figure comes from the schematic (xschem netlists with junction areas and estimated wire loads), simulated by the runs named below. No layout is drawn yet, and the model is not built yet. Rows that are not met stand in signoff/pending with their reason.
 
-Run A is the whole `signoff run signoff/ribflo.toml` of `.ci/run` on commit 4fee6fb in a clean clone, at reltol 1e-4 and 1 ns steps. It had not printed its verdict when this table was written, so the statuses here are read from its run folders, and some rows carry figures from single-bench `signoff sim` runs (runs B) made earlier on the same schematics with looser simulator settings (reltol 1e-3, or 10 ns steps), as the last column says. Run C is the wake run at the trimmed code 23 at slow_cold, made by `ribflo.wake` with the header and netlist of run A. The wake bench in CI runs the mid code only, and `make wake-trimmed CORNER=...` adds the trimmed code.
+Run A is the whole `signoff run signoff/ribflo.toml` of `.ci/run` on commit 4fee6fb in a clean clone, at reltol 1e-4 and 1 ns steps. It had not printed its verdict when this table was written, so the statuses here are read from its run folders. Run C is the wake run at the trimmed code 23 at slow_cold, made by `ribflo.wake` with the header and netlist of run A. The wake bench in CI runs the mid code only, and `make wake-trimmed CORNER=...` adds the trimmed code.
 
 | Row (limit) | Figure | Corner | Status | Run |
 |---|---|---|---|---|
@@ -31,7 +31,7 @@ Run A is the whole `signoff run signoff/ribflo.toml` of `.ci/run` on commit 4fee
 | mismatch_sigma (at most 0.8 %) | 0.39 % over 20 samples (sample standard deviation) | typical | met in its runs | A |
 | frequency_trimmed (at most 0.5 %) | 0.006 % (code 65), 0.102 % (code 121); no figure at slow_cold | typical, fast_hot, slow_cold | missed, pending | A |
 | drift (at most 0.5 %) | 0.142 %, 0.242 %; no figure at slow_cold | typical, fast_hot, slow_cold | missed, pending | A |
-| supply_change (at most 0.4 %) | no figure: the loop is not settled to 0.02 % in the high-supply windows | every point | missed, pending | A |
+| supply_change (at most 0.4 %) | no figure: the loop is not settled to 0.02 % in the bench's windows | every point | missed, pending | A |
 | ready_time (at most 100 us) | 65.5 us, 94.8 us, 47.6 us at the mid code; 90.8 us at the trimmed code 23 of slow_cold (run C) | typical, slow_cold, fast_hot | met at the mid code | A, C |
 | ready_accuracy (at most 0.5 %) | 0.073 %, 0.25 %, 0.074 % at the mid code; 0.81 % at the trimmed code 23 of slow_cold (run C, outside CI, pending as wake-trimmed) | typical, slow_cold, fast_hot | met at the mid code, missed at the trimmed code | A, C |
 | powerdown_current (at most 50 nA) | 4.41 nA, 1.79 nA, 15.19 nA at 80 C | typical, slow_cold, fast_hot | met | A |
