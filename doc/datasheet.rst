@@ -88,7 +88,7 @@ The results of the whole macro and the runs that made them are listed in the REA
 Plots
 -----
 
-The plots in ``doc/plots`` are made by ``tools/plots.py`` from the waveforms of the sign-off run named in the README.
+The plots in ``doc/plots`` are made by ``tools/plots.py`` from the waveforms of run A of the README (the whole sign-off run of commit 4fee6fb, schematic): the locked run at typical from its preset, and the wake-up at the mid code at three corners.
 
 .. image:: plots/locked_settling.png
 

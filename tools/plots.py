@@ -39,7 +39,7 @@ def main():
     # WAKE-UP
     fig, axis = plt.subplots(figsize=(5, 3), dpi=100)
     for corner in ("slow_cold", "typical", "fast_hot"):
-        path = args.run / "wake" / corner / "mid" / "wake.txt"
+        path = args.run / "wake" / corner / "mid" / "step0" / "wake.txt"
         if path.exists():
             time, freq = trajectory(path, column=2)
             axis.plot(time, freq, label=corner)
