@@ -4,7 +4,7 @@ NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 CORNER   ?= typical
 CONFIG   := signoff/ribflo.toml
 
-.PHONY: all setup netlist rtl locked wake-trimmed test signoff pending clean
+.PHONY: all setup netlist rtl locked test signoff pending clean
 
 all: netlist rtl
 
@@ -29,10 +29,6 @@ build/rtl/ribflo_seq.vvp: rtl/ribflo_seq.sv
 # MAIN FIGURES
 locked: all
 	signoff sim $(CONFIG) locked --corner typical --samples 0
-
-# WAKE-UP AT THE TRIMMED CODE
-wake-trimmed: all
-	RIBFLO_WAKE_TRIMMED=1 signoff sim $(CONFIG) wake --corner $(CORNER) --samples 0 --out build/signoff/wake_trimmed_$(CORNER)
 
 # BLOCK BENCHES
 bench-%: netlist

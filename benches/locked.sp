@@ -6,11 +6,11 @@
 
 .control
 save v(clk_out) v(xdut.clk) i(vdda) v(vdda)
-tran 1n 70u
+tran 1n 58u
 wrdata clk_out.txt v(clk_out)
 wrdata clk.txt v(xdut.clk)
 let power = -v(vdda)*i(vdda)
-meas tran power_w avg power from=62u to=70u
+meas tran power_w avg power from=50u to=58u
 let power_uw = power_w*1e6
 echo "power_uw = $&power_uw"
 .endc

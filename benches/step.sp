@@ -7,9 +7,9 @@
 .control
 save v(xdut.clk) v(xdut.vp)
 alterparam step_bit3 = 1
-alterparam tstep = 60u
+alterparam tstep = 52u
 reset
-tran 1n 120u
+tran 1n 92u
 wrdata clk.txt v(xdut.clk)
 .endc
 .end

@@ -7,9 +7,9 @@
 .control
 save v(xdut.clk) v(xdut.vp)
 alterparam supply_sweep = 1
-alterparam tchange = 60u
+alterparam tchange = 52u
 reset
-tran 1n 110u
+tran 1n 92u
 wrdata clk.txt v(xdut.clk)
 .endc
 .end

@@ -34,12 +34,12 @@ Ports
      - 4 MHz clock for a 50 fF load, low until READY
    * - READY
      - output
-     - asserted 200 VCO cycles after RST_N rises inside the macro
+     - asserted 160 VCO cycles after RST_N rises inside the macro
 
 Operation
 ---------
 
-After PD falls, the bias starts and releases its internal reset RST_N after a delay (7.3 us at typical, 15.6 us at slow_cold and 1.6 us at fast_hot after a 10 us supply ramp, bias block bench). The VCO starts at its offset frequency (1.5 to 2.3 MHz over the corners, VCO block bench), and the loop pulls it up to lock. The sequencer counts 200 VCO cycles from the release of RST_N and then asserts READY, and the output gate passes CLK from its next rising edge.
+After PD falls, the bias starts and releases its internal reset RST_N after a delay (7.0 us at typical, 15.3 us at slow_cold and 1.1 us at fast_hot after a 10 us supply ramp, bias block bench). The VCO starts at its offset frequency (1.5 to 2.3 MHz over the corners, VCO block bench), and the loop pulls it up to lock. The sequencer counts 160 VCO cycles from the release of RST_N and then asserts READY, and the output gate passes CLK from its next rising edge.
 
 The trim code is chosen at 27 C from one measurement at code 64. The capacitor weights are measured by the reference network bench at typical (TRIM0 to TRIM6: 1.697, 3.410, 6.868, 13.746, 27.491, 55.020 and 110.050 fF on 298.35 fF at code 0). The largest step is 0.58 % and every code is monotonic at the three corners.
 
@@ -54,17 +54,17 @@ Blocks
      - Supply current, typical
      - Power-down current, fast_hot 80 C 1.3 V
    * - ribflo_bias
-     - weak-inversion beta multiplier on rppd, start-up, RST_N delay; sinks IREF 0.25 uA and IOTA 0.19 uA
-     - 0.63 uA
-     - 1.7 nA
+     - weak-inversion beta multiplier on rppd, start-up, RST_N delay; sinks IREF 0.25 uA and IOTA 0.37 uA
+     - 0.81 uA
+     - 1.8 nA
    * - ribflo_refnet
-     - 1 to 4 cascoded PMOS mirror, 300 kOhm rppd and rhigh, two 408 fF switched capacitors, 10 pF on VN, 7-bit trim
+     - 1 to 4 cascoded PMOS mirror, 300 kOhm rppd and rhigh, two 408 fF switched capacitors, 5 pF on VN, 7-bit trim
      - 2.26 uA
      - 3.5 nA
    * - ribflo_ota
-     - folded cascode, 400 um2 PMOS input quad, 10 pF C_F, gm 2.1 uS, gain 77 dB
-     - 0.82 uA
-     - 3.7 nA
+     - folded cascode, 400 um2 PMOS input quad, 10 pF C_F, gm 3.9 uS, gain 77 dB (69 dB at fast_hot)
+     - 1.59 uA
+     - 3.8 nA
    * - ribflo_vco
      - five starved stages with an offset current and a degenerated V-to-I, K_V/f 1.8 to 2.3 per volt at 4 MHz
      - 1.21 uA at 4 MHz
@@ -78,7 +78,7 @@ Blocks
      - 0.33 uA at 4 MHz
      - 1.4 nA
 
-The block currents are from each block bench at typical, and the power-down currents from the same benches at fast_hot. The sum of the power-down currents (13.9 nA) is an addition of separate benches, and the powerdown bench of the whole macro is the figure that the specification holds.
+The block currents are from each block bench at typical, and the power-down currents from the same benches at fast_hot. The sum of the power-down currents (14.1 nA) is an addition of separate benches, and the powerdown bench of the whole macro is the figure that the specification holds.
 
 Results of the whole macro
 --------------------------

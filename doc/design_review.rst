@@ -40,7 +40,7 @@ The plan was reviewed by reading and arithmetic before design work started, and 
    * - DR6
      - Presetting VCTRL alone leaves the locked runs far from lock.
      - high
-     - Locked decks preset VN and VCTRL, hold PD high until 1 ns with the ring in its power-down state, and accept a frequency only where two windows agree within 0.02 %. VP is not preset, because it settles in well under a microsecond from its own resistor.
+     - Locked decks preset VN and VCTRL, hold PD high until 1 ns with the ring in its power-down state, and accept a frequency only where two windows agree within 0.02 %. VP is not preset, because it follows the bias start-up within a few microseconds from its own resistor. The presets also hold the output gate's virtual rail at VSS, because without it the operating point failed at slow_cold and ngspice dropped every preset.
      - Bench locked prints f in 5 us windows. The test ``test_unsettled_clock_fails`` on a synthetic clock.
    * - DR7
      - Off-switch leakage on VN at 80 C adds to the resistor drift.

@@ -8,8 +8,8 @@ from .freq import MeasureError, load_wrdata, mid_swing, settled_frequency
 
 TARGET = 4e6
 MID_CODE = 64
-STOP = 70e-6
-WINDOW = 10e-6
+STOP = 56e-6
+WINDOW = 8e-6
 TEMPS = (-20, 80)
 
 # C_S of the refnet bench at typical in fF: code 0, then the weight of each pin TRIM0..TRIM6

@@ -7,12 +7,8 @@ from . import decks, measure, spice, trim
 from .freq import MeasureError, load_wrdata, mid_swing, rising_edges, settled_frequency
 
 RELEASE = 2e-6
-STOP = 160e-6
+STOP = 100e-6
 SAME_CODE = 2         # a trimmed code this close to the mid code is not run again
-
-# The run at the trimmed code doubles the wake bench and does not fit in CI's time with the rest,
-# so it runs where RIBFLO_WAKE_TRIMMED is set (make wake-trimmed).
-TRIMMED = os.environ.get("RIBFLO_WAKE_TRIMMED") == "1"
 WINDOW = 10e-6
 
 BODY = f"""save v(ready) v(xdut.clk) v(xdut.vn)
@@ -55,9 +51,7 @@ def main():
         temp = float(os.environ["SIGNOFF_TEMP"])
         runs = [run_code(folder / "mid", trim.MID_CODE, root, header, netlist, temp)]
         code = trim.choose_code(runs[0]["settled_mhz"] * 1e6)
-        if not TRIMMED:
-            print("note: the trimmed code is not run (RIBFLO_WAKE_TRIMMED is not set)", file=sys.stderr)
-        elif abs(code - trim.MID_CODE) > SAME_CODE:
+        if abs(code - trim.MID_CODE) > SAME_CODE:
             runs.append(run_code(folder / f"code{code}", code, root, header, netlist, temp))
         else:
             print(f"note: the trimmed code {code} is within {SAME_CODE} of the mid code, "

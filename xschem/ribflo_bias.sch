@@ -172,8 +172,8 @@ C {lab_pin.sym} 1070 120 0 1 {name=l50 sig_type=std_logic lab=VSS}
 T {short L leaks least when hot} 1100 160 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 -80 0 0 {name=MNOTA
 l=8u
-w=6u
-ng=3
+w=12u
+ng=6
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
@@ -181,7 +181,7 @@ C {lab_pin.sym} 1320 -110 0 1 {name=l51 sig_type=std_logic lab=IOTA}
 C {lab_pin.sym} 1280 -80 0 0 {name=l52 sig_type=std_logic lab=VGN}
 C {lab_pin.sym} 1320 -50 0 1 {name=l53 sig_type=std_logic lab=SO}
 C {lab_pin.sym} 1320 -80 0 1 {name=l54 sig_type=std_logic lab=VSS}
-T {3 units, 0.19 uA} 1350 -40 0 0 0.2 0.2 {layer=8}
+T {6 units, 0.38 uA, sets OTA slew} 1350 -40 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 120 0 0 {name=MNSO
 l=0.13u
 w=0.3u
@@ -329,3 +329,15 @@ C {lab_pin.sym} 2820 -170 0 1 {name=l101 sig_type=std_logic lab=RST_N}
 C {lab_pin.sym} 2780 -140 0 0 {name=l102 sig_type=std_logic lab=DB}
 C {lab_pin.sym} 2820 -110 0 1 {name=l103 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2820 -140 0 1 {name=l104 sig_type=std_logic lab=VSS}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3050 -300 0 0 {name=MDK
+l=1u
+w=0.15u
+ng=1
+m=1
+model=sg13_lv_pmos
+spiceprefix=X}
+C {lab_pin.sym} 3070 -270 0 1 {name=l200 sig_type=std_logic lab=D}
+C {lab_pin.sym} 3030 -300 0 0 {name=l201 sig_type=std_logic lab=DB}
+C {lab_pin.sym} 3070 -330 0 1 {name=l202 sig_type=std_logic lab=VDDA}
+C {lab_pin.sym} 3070 -300 0 1 {name=l203 sig_type=std_logic lab=VDDA}
+T {snaps D to the rail, weaker than MRD} 3100 -260 0 0 0.2 0.2 {layer=8}

@@ -139,7 +139,7 @@ C {lab_pin.sym} 20 -470 0 1 {name=l41 sig_type=std_logic lab=IBIAS}
 C {lab_pin.sym} -20 -500 0 0 {name=l42 sig_type=std_logic lab=IBIAS}
 C {lab_pin.sym} 20 -530 0 1 {name=l43 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 20 -500 0 1 {name=l44 sig_type=std_logic lab=VDDA}
-T {8 units of 24 nA} 50 -460 0 0 0.2 0.2 {layer=8}
+T {8 units of 48 nA} 50 -460 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_pmos.sym} 250 -500 0 0 {name=MPN
 l=4u
 w=5u
@@ -293,7 +293,7 @@ C {lab_pin.sym} 1320 -470 0 1 {name=l93 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 1280 -500 0 0 {name=l94 sig_type=std_logic lab=IBIAS}
 C {lab_pin.sym} 1320 -530 0 1 {name=l95 sig_type=std_logic lab=VDDA}
 C {lab_pin.sym} 1320 -500 0 1 {name=l96 sig_type=std_logic lab=VDDA}
-T {6 units, gm about 2.1 uS} 1350 -460 0 0 0.2 0.2 {layer=8}
+T {6 units, gm about 3.9 uS} 1350 -460 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -300 0 0 {name=MINA1
 l=10u
 w=20u
