@@ -83,12 +83,12 @@ The block currents are from each block bench at typical, and the power-down curr
 Results of the whole macro
 --------------------------
 
-The results of the whole macro and the runs that made them are listed in the README, because the sign-off run that gives them was not finished when this datasheet was written.
+The results of the whole macro, with the runs that made them, are the table in the README.
 
 Plots
 -----
 
-The plots in ``doc/plots`` are made by ``tools/plots.py`` from the waveforms of run A of the README (the whole sign-off run of commit 4fee6fb, schematic): the locked run at typical from its preset, and the wake-up at the mid code at three corners.
+The plots in ``doc/plots`` are made by ``tools/plots.py`` from the waveforms of run E of the README (the whole sign-off run of commit e832284, schematic): the locked run at typical from its preset, and the wake-up at the mid code at three corners.
 
 .. image:: plots/locked_settling.png
 

@@ -55,13 +55,13 @@ The plan was reviewed by reading and arithmetic before design work started, and 
    * - DR9
      - The CPU budget of a whole run left out faults and the drawn blocks.
      - high
-     - Faults aim at single-run rows, and the CPU time of each bench is recorded. The measured cost is about four times the plan's 2.5 CPU minutes for a 60 us locked run (9.7 CPU minutes at reltol 1e-4 and 1 ns steps), so a whole run on eight cores takes well over the 30 minutes that CI aims at. The cost is not cut yet.
-     - The CI run, with CPU minutes per bench in the README.
+     - Faults aim at single-run rows, and the CPU time of each bench is recorded. A locked run of 58 us takes about 9 CPU minutes under full load, almost four times the plan's 2.5 CPU minutes for 60 us, and looser simulator settings stall. The faster loop let every bench but locked and wake end 10 to 18 us sooner, and N_READY = 160 ends the locked bench at 58 us. A whole run on eight cores still takes well over the 30 minutes that CI aims at.
+     - The CI run, with the minutes of each bench in the README.
    * - DR10
      - A fixed cycle count meets a wide untrimmed frequency spread at wake-up.
      - medium
      - The VCO starts at its offset frequency, and N_READY is chosen from the wake bench at every corner.
-     - Bench wake at every corner (ready time, error at ready, peak of VN).
+     - Bench wake at every corner, at the mid code and the trimmed code (ready time, error at ready, peak of VN).
    * - DR11
      - The power table left out the reference mirror's input branch.
      - medium
@@ -75,5 +75,5 @@ The plan was reviewed by reading and arithmetic before design work started, and 
    * - R1
      - READY follows a fixed cycle count, so a part trimmed up from a slow corner counts faster and asserts READY earlier than the wake bench at mid code shows.
      - medium
-     - The wake bench can run at the mid code and at the code that trims the corner to 4 MHz, and then holds the worse of the two to both limits. In CI it runs the mid code only, because the trimmed runs do not fit in CI's time. N_READY = 200 was chosen from the mid-code runs at typical and slow_cold. The case holds: at slow_cold the part trimmed to code 23 asserts READY at 90.8 us with the frequency 0.81 % from its settled value, against 0.25 % at the mid code. The loop is not yet faster at slow_cold, so the row stays in signoff/pending.
-     - ``make wake-trimmed`` (``ribflo.wake`` with RIBFLO_WAKE_TRIMMED=1), outside CI. The case is listed in signoff/pending as wake-trimmed.
+     - The case held for the first loop (slow_cold trimmed to code 23: READY at 90.8 us, 0.81 % from settled). The loop is now faster and the bias settles at once, and the wake bench runs both the mid code and the code that trims the corner to 4 MHz, holding the worse of the two to both limits. N_READY = 160 was chosen from the six runs of run W: the slowest case, slow_cold trimmed to code 20, is within 0.5 % of its settled frequency from about 50 us after release, and with N_READY = 160 run E has READY there at 62.7 us with the frequency 0.044 % from settled.
+     - Bench wake at every corner, both codes.

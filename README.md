@@ -20,41 +20,43 @@ VDDA -> [ribflo_bias] -IREF-> [ribflo_refnet] -VP,VN-> [ribflo_ota] -VCTRL-> [ri
 
 ## Results
 
-Every figure comes from the schematic (xschem netlists with junction areas and estimated wire loads), simulated by the runs named below. No layout is drawn yet, and the model is not built yet. Rows that are not met stand in signoff/pending with their reason.
+Every figure comes from the schematic (xschem netlists with junction areas and estimated wire loads). No layout is drawn yet, and the model is not built yet. Rows that are not met stand in signoff/pending with their reason.
 
-Run A is the whole `signoff run signoff/ribflo.toml` of `.ci/run` on commit 4fee6fb in a clean clone, at reltol 1e-4 and 1 ns steps. It had not printed its verdict when this table was written, so the statuses here are read from its run folders. Run C is the wake run at the trimmed code 23 at slow_cold, made by `ribflo.wake` with the header and netlist of run A. The wake bench in CI runs the mid code only, and `make wake-trimmed CORNER=...` adds the trimmed code.
+Run E is the whole `.ci/run` (build, pytest, `signoff run signoff/ribflo.toml`) on commit e832284 in a clean clone with an empty HOME, at reltol 1e-4 and 1 ns steps. Its three trim commands were killed at their start by a process kill meant for single-bench runs on the same machine, so the trim rows of run E have no figure and its verdict is SIGNOFF FAIL on those two rows alone. Run F is the trim bench alone on the same commit (`signoff sim signoff/ribflo.toml trim --corner C`, one per corner), and gives the trim rows below. Run W is the wake command at the mid and the trimmed code at three corners, with the faster loop but before the reset-delay keeper and with N_READY = 200; N_READY = 160 was chosen from it. Figures of run A (commit 4fee6fb, the first loop) are kept in the design notes for comparison.
 
 | Row (limit) | Figure | Corner | Status | Run |
 |---|---|---|---|---|
-| frequency_typical (3.88 to 4.12 MHz) | 4.0173 MHz | typical | met | A |
-| active_power (at most 14 uW) | 5.95 uW, CLK_OUT running into 50 fF | typical | met | A |
-| mismatch_sigma (at most 0.8 %) | 0.39 % over 20 samples (sample standard deviation) | typical | met in its runs | A |
-| frequency_trimmed (at most 0.5 %) | 0.006 % (code 65), 0.102 % (code 121); no figure at slow_cold | typical, fast_hot, slow_cold | missed, pending | A |
-| drift (at most 0.5 %) | 0.142 %, 0.242 %; no figure at slow_cold | typical, fast_hot, slow_cold | missed, pending | A |
-| supply_change (at most 0.4 %) | no figure: the loop is not settled to 0.02 % in the bench's windows | every point | missed, pending | A |
-| ready_time (at most 100 us) | 65.5 us, 94.8 us, 47.6 us at the mid code; 90.8 us at the trimmed code 23 of slow_cold (run C) | typical, slow_cold, fast_hot | met at the mid code | A, C |
-| ready_accuracy (at most 0.5 %) | 0.073 %, 0.25 %, 0.074 % at the mid code; 0.81 % at the trimmed code 23 of slow_cold (run C, outside CI, pending as wake-trimmed) | typical, slow_cold, fast_hot | met at the mid code, missed at the trimmed code | A, C |
-| powerdown_current (at most 50 nA) | 4.41 nA, 1.79 nA, 15.19 nA at 80 C | typical, slow_cold, fast_hot | met | A |
-| loop_stability (at most 25 %) | 3.60 % (typical, 4.0169 to 3.8844 MHz), 6.64 % (fast_hot); no figure at slow_cold, unsettled before the step | typical, fast_hot, slow_cold | missed at slow_cold, pending | A |
-| bias_startup (at most 20 us) | 7.28 us, 15.58 us; no figure at fast_hot (run stalled at 9.1 us) | typical, slow_cold, fast_hot | missed at fast_hot, pending | A |
+| frequency_typical (3.88 to 4.12 MHz) | 3.9560 MHz | typical | met | E |
+| active_power (at most 14 uW) | 6.84 uW, CLK_OUT running into 50 fF | typical | met | E |
+| mismatch_sigma (at most 0.8 %) | 0.30 % over 20 samples | typical | met | E |
+| frequency_trimmed (at most 0.5 %) | 0.202 % (code 61), 0.186 % (code 21), 0.199 % (code 116) | typical, slow_cold, fast_hot | met | F |
+| drift (at most 0.5 %) | 0.166 %, 0.281 %, 0.076 % | typical, slow_cold, fast_hot | met | F |
+| supply_change (at most 0.4 %) | no figure at any of the nine points: the loop is still settling 40 us after the supply step | every point | missed, pending | E |
+| ready_time (at most 100 us) | mid code 49.9, 69.2 and 36.0 us; trimmed code 49.5 us (code 61), 62.7 us (code 20) and 43.0 us (code 117) | typical, slow_cold, fast_hot | met | E |
+| ready_accuracy (at most 0.5 %) | mid code 0.004, 0.004 and 0.001 %; trimmed code 0.005, 0.044 and 0.0001 % | typical, slow_cold, fast_hot | met | E |
+| powerdown_current (at most 50 nA) | 4.44, 1.80 and 15.29 nA at 80 C | typical, slow_cold, fast_hot | met | E |
+| loop_stability (at most 25 %) | 5.27 % (3.9560 to 3.8231 MHz), 8.87 % (4.8888 to 4.7249 MHz); no figure at slow_cold, not settled 40 us after the step | typical, fast_hot, slow_cold | missed at slow_cold, pending | E |
+| bias_startup (at most 20 us) | 7.00, 15.34 and 1.06 us | typical, slow_cold, fast_hot | met | E |
 | model_agreement, drift_model, jitter_model | model not built | | pending | |
 | sequencer_bench, sequencer_slack, sequencer_violations, sequencer_leakage | bench and flow not built | | pending | |
 
+The planted fault trim_msbs_swapped (the two upper trim pins swapped at the reference network) locks at 4.5909 MHz in run E and fails frequency_typical. The planted case ota_inputs_crossed is not caught and is listed in signoff/pending.
+
 ### Simulation time
 
-Each ngspice run uses one thread. The CPU minutes below are the wall time of each typical run in run A, where eight runs shared eight cores.
+Each ngspice run uses one thread. The minutes below are the wall time of each typical run in run E, where eight or more runs shared eight cores, so they are CPU minutes under full load.
 
-| Bench | Simulated time | CPU minutes, typical |
+| Bench | Simulated time | Minutes, typical |
 |---|---|---|
-| locked (also each of the 20 mismatch samples) | 70 us | 11.3 |
-| supply, each temperature | 110 us | 17.8 |
-| trim (four runs in turn) | 4 x 70 us | 45.2 |
-| wake (mid code) | 160 us | 27.8 |
-| step | 120 us | 22.1 |
-| powerup | 40 us | 5.3 |
-| powerdown (two entries in one transient) | 52 us | 4.9 |
+| locked (also each of the 20 mismatch samples) | 58 us | 9 |
+| supply, each temperature | 92 us | 15 |
+| trim (four or five runs in turn) | 56 us each | 51 for four runs (run F) |
+| wake (mid code, then the trimmed code) | 2 x 100 us | 26 for the mid code |
+| step | 92 us | 24 |
+| powerup | 40 us | 8 |
+| powerdown (two entries in one transient) | 52 us | 8 |
 
-A locked run of 60 us takes about 9.7 CPU minutes, four times the 2.5 minutes that the plan allowed. The whole run A had taken more than 95 minutes of wall time on eight cores when this was written and had not finished, against the 30 minutes that CI aims at and close to the 120 minutes that CI allows.
+A locked run of 60 us takes about 9 CPU minutes, almost four times the 2.5 minutes that the plan allowed, because every time point evaluates 288 PSP devices about 3.5 times. Looser simulator settings that were tried stall (Design notes, section Whole loop). Run E took 128 minutes of wall time on eight cores (7018 s for the specification rows, 680 s for the fault), against the 30 minutes that CI aims at. That figure is too high, because single-bench runs of up to nine more ngspice processes shared the cores for about an hour of it. The sum of the run times suggests about 100 minutes on eight free cores, which is close to the 120 minutes that CI allows.
 
 ## Use
 
