@@ -44,4 +44,4 @@ Whole loop
 - The loop was slow and slew-limited. The OTA moved C_F at about 9 mV/us at slow_cold, and the crossover was about 1.3e5 rad/s at typical. IOTA was doubled to 0.38 uA (OTA gm 2.1 to 3.9 uS at typical), and the C_VN capacitor was halved to 5 pF, so that the second pole rises with the crossover. From the preset the locked bench of run E at typical is within 0.1 % of its final frequency from 15 us on, and its 5 us windows agree within 0.01 % from 30 us on. The larger charge-sharing term e lowered the mid-code frequency at typical from 4.017 to 3.956 MHz.
 - A settled run still moved by up to 0.07 % between about 20 and 50 us after the release. The reset-delay node D of the bias kept charging towards VDDA long after RST_N had risen, and its quarter-unit charging current stopped only when D reached the rail (about 40 us at slow_cold). That step in the bias load moved VP and the OTA offset. A weak PMOS keeper, gated by the first inverter's output, now pulls D to the rail as soon as RST_N is released, so the step comes at the release, where the loop is still acquiring.
 - Looser simulator settings were tried on 10 us and 70 us runs of the whole loop (reltol 1e-3, a largest step of 3, 10 or 30 ns, trtol 7 for the XSPICE run through ``set xtrtol``, xmu 0.3 and 0.4, gear, KLU). Every setting that was more than 20 % faster stopped with 'Timestep too small' at some corner before 70 us, with Newton failing down to a 1e-21 s step and no node named, so the benches keep trapezoidal integration with reltol = 1e-4 and 1 ns steps.
-- The supply bench steps VDDA from 1.1 to 1.3 V in 5 us. In run E the frequency first rises by about 1 %, then falls by up to 7 % for about 15 us, and is still moving by 0.04 to 0.2 % between the windows that end 40 us after the step, so the bench makes no figure at any of the nine points. The 4 us windows just before the step and at the end of the run differ by about 0.16 % at typical and 27 C, a figure that the settling check does not accept. The cause of the large dip is not found yet, and the bench was shortened in the same change that made the loop faster, which left too little time after the step.
+- The supply bench steps VDDA from 1.1 to 1.3 V in 5 us. In run E the frequency first rises by about 1 %, then falls by up to 7 % for about 15 us, and is still moving by 0.04 to 0.2 % between the windows that end 40 us after the step, so the bench makes a figure at one of the nine points only (0.111 % at fast_hot and 27 C). The 4 us windows just before the step and at the end of the run differ by about 0.16 % at typical and 27 C, a figure that the settling check does not accept. The cause of the large dip is not found yet, and the bench was shortened in the same change that made the loop faster, which left too little time after the step.

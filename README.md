@@ -31,7 +31,7 @@ Run E is the whole `.ci/run` (build, pytest, `signoff run signoff/ribflo.toml`) 
 | mismatch_sigma (at most 0.8 %) | 0.30 % over 20 samples | typical | met | E |
 | frequency_trimmed (at most 0.5 %) | 0.202 % (code 61), 0.186 % (code 21), 0.199 % (code 116) | typical, slow_cold, fast_hot | met | F |
 | drift (at most 0.5 %) | 0.166 %, 0.281 %, 0.076 % | typical, slow_cold, fast_hot | met | F |
-| supply_change (at most 0.4 %) | no figure at any of the nine points: the loop is still settling 40 us after the supply step | every point | missed, pending | E |
+| supply_change (at most 0.4 %) | 0.111 % at fast_hot and 27 C; no figure at the other eight points, where the loop is still settling 40 us after the supply step | every point | missed, pending | E |
 | ready_time (at most 100 us) | mid code 49.9, 69.2 and 36.0 us; trimmed code 49.5 us (code 61), 62.7 us (code 20) and 43.0 us (code 117) | typical, slow_cold, fast_hot | met | E |
 | ready_accuracy (at most 0.5 %) | mid code 0.004, 0.004 and 0.001 %; trimmed code 0.005, 0.044 and 0.0001 % | typical, slow_cold, fast_hot | met | E |
 | powerdown_current (at most 50 nA) | 4.44, 1.80 and 15.29 nA at 80 C | typical, slow_cold, fast_hot | met | E |
