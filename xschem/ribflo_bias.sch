@@ -181,7 +181,7 @@ C {lab_pin.sym} 1320 -110 0 1 {name=l51 sig_type=std_logic lab=IOTA}
 C {lab_pin.sym} 1280 -80 0 0 {name=l52 sig_type=std_logic lab=VGN}
 C {lab_pin.sym} 1320 -50 0 1 {name=l53 sig_type=std_logic lab=SO}
 C {lab_pin.sym} 1320 -80 0 1 {name=l54 sig_type=std_logic lab=VSS}
-T {6 units, 0.38 uA, sets OTA slew} 1350 -40 0 0 0.2 0.2 {layer=8}
+T {6 units, 0.37 uA, sets OTA slew} 1350 -40 0 0 0.2 0.2 {layer=8}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1300 120 0 0 {name=MNSO
 l=0.13u
 w=0.3u
