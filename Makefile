@@ -3,8 +3,12 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(patsubst %,build/xschem/%.spice,$(CELLS))
 CORNER   ?= typical
 CONFIG   := signoff/ribflo.toml
+CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+LAYOUTS  :=
+MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
 
-.PHONY: all setup netlist rtl locked test signoff pending clean
+.PHONY: all setup netlist rtl locked test signoff pending crossings cpu layout-plots clean
 
 all: netlist rtl
 
@@ -26,6 +30,9 @@ build/rtl/ribflo_seq.vvp: rtl/ribflo_seq.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
 
+# LAYOUT
+-include $(wildcard layout/*.mk)
+
 # MAIN FIGURES
 locked: all
 	signoff sim $(CONFIG) locked --corner typical --samples 0
@@ -39,8 +46,27 @@ test: all
 	python3 -m pytest -q tests
 	$(MAKE) signoff
 
-signoff: all
-	signoff run $(CONFIG); status=$$?; $(MAKE) --no-print-directory pending; exit $$status
+# Drawn blocks first, since their runs are short. Each configuration's CPU time is logged.
+signoff: all $(LAYOUTS)
+	@mkdir -p build/cpu; status=0; \
+	for config in $(filter-out $(CONFIG),$(CONFIGS)) $(CONFIG); do \
+	  name=$$(basename $$config .toml); \
+	  /usr/bin/time -f "%U %S" -o build/cpu/$$name.time signoff run $$config || status=1; \
+	done; \
+	$(MAKE) --no-print-directory pending cpu; exit $$status
+
+cpu:
+	@python3 tools/cpu_table.py build/cpu build/signoff
+
+# LAYOUT PICTURES FOR THE DOCS
+layout-plots: $(LAYOUTS)
+	for gds in $(LAYOUTS); do \
+	  klayout -zz -r tools/layout_plot.py -rd gds=$$gds -rd png=doc/plots/$$(basename $$gds .gds)_layout.png; \
+	done
+
+# RANGE CROSSINGS, OUTSIDE CI
+crossings: all
+	tools/crossings
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending

@@ -3,7 +3,7 @@
 .param vstart={supply_sweep ? vdd_min : vdd} vfinal={supply_sweep ? vdd_max : vdd} supply_start={vstart}
 .param b0=0 b1=0 b2=0 b3=0 b4=0 b5=0 b6=1 step_bit3=0 tstep=1
 .param pd_before=0 pd_after=0 tpd=1
-.param vn_preset=0.28 vctrl_preset=0.45
+.param vn_preset=0.281 vctrl_preset=0.425
 
 xdut vdda vdda 0 pd trim0 trim1 trim2 trim3 trim4 trim5 trim6 clk_out ready ribflo
 cload clk_out 0 50f

@@ -8,8 +8,8 @@
 * transient: it stops at the chosen CLK instants and raises PD through vpd_hold.
 .control
 save v(xdut.clk) v(clk_out) v(ready) i(vdda) v(vdda)
-stop when time > 12u
-tran 1n 52u
+stop when time > 3u
+tran 1n 38u
 
 * ENTRY WHILE CLK IS HIGH
 let vhigh = v(vdda)[length(v(vdda)) - 1]
@@ -31,7 +31,7 @@ resume
 alter vpd_hold dc = 0
 
 * ENTRY WHILE CLK IS LOW
-let restart = time[length(time) - 1] + 8u
+let restart = time[length(time) - 1] + 3u
 delete all
 stop when time > $&restart
 resume

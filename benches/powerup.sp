@@ -7,7 +7,7 @@
 save v(xdut.rst_n) v(ready) v(clk_out) v(vdda)
 alterparam supply_start = 0
 reset
-tran 1n 40u
+tran 1n 34u
 let half = v(vdda)[length(v(vdda)) - 1]/2
 meas tran rst_rise when v(xdut.rst_n)=$&half rise=1
 let start_us = (rst_rise - 10u)*1e6

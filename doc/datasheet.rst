@@ -34,12 +34,12 @@ Ports
      - 4 MHz clock for a 50 fF load, low until READY
    * - READY
      - output
-     - asserted 160 VCO cycles after RST_N rises inside the macro
+     - asserted 120 VCO cycles after RST_N rises inside the macro
 
 Operation
 ---------
 
-After PD falls, the bias starts and releases its internal reset RST_N after a delay (7.0 us at typical, 15.3 us at slow_cold and 1.1 us at fast_hot after a 10 us supply ramp, bias block bench). The VCO starts at its offset frequency (1.5 to 2.3 MHz over the corners, VCO block bench), and the loop pulls it up to lock. The sequencer counts 160 VCO cycles from the release of RST_N and then asserts READY, and the output gate passes CLK from its next rising edge.
+After PD falls, the bias starts and releases its internal reset RST_N after a delay (7.0 us at typical, 15.3 us at slow_cold and 1.1 us at fast_hot after a 10 us supply ramp, bias block bench). The VCO starts at its offset frequency (1.5 to 2.3 MHz over the corners, VCO block bench), and the loop pulls it up to lock. The sequencer counts 120 VCO cycles from the release of RST_N and then asserts READY, and the output gate passes CLK from its next rising edge.
 
 The trim code is chosen at 27 C from one measurement at code 64. The capacitor weights are measured by the reference network bench at typical (TRIM0 to TRIM6: 1.697, 3.410, 6.868, 13.746, 27.491, 55.020 and 110.050 fF on 298.35 fF at code 0). The largest step is 0.58 % and every code is monotonic at the three corners.
 

@@ -44,4 +44,111 @@ Whole loop
 - The loop was slow and slew-limited. The OTA moved C_F at about 9 mV/us at slow_cold, and the crossover was about 1.3e5 rad/s at typical. IOTA was doubled to 0.38 uA (OTA gm 2.1 to 3.9 uS at typical), and the C_VN capacitor was halved to 5 pF, so that the second pole rises with the crossover. From the preset the locked bench of run E at typical is within 0.1 % of its final frequency from 15 us on, and its 5 us windows agree within 0.01 % from 30 us on. The larger charge-sharing term e lowered the mid-code frequency at typical from 4.017 to 3.956 MHz.
 - A settled run still moved by up to 0.07 % between about 20 and 50 us after the release. The reset-delay node D of the bias kept charging towards VDDA long after RST_N had risen, and its quarter-unit charging current stopped only when D reached the rail (about 40 us at slow_cold). That step in the bias load moved VP and the OTA offset. A weak PMOS keeper, gated by the first inverter's output, now pulls D to the rail as soon as RST_N is released, so the step comes at the release, where the loop is still acquiring.
 - Looser simulator settings were tried on 10 us and 70 us runs of the whole loop (reltol 1e-3, a largest step of 3, 10 or 30 ns, trtol 7 for the XSPICE run through ``set xtrtol``, xmu 0.3 and 0.4, gear, KLU). Every setting that was more than 20 % faster stopped with 'Timestep too small' at some corner before 70 us, with Newton failing down to a 1e-21 s step and no node named, so the benches keep trapezoidal integration with reltol = 1e-4 and 1 ns steps.
-- The supply bench steps VDDA from 1.1 to 1.3 V in 5 us. In run E the frequency first rises by about 1 %, then falls by up to 7 % for about 15 us, and is still moving by 0.04 to 0.2 % between the windows that end 40 us after the step, so the bench makes a figure at one of the nine points only (0.111 % at fast_hot and 27 C). The 4 us windows just before the step and at the end of the run differ by about 0.16 % at typical and 27 C, a figure that the settling check does not accept. The cause of the large dip is not found yet, and the bench was shortened in the same change that made the loop faster, which left too little time after the step.
+- The supply bench stepped VDDA from 1.1 to 1.3 V in 5 us, and the frequency first rose by about 1 %, then fell by up to 7 % and was still moving 40 us later at eight of the nine points. The cause is the ring: its swing follows VDDA, so at a fixed VCTRL the frequency falls as the supply rises. The VCO block bench needs 37 mV more VCTRL for 4 MHz at 1.3 V than at 1.1 V at typical (0.412 against 0.449 V), 11 mV at slow_cold and 31 mV at fast_hot, which is 6 to 8 % of frequency at its K_V/f of 1.8 to 2.3 per volt. The loop then has to integrate that error away, and its slow, lightly damped approach takes well over 40 us to come within 0.02 %. The row is the static change of the locked frequency, so the supply bench now makes two preset runs, one at each supply, side by side.
+
+Sign-off time and presets
+-------------------------
+
+- A whole run of the first loop cost about 800 CPU minutes, and a 58 us locked run about 10. Most of a preset run was spent before the loop did anything. The presets held PD high until 1 ns, so the bias started from power-down in every run (7 us at typical, 16 us at slow_cold), and READY came 160 VCO cycles after that. The presets now keep PD low from the start, guide the bias core to its own operating point with a nodeset, and start the reset-delay node D at 0.4 VDDA, so RST_N resets the sequencer at t = 0 and rises about 1 us later. A bias alone started from its nodeset holds IREF within 0.1 % from 5 us on.
+- VP follows the PTAT bias (0.216 V at slow_cold, 0.280 V at typical, 0.369 V at fast_hot), so one VN preset of 0.28 V was 30 % off at slow_cold. The project's commands take VN, VCTRL and the bias nodesets from a table per corner (read from whole-loop runs), scale VN with absolute temperature, move VCTRL by 1 mV per kelvin and by the VCO bench's VCTRL against supply, and carry the end state of one trim point into the next through the VCO's K_V/f.
+- Even from an exact VCTRL the loop starts about 0.7 % off and rings back with a period near 20 us, because the OTA's response to the VN ripple settles at the same time. Two 4 us windows agree within 0.02 % from about 20 us on at typical and fast_hot, and later at slow_cold and at 1.1 V. This sets the length of every preset bench.
+- ngspice holds trtol at 1 when XSPICE code models are present. With trtol 7 (set xtrtol=7) and reltol 1e-3 a 12 us run needed 47 % of the Newton iterations of the careful settings, but four of six preset runs stopped with 'Timestep too small' within 2 to 21 us, each time on the step after CLK jumped from 0 to about 0.4 V. The same deck passed that instant with the sequencer and its bridges taken out, with reltol 1e-4, or with trtol 1, so the stall needs the co-simulator and the large analog step together. The commands now run reltol 1e-3 with trtol 1 (69 % of the iterations) and fall back to reltol 1e-4, and the locked, supply and step benches became commands so that they get the same fallback.
+- N_READY went from 160 to 120. In the slowest wake (slow_cold, trimmed to code 20, first loop) RST_N rose at 16 us, the OTA slewed VCTRL at 16 mV/us to 0.60 V, and the frequency was within 0.5 % from 47.5 us and within 0.25 % from 48.5 us on. About 92 cycles had passed by then.
+
+Loop speed
+----------
+
+- The loop is overdamped and slow at slow_cold (K_V/f of 1.2 per volt near lock, VP of 0.216 V) and lightly damped at fast_hot. Doubling IOTA (MNOTA 6 to 12 units) was tried first. At fast_hot a trim step then overshot by about 17 %, and the locked frequency rose by about 4 % at every corner (3.956 to 4.114 MHz at typical) with VN equal to VP within 0.1 mV. The lock therefore depends on how the OTA answers the VN ripple, not only on its DC offset. The change was taken back.
+
+OTA output headroom
+-------------------
+
+At fast_hot the loop locks the trimmed part at VCTRL = 0.29 V, and the OTA gain there was 37.4 dB against the 66 dB of ota_gain. The cascode gate came from a 0.15/10 um diode in strong inversion, which put the folding node FB near 0.37 V, so the NMOS cascode needed about 0.53 V on OUT. Lowering VCN alone gave 45.7 dB, because the 3/60 um sink stack is strongly inverted at its current and needs about 0.3 V.
+
+Sinks with a lower saturation voltage were not enough on their own.
+
+- At 80 C an NMOS reaches a gm/gds of only 35 to 45 at VDS = 0.15 V, even with L = 10 um.
+- A weak-inversion sink stack gives 5 to 15 MOhm at 0.35 uA and VDS = 0.15 to 0.2 V.
+- A plain cascode therefore reaches about 57 dB at OUT = 0.29 V, however the 0.29 V is shared between sink and cascode.
+
+We now regulate both cascodes (gain boosting) and use sinks in weak inversion.
+
+- Each side has a PMOS pair on a 3-unit tail. MRD (1/4 um) has its gate at VSS and MRB (5/2 um) has its gate on the folding node, and MRB drives the cascode gate against an NMOS sink of half the tail current. The W/L ratio of 10 holds FA and FB at 0.138 V (typical), 0.126 V (slow_cold) and 0.148 V (fast_hot), and the PMOS thresholds cancel.
+- Each sink is a stack of six 28/5 um units (840 um2 per side, two fingers each), interleaved as before. The replica MBN and the VCP mirror MNCP (5/5 um) keep the sink density.
+- The VCN branch (MPC, MNCN, MNCD) is gone, and its six bias units feed the two booster tails.
+- MNCP gets a series switch gated by PDB, because the wider device leaked 1.5 nA into VCP in power-down at typical.
+
+Gain against OUT, extracted layout, ota_gain testbench at the corner supply (schematic before the change in brackets):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 0.25 V
+     - 0.30 V
+     - 0.45 V
+     - 0.60 V
+     - 0.65 V
+   * - typical
+     - 88.5 dB (43.8)
+     - 90.9 dB (48.8)
+     - 87.9 dB (76.6)
+     - 82.7 dB (75.6)
+     - 80.6 dB (74.9)
+   * - slow_cold
+     - 95.8 dB (48.0)
+     - 95.3 dB (55.2)
+     - 93.4 dB (79.3)
+     - 90.1 dB (79.5)
+     - 88.5 dB (79.5)
+   * - fast_hot
+     - 72.9 dB (29.3)
+     - 80.5 dB (39.5)
+     - 77.1 dB (56.1)
+     - 70.9 dB (65.9)
+     - 68.6 dB (64.6)
+
+At the locked points sign-off reads 88.6 dB (typical), 90.1 dB (slow_cold) and 79.9 dB (fast_hot). Above 0.55 V at fast_hot the gain is set by the gate tunnelling of the VCO input in the testbench (2 um2 of NMOS gate). Without that load it is 86.6 dB at 0.65 V.
+
+Systematic input offset stays within 0.07 mV for OUT from 0.25 to 0.65 V and supplies from 1.1 to 1.3 V at every corner (up to 1.0 mV at 0.25 V before). The supply current is 1.55 uA at typical (1.59 uA before).
+
+Matching is estimated from the kit's Pelgrom figures (3.9 mV um for NMOS, 2.2 mV um for PMOS), with the input-referred sensitivity taken from a 1 mV threshold step in simulation. One millivolt of offset moves f by 0.33 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - sigma of the VT difference
+     - Input mV per mV
+     - Frequency sigma
+   * - input pair, 400 um2 per side
+     - 0.156 mV
+     - 1
+     - 0.05 %
+   * - sinks before, 180 um2 per side
+     - 0.41 mV
+     - 0.66
+     - 0.09 %
+   * - sinks now, 840 um2 per side
+     - 0.19 mV
+     - 1.55
+     - 0.10 %
+   * - PMOS load, 20 um2 per side
+     - 0.70 mV
+     - 0.36
+     - 0.08 %
+   * - boosters, MRB and MRD
+     - 1.8 mV
+     - 0.024
+     - 0.01 %
+
+The sinks now work in weak inversion, so their gm is 1.55 times that of the input pair, and the larger gate area keeps their share near the 0.10 % budget line.
+
+Two costs remain. The wider sinks leak more in power-down, so the OTA draws 11 nA at fast_hot (3.8 nA before) and 0.66 nA at typical (0.18 nA before). Because the tiers are now taller than the filter capacitor, the drawn area grew from about 9,100 to 13,660 um2.
+
+Reference network layout
+------------------------
+
+- The two C_S arrays and their trim bits are drawn as one array of the trim unit (cap_cmim 1.14 by 1.23 um), so the fixed part of each C_S became 46 units. The drawn wiring on S1, S2 and the bit nodes came out near 180 fF on each side, about 45 % of C_S, where the schematic had a 5 fF estimate. The schematic alone now gives 227 fF at code 64, against 406.9 fF extracted (408.4 fF in the first schematic), so every whole-loop bench simulates the extracted network.
+- The bits do not pick up wiring in proportion to their units. The ground and S1 coupling on each bit node does not scale with its unit count, and coupling between the plates of bits 1, 2 and 3 makes C(31) - C(0) about 6 fF less than the sum of the single-bit weights. The largest step between neighbouring codes is 2.49 % at typical (31 to 32), 2.53 % at slow_cold and 2.55 % at fast_hot, against the 1.0 % of refnet_trim_step, and the fitted TRIM1 weight (1.83 fF) is below TRIM0 (2.13 fF). Short channels shared between array and switch rows, wider gaps where the side or the bit changes, Metal5 VSS fences beside every column and longer CB0 and CB1 brought the largest step from 9.9 to 2.49 %. Meeting 1 % needs an array in which every bit node carries the same wiring for each of its units.
+- Magic's 1.14 um cap_cmim has no Vmim cut, 0.15 um devices with topc 0 break M1.b and V1.b, a via square that rounds to 0.195 um loses its cut, TopVia1 does not stack on Via4, and the ntap and ptap types extract as pnpMPA. The layout script and layout/gds_layers.py work around each.

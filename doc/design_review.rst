@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed by reading and arithmetic before design work started, and the findings below were folded into it. A second reading of the plan added R1. Each line gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A run named here is a ``signoff run`` or ``signoff sim`` bench on the schematic, or a block bench under ``benches/blocks`` (``make bench-NAME``). Where the covering run is not built yet, the line says so and the item stands in signoff/pending.
+The plan was reviewed by reading and arithmetic before design work started, and the findings below were folded into it. A second reading of the plan added R1, and the review of the first whole circuit added R2 to R7. Each line gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A run named here is a ``signoff run`` or ``signoff sim`` bench on the schematic, or a block bench under ``benches/blocks`` (``make bench-NAME``). Where the covering run is not built yet, the line says so and the item stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -71,9 +71,40 @@ The plan was reviewed by reading and arithmetic before design work started, and 
      - The drawn blocks' configurations have no locked limits.
      - medium
      - Each drawn block gets its own locked limits file when it is drawn.
-     - Not built yet (layouts pending).
+     - signoff/ribflo_ota.toml and signoff/ribflo_refnet.toml include unchanged copies of the two locked files, and the CI run judges both.
    * - R1
      - READY follows a fixed cycle count, so a part trimmed up from a slow corner counts faster and asserts READY earlier than the wake bench at mid code shows.
      - medium
      - The case held for the first loop (slow_cold trimmed to code 23: READY at 90.8 us, 0.81 % from settled). The loop is now faster and the bias settles at once, and the wake bench runs both the mid code and the code that trims the corner to 4 MHz, holding the worse of the two to both limits. N_READY = 160 was chosen from the six runs of run W: the slowest case, slow_cold trimmed to code 20, is within 0.5 % of its settled frequency from about 50 us after release, and with N_READY = 160 run E has READY there at 62.7 us with the frequency 0.044 % from settled.
      - Bench wake at every corner, both codes.
+   * - R2
+     - The whole sign-off run of the first circuit cost about 800 CPU minutes, and CI took 6,992 of its 7,200 s on eight cores. A two-core machine cannot finish it.
+     - high
+     - Presets keep PD low, start the bias at its operating point and release RST_N after about 1 us, carry each trim point's end state into the next, and have VN and VCTRL per corner. The locked, supply and step benches are commands with a fallback from loose to careful simulator settings. The runs are cut to what their settling needs, N_READY is 120, and the supply, hot and cold trim runs go side by side. The run still exceeds 240 CPU minutes (signoff/pending, ci-time).
+     - The CI run, with the CPU minutes of each configuration and command bench in the README.
+   * - R3
+     - supply_change missed at eight of nine points, because the bench stepped VDDA and the loop was still recovering from a 7 % dip 40 us later.
+     - high
+     - The ring's swing follows VDDA, so the loop must move VCTRL by 11 to 37 mV (design notes, Whole loop). The row is the static change, measured as two preset runs, one at each supply.
+     - Bench supply at every corner and temperature.
+   * - R4
+     - loop_stability gave no figure at slow_cold, where the overdamped approach was still 0.030 % from settled 40 us after the step.
+     - medium
+     - Doubling IOTA raised the crossover but overshot 17 % at fast_hot and moved the locked frequency by 4 %, so it was taken back (design notes, Loop speed). The step bench now waits for the preset to settle and gives the corner's own settling time after the step (38 us at slow_cold). No block bench shows the phase margin yet.
+     - Bench step at every corner.
+   * - R5
+     - The trim table was typed in from a schematic bench at typical.
+     - medium
+     - ribflo/trim_table.py is written by make trim-table from benches/refnet_step.sp on the extracted reference network at typical. The drawn array is not monotonic (signoff/pending, trim-monotonic and ribflo_refnet:spec:refnet_trim_step).
+     - make trim-table; tests/test_trim_table.py; bench trim.
+   * - R6
+     - At fast_hot the trimmed loop locks at VCTRL = 0.29 V, where the OTA gain was 37 dB against the 66 dB of ota_gain.
+     - high
+     - Gain-boosted NMOS cascodes and weak-inversion sinks (design notes, OTA output headroom): 79.9 dB there, extracted.
+     - signoff/ribflo_ota.toml, bench ota at three corners.
+   * - R7
+     - The block benches had not been run at the crossings of the ranges (slow and cold at 1.3 V, fast and hot at 1.1 V, passives against transistors).
+     - medium
+     - tools/crossings runs them (make crossings). Results are in the design notes, section Range crossings, where present.
+     - make crossings, outside CI.
+

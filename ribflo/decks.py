@@ -1,43 +1,166 @@
 """Decks that the project's own commands write around the RIBFLO macro."""
 
+import math
 import os
 import sys
 from pathlib import Path
 
 from .freq import MeasureError
 
-OPTIONS = ".options reltol=1e-4 rshunt=1e12"
+# The sequencer's co-simulation makes ngspice hold trtol at 1. Raising it to 7 (set xtrtol)
+# halved the time points but stalled at a CLK edge in one run of two, and only with the
+# co-simulator in the deck, so the loose settings keep trtol at 1.
+OPTIONS = ".options reltol=1e-3 rshunt=1e12"
+CAREFUL_OPTIONS = ".options reltol=1e-4 rshunt=1e12"
+
+# LOCKED PRESETS
+# Loop nodes at lock for the mid code at each corner's own supply and temperature, read from
+# whole-loop runs. VN sits at VP, which tracks the PTAT bias. A preset only shortens settling:
+# every figure is taken after the loop has settled from it.
+PRESETS = {
+    "typical":   {"vn": 0.2806, "vctrl": 0.4248, "vgn": 0.18, "vgp": 0.78},
+    "slow_cold": {"vn": 0.2157, "vctrl": 0.5002, "vgn": 0.24, "vgp": 0.67},
+    "fast_hot":  {"vn": 0.3691, "vctrl": 0.4049, "vgn": 0.12, "vgp": 0.99},
+}
+CORNERS = {"typical": (27, 1.2), "slow_cold": (-20, 1.1), "fast_hot": (80, 1.3)}
+
+# The ring's swing follows VDDA, so lock needs a higher VCTRL at a higher supply (VCO bench,
+# VCTRL for 4 MHz at 1.1 and 1.3 V).
+VCTRL_PER_VOLT = {"typical": 0.185, "slow_cold": 0.055, "fast_hot": 0.155}
+
+# Lock needs about 1 mV less VCTRL for each kelvin (slow_cold's mid code at -20 and 27 C), and
+# K_V/f of the VCO bench converts a wanted frequency change into VCTRL.
+VCTRL_PER_KELVIN = -1.0e-3
+KV_PER_VOLT = {"typical": 2.1, "slow_cold": 1.85, "fast_hot": 2.1}
+# Settling from a preset to two 4 us windows that agree within 0.02 %. The loop is
+# overdamped and slowest at slow_cold.
+SETTLE = {"typical": 26e-6, "slow_cold": 38e-6, "fast_hot": 26e-6}
+RESET_FRACTION = 0.4    # reset-delay node D of the bias, as a share of VDDA
+
+
+def settle_time(corner):
+    try:
+        return SETTLE[corner]
+    except KeyError:
+        raise MeasureError(f"no settling time for corner {corner}")
+
+
+def preset(corner, temp, vdd=None):
+    """Loop preset of a corner at another temperature and supply, with VN scaled as the PTAT bias scales VP."""
+    try:
+        values = dict(PRESETS[corner])
+        corner_temp, corner_vdd = CORNERS[corner]
+    except KeyError:
+        raise MeasureError(f"no preset for corner {corner}")
+    values["vn"] *= (temp + 273.15) / (corner_temp + 273.15)
+    values["vctrl"] += VCTRL_PER_KELVIN * (temp - corner_temp)
+    if vdd is not None:
+        values["vctrl"] += VCTRL_PER_VOLT[corner] * (vdd - corner_vdd)
+    return values
+
+
+def preset_lines(values, vdd):
+    """Initial conditions near lock, with PD low from the start.
+
+    The bias core is only guided to its own operating point (.nodeset), so that it starts
+    there exactly. The reset-delay node starts below the inverter threshold, so RST_N is low at
+    t = 0 and resets the sequencer, then rises within a few microseconds.
+    """
+    return "\n".join([
+        f".nodeset v(xdut.xbias.vgn)={values['vgn']} v(xdut.xbias.vgp)={values['vgp']}",
+        f".ic v(xdut.vn)={values['vn']:.4f} v(xdut.vctrl)={values['vctrl']:.4f}",
+        f".ic v(xdut.xbias.d)={RESET_FRACTION * vdd:.4f}",
+        f".ic v(xdut.xvco.n1)=0 v(xdut.xvco.n2)={vdd} v(xdut.xvco.n3)=0 "
+        f"v(xdut.xvco.n4)={vdd} v(xdut.xvco.n5)=0",
+    ])
 
 
 def context():
-    """Project root, sign-off header and netlist of this run, and its folder."""
+    """Project root, sign-off header and netlist of this run, its folder, corner and supply."""
     try:
-        return (Path.cwd(), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
-                Path(os.environ["SIGNOFF_DIR"]))
+        return {"root": Path.cwd(),
+                "header": os.environ["SIGNOFF_HEADER"],
+                "netlist": os.environ["SIGNOFF_NETLIST"],
+                "folder": Path(os.environ["SIGNOFF_DIR"]),
+                "corner": os.environ["SIGNOFF_CORNER"],
+                "temp": float(os.environ["SIGNOFF_TEMP"]),
+                "vdd": float(os.environ["SIGNOFF_VDD"])}
     except KeyError as missing:
         raise MeasureError(f"{missing} is not set")
+    except ValueError as error:
+        raise MeasureError(f"unreadable corner setting: {error}")
 
 
-def macro_deck(title, root, header, netlist, temp, code, body, preset=True):
-    """A deck with the macro at a temperature and trim code; body holds the control lines."""
+def supply_range():
+    """The specification's supply range, from the corner's parameters."""
+    found = {}
+    for name in ("vdd_min", "vdd_max"):
+        value = os.environ.get(f"SIGNOFF_{name.upper()}", os.environ.get(f"SIGNOFF_{name}"))
+        if value is None:
+            raise MeasureError(f"SIGNOFF_{name.upper()} is not set")
+        found[name] = float(value)
+    return found
+
+
+def macro_deck(title, run, code, body, temp=None, vdd=None, start="preset", params=None,
+               careful=False):
+    """A deck with the macro at a temperature, supply and trim code; body holds the control lines.
+
+    start is "preset" for the corner's preset, a dict of loop node values, or None for a run
+    from power-down.
+    """
+    root = run["root"]
+    vdd = run["vdd"] if vdd is None else vdd
+    temp = run["temp"] if temp is None else temp
     macro = (Path(root) / "spice" / "ribflo.spice").read_text().replace("$ROOT", str(root))
-    bits = "\n".join(f"alterparam b{bit} = {code >> bit & 1}" for bit in range(7))
-    preset_line = f".include {root}/benches/preset.inc" if preset else ""
+    changes = {f"b{bit}": code >> bit & 1 for bit in range(7)}
+    changes.update(params or {})
+    alter = "\n".join(f"alterparam {name} = {value}" for name, value in changes.items())
+    if start == "preset":
+        start = preset(run["corner"], temp, vdd)
+    initial = preset_lines(start, vdd) if start else ""
     return f"""* {title}
-.include {header}
-.include {netlist}
+.include {run['header']}
+.include {run['netlist']}
 .temp {temp}
+.param vdd={vdd}
 {macro}
 .include {root}/benches/macro.inc
-{OPTIONS}
-{preset_line}
+{CAREFUL_OPTIONS if careful else OPTIONS}
+{initial}
 
 .control
-{bits}
+{alter}
+reset
 {body}
 .endc
 .end
 """
+
+
+def end_state_lines(stop, span=1e-6):
+    """Control lines that print the mean loop nodes over the last span of a run."""
+    start = (stop - span) * 1e6
+    return "\n".join(
+        [f"meas tran {name}_end avg v(xdut.{name}) from={start:g}u to={stop * 1e6:g}u" for name in ("vn", "vctrl")]
+        + [f'echo "{name}_end = $&{name}_end"' for name in ("vn", "vctrl")])
+
+
+def end_state(folder, corner):
+    """The loop nodes that a run ended at, as a preset for the next run at the same corner."""
+    values = dict(PRESETS[corner])
+    log = (Path(folder) / "run.log").read_text(errors="replace")
+    for name in ("vn", "vctrl"):
+        found = [line for line in log.splitlines() if line.startswith(f"{name}_end = ")]
+        if not found:
+            raise MeasureError(f"no {name}_end in {Path(folder) / 'run.log'}")
+        values[name] = float(found[-1].split("=")[1])
+    return values
+
+
+def retuned(state, corner, ratio):
+    """A loop state carried to a frequency ratio times higher, through the VCO's K_V/f."""
+    return dict(state, vctrl=state["vctrl"] + math.log(ratio) / KV_PER_VOLT[corner])
 
 
 def fail(error):

@@ -7,7 +7,7 @@ import sys
 import numpy as np
 
 AGREEMENT = 2e-4        # successive windows must agree within 0.02 %
-MIN_CYCLES = 8          # whole cycles a window must hold
+MIN_CYCLES = 5          # whole cycles a window must hold, so a 4 us window still reads the VCO's 1.5 MHz offset
 
 
 class MeasureError(Exception):

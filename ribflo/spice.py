@@ -1,6 +1,7 @@
 """Runs an ngspice deck in a folder of its own, with one thread and the kit's compiled models."""
 
 import os
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -17,13 +18,20 @@ def spiceinit():
     return "\n".join(lines) + "\n"
 
 
-# Print steps of the transient, tried in turn. A time point where the SG13G2 models stop
-# converging ('Timestep too small') has been passed at another step pattern.
-STEPS = ("1n", "0.7n", "1.4n")
+# Attempts in turn: print step and whether to use the careful settings. A time point where
+# the SG13G2 models stop converging ('Timestep too small') has been passed at another step
+# pattern, and the careful settings (reltol 1e-4, XSPICE's trtol) stall least.
+ATTEMPTS = (("1n", False), ("0.7n", False), ("1n", True), ("0.7n", True))
 
 
 class Stalled(MeasureError):
     pass
+
+
+def cpu_minutes():
+    """CPU time of every simulator run that this process has waited for, in minutes."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (usage.ru_utime + usage.ru_stime) / 60
 
 
 def run(folder, deck):
@@ -47,11 +55,11 @@ def run(folder, deck):
 
 
 def run_stepped(folder, make_deck):
-    """Runs the deck that make_deck writes for each print step in turn, and returns the folder that converged."""
-    for attempt, step in enumerate(STEPS):
+    """Runs the deck that make_deck(step, careful) writes for each attempt in turn, and returns the folder that converged."""
+    for attempt, (step, careful) in enumerate(ATTEMPTS):
         try:
-            run(Path(folder) / f"step{attempt}", make_deck(step))
+            run(Path(folder) / f"step{attempt}", make_deck(step, careful))
             return Path(folder) / f"step{attempt}"
         except Stalled as error:
-            print(f"note: {error}; trying the next print step", file=sys.stderr)
-    raise MeasureError(f"ngspice stopped converging at every print step {', '.join(STEPS)} in {folder}")
+            print(f"note: {error}; trying the next attempt", file=sys.stderr)
+    raise MeasureError(f"ngspice stopped converging at every attempt in {folder}")

@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 
 module ribflo_seq #(
-  parameter int N_READY = 160           // VCO cycles from reset release to ready
+  parameter int N_READY = 120           // VCO cycles from reset release to ready
 ) (
   input  logic clk,
   input  logic rst_n,

@@ -4,7 +4,7 @@ import pytest
 from ribflo import wake
 from ribflo.freq import MeasureError
 
-from test_post import square, write_columns
+from test_loop import square, write_columns
 
 
 def test_figures_known_wake(tmp_path):
