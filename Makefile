@@ -34,7 +34,7 @@ build/rtl/ribflo_seq.vvp: rtl/ribflo_seq.sv
 -include $(wildcard layout/*.mk)
 
 # MAIN FIGURES
-locked: all
+locked: all $(LAYOUTS)
 	signoff sim $(CONFIG) locked --corner typical --samples 0
 
 # BLOCK BENCHES

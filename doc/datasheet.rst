@@ -3,7 +3,7 @@ RIBFLO datasheet
 
 RIBFLO is a 4 MHz wake-up timer macro on IHP SG13G2 (sg13_lv devices, 1.1 to 1.3 V, -20 to 80 C). A frequency-locked loop sets the VCO so that two antiphase switched capacitors match a 300 kOhm rppd and rhigh resistor. A 7-bit static trim of the capacitors is set once at 27 C. After power-down is released, the output stays low until a fixed count of VCO cycles has passed, and then runs with whole pulses only.
 
-Every figure below comes from the schematic (xschem netlists with junction areas and estimated wire loads, no extraction). The whole-macro figures are from the sign-off benches named in the README, and the block figures from the block benches under ``benches/blocks`` at the corner given. Nothing here comes from a layout, because none is drawn yet, and nothing comes from the model, which is not built yet.
+The OTA and the reference network are drawn, and the whole-macro figures of the README come from the sign-off benches with both extracted (capacitance only) and the other blocks as schematics. The block figures below come from the block benches under ``benches/blocks`` on the schematics, at the corner given. Nothing here comes from the model, which is not built yet.
 
 Ports
 -----
@@ -62,9 +62,9 @@ Blocks
      - 2.26 uA
      - 3.5 nA
    * - ribflo_ota
-     - folded cascode, 400 um2 PMOS input quad, 10 pF C_F, gm 3.9 uS, gain 77 dB (69 dB at fast_hot)
-     - 1.59 uA
-     - 3.8 nA
+     - folded cascode with gain-boosted NMOS cascodes, 400 um2 PMOS input quad, 10 pF C_F, gm 3.9 uS, gain 88 dB (77 dB at fast_hot) at OUT = 0.55 V
+     - 1.55 uA
+     - 11.1 nA
    * - ribflo_vco
      - five starved stages with an offset current and a degenerated V-to-I, K_V/f 1.8 to 2.3 per volt at 4 MHz
      - 1.21 uA at 4 MHz
@@ -78,7 +78,7 @@ Blocks
      - 0.33 uA at 4 MHz
      - 1.4 nA
 
-The block currents are from each block bench at typical, and the power-down currents from the same benches at fast_hot. The sum of the power-down currents (14.1 nA) is an addition of separate benches, and the powerdown bench of the whole macro is the figure that the specification holds.
+The block currents are from each block bench at typical, and the power-down currents from the same benches at fast_hot. The sum of the power-down currents (21.4 nA) is an addition of separate benches, and the powerdown bench of the whole macro is the figure that the specification holds.
 
 Results of the whole macro
 --------------------------
@@ -93,3 +93,9 @@ The plots in ``doc/plots`` are made by ``tools/plots.py`` from the waveforms of 
 .. image:: plots/locked_settling.png
 
 .. image:: plots/wake.png
+
+The layout pictures are made by ``tools/layout_plot.py`` (``make layout-plots``) from the GDS that ``make layout-ota`` and ``make layout-refnet`` write.
+
+.. image:: plots/ribflo_ota_layout.png
+
+.. image:: plots/ribflo_refnet_layout.png

@@ -50,7 +50,7 @@ Sign-off time and presets
 -------------------------
 
 - A whole run of the first loop cost about 800 CPU minutes, and a 58 us locked run about 10. Most of a preset run was spent before the loop did anything. The presets held PD high until 1 ns, so the bias started from power-down in every run (7 us at typical, 16 us at slow_cold), and READY came 160 VCO cycles after that. The presets now keep PD low from the start, guide the bias core to its own operating point with a nodeset, and start the reset-delay node D at 0.4 VDDA, so RST_N resets the sequencer at t = 0 and rises about 1 us later. A bias alone started from its nodeset holds IREF within 0.1 % from 5 us on.
-- VP follows the PTAT bias (0.216 V at slow_cold, 0.280 V at typical, 0.369 V at fast_hot), so one VN preset of 0.28 V was 30 % off at slow_cold. The project's commands take VN, VCTRL and the bias nodesets from a table per corner (read from whole-loop runs), scale VN with absolute temperature, move VCTRL by 1 mV per kelvin and by the VCO bench's VCTRL against supply, and carry the end state of one trim point into the next through the VCO's K_V/f.
+- VP follows the PTAT bias (0.216 V at slow_cold, 0.280 V at typical, 0.369 V at fast_hot), so one VN preset of 0.28 V was 30 % off at slow_cold. The project's commands take VN, VCTRL and the bias nodesets from a table per corner (read from whole-loop runs), scale VN with absolute temperature, move VCTRL by 0.6 mV per kelvin and by the VCO bench's VCTRL against supply, and carry the end state of one trim point into the next through the VCO's K_V/f.
 - Even from an exact VCTRL the loop starts about 0.7 % off and rings back with a period near 20 us, because the OTA's response to the VN ripple settles at the same time. Two 4 us windows agree within 0.02 % from about 20 us on at typical and fast_hot, and later at slow_cold and at 1.1 V. This sets the length of every preset bench.
 - ngspice holds trtol at 1 when XSPICE code models are present. With trtol 7 (set xtrtol=7) and reltol 1e-3 a 12 us run needed 47 % of the Newton iterations of the careful settings, but four of six preset runs stopped with 'Timestep too small' within 2 to 21 us, each time on the step after CLK jumped from 0 to about 0.4 V. The same deck passed that instant with the sequencer and its bridges taken out, with reltol 1e-4, or with trtol 1, so the stall needs the co-simulator and the large analog step together. The commands now run reltol 1e-3 with trtol 1 (69 % of the iterations) and fall back to reltol 1e-4, and the locked, supply and step benches became commands so that they get the same fallback.
 - N_READY went from 160 to 120. In the slowest wake (slow_cold, trimmed to code 20, first loop) RST_N rose at 16 us, the OTA slewed VCTRL at 16 mV/us to 0.60 V, and the frequency was within 0.5 % from 47.5 us and within 0.25 % from 48.5 us on. About 92 cycles had passed by then.
@@ -152,3 +152,9 @@ Reference network layout
 - The two C_S arrays and their trim bits are drawn as one array of the trim unit (cap_cmim 1.14 by 1.23 um), so the fixed part of each C_S became 46 units. The drawn wiring on S1, S2 and the bit nodes came out near 180 fF on each side, about 45 % of C_S, where the schematic had a 5 fF estimate. The schematic alone now gives 227 fF at code 64, against 406.9 fF extracted (408.4 fF in the first schematic), so every whole-loop bench simulates the extracted network.
 - The bits do not pick up wiring in proportion to their units. The ground and S1 coupling on each bit node does not scale with its unit count, and coupling between the plates of bits 1, 2 and 3 makes C(31) - C(0) about 6 fF less than the sum of the single-bit weights. The largest step between neighbouring codes is 2.49 % at typical (31 to 32), 2.53 % at slow_cold and 2.55 % at fast_hot, against the 1.0 % of refnet_trim_step, and the fitted TRIM1 weight (1.83 fF) is below TRIM0 (2.13 fF). Short channels shared between array and switch rows, wider gaps where the side or the bit changes, Metal5 VSS fences beside every column and longer CB0 and CB1 brought the largest step from 9.9 to 2.49 %. Meeting 1 % needs an array in which every bit node carries the same wiring for each of its units.
 - Magic's 1.14 um cap_cmim has no Vmim cut, 0.15 um devices with topc 0 break M1.b and V1.b, a via square that rounds to 0.195 um loses its cut, TopVia1 does not stack on Via4, and the ntap and ptap types extract as pnpMPA. The layout script and layout/gds_layers.py work around each.
+
+Range crossings
+---------------
+
+- Every block bench was run once at four crossings of the ranges, and the whole loop at two, on the circuit before the drawn blocks and the gain-boosted OTA. The figures and the findings are in the note Range crossings of the ranges. The OTA gain was 69.98 dB at ff and 80 C with 1.1 V, VP reached 0.220 V at ss with bcs passives, and the locked run at ss, -20 C and 1.3 V ended before READY. Switch leakage explains 0.014 % of the 0.230 % fall of frequency from 27 to 80 C at fast_hot, because the VP dummies cancel 90 % of the VN leakage. These runs must be repeated on the present circuit.
+

@@ -18,9 +18,9 @@ CAREFUL_OPTIONS = ".options reltol=1e-4 rshunt=1e12"
 # whole-loop runs. VN sits at VP, which tracks the PTAT bias. A preset only shortens settling:
 # every figure is taken after the loop has settled from it.
 PRESETS = {
-    "typical":   {"vn": 0.2806, "vctrl": 0.4248, "vgn": 0.18, "vgp": 0.78},
+    "typical":   {"vn": 0.2801, "vctrl": 0.4267, "vgn": 0.18, "vgp": 0.78},
     "slow_cold": {"vn": 0.2157, "vctrl": 0.5002, "vgn": 0.24, "vgp": 0.67},
-    "fast_hot":  {"vn": 0.3691, "vctrl": 0.4049, "vgn": 0.12, "vgp": 0.99},
+    "fast_hot":  {"vn": 0.3692, "vctrl": 0.3760, "vgn": 0.12, "vgp": 0.99},
 }
 CORNERS = {"typical": (27, 1.2), "slow_cold": (-20, 1.1), "fast_hot": (80, 1.3)}
 
@@ -28,13 +28,15 @@ CORNERS = {"typical": (27, 1.2), "slow_cold": (-20, 1.1), "fast_hot": (80, 1.3)}
 # VCTRL for 4 MHz at 1.1 and 1.3 V).
 VCTRL_PER_VOLT = {"typical": 0.185, "slow_cold": 0.055, "fast_hot": 0.155}
 
-# Lock needs about 1 mV less VCTRL for each kelvin (slow_cold's mid code at -20 and 27 C), and
+# Lock needs about 0.6 mV less VCTRL for each kelvin (trim points at slow_cold and fast_hot), and
 # K_V/f of the VCO bench converts a wanted frequency change into VCTRL.
-VCTRL_PER_KELVIN = -1.0e-3
+VCTRL_PER_KELVIN = -0.6e-3
 KV_PER_VOLT = {"typical": 2.1, "slow_cold": 1.85, "fast_hot": 2.1}
 # Settling from a preset to two 4 us windows that agree within 0.02 %. The loop is
-# overdamped and slowest at slow_cold.
+# overdamped and slowest at slow_cold. A run from the corner's table preset rather than from
+# another run's end state rings back with a period near 20 us and gets PRESET_EXTRA more.
 SETTLE = {"typical": 26e-6, "slow_cold": 38e-6, "fast_hot": 26e-6}
+PRESET_EXTRA = 8e-6
 RESET_FRACTION = 0.4    # reset-delay node D of the bias, as a share of VDDA
 
 

@@ -14,7 +14,7 @@ SERIES = 4e-6           # windows of the printed settling series
 
 # The locked run ends one window after READY, the others once two windows agree.
 LOCKED_STOP = 37e-6
-SUPPLY_EXTRA = 8e-6     # 1.1 V settles later than the corner's own supply
+STEP_EXTRA = 16e-6      # the undershoot after a trim step rings back for about 20 us
 
 
 def clock(path, column=1):
@@ -83,7 +83,7 @@ wrdata clk.txt v(xdut.clk)
 def supply(run):
     """Locked frequency at vdd_min and at vdd_max, each from its own preset run, side by side."""
     supplies = {"low": run["vdd_min"], "high": run["vdd_max"]}
-    stop = decks.settle_time(run["corner"]) + SUPPLY_EXTRA
+    stop = decks.settle_time(run["corner"]) + decks.PRESET_EXTRA
     body = SUPPLY_BODY.replace("STOP", f"{stop * 1e6:g}")
     with ThreadPoolExecutor(max_workers=len(supplies)) as pool:
         done = dict(zip(supplies, pool.map(
@@ -117,8 +117,8 @@ def step_figures(path, step_time, stop, window=WINDOW):
 
 def step(run):
     """TRIM3 rises once the loop has settled, eight codes above the mid code."""
-    step_time = decks.settle_time(run["corner"])
-    stop = 2 * step_time
+    step_time = decks.settle_time(run["corner"]) + decks.PRESET_EXTRA
+    stop = step_time + decks.settle_time(run["corner"]) + STEP_EXTRA
     done = run_deck(run["folder"] / "step", "RIBFLO answer to a trim step of eight codes", run,
                     STEP_BODY.replace("STOP", f"{stop * 1e6:g}"), code=MID_CODE,
                     params={"step_bit3": 1, "tstep": f"{step_time * 1e6:g}u"})

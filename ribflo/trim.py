@@ -40,9 +40,8 @@ def body(step, stop):
                       decks.end_state_lines(stop)])
 
 
-def locked_frequency(folder, run, temp, code, start):
+def locked_frequency(folder, run, temp, code, start, stop):
     """Settled frequency of one trim point, and the loop state it ended at."""
-    stop = decks.settle_time(run["corner"])
     done = spice.run_stepped(folder, lambda step, careful: decks.macro_deck(
         f"RIBFLO trim point, code {code} at {temp} C", run, code, body(step, stop), temp=temp,
         start=start, careful=careful))
@@ -61,14 +60,15 @@ def main():
     try:
         run = decks.context()
         folder = run["folder"]
+        settle = decks.settle_time(run["corner"])
         freq_mid, state = locked_frequency(folder / "mid_27", run, 27, MID_CODE,
-                                           decks.preset(run["corner"], 27))
+                                           decks.preset(run["corner"], 27), settle + decks.PRESET_EXTRA)
         print(f"freq_mid_mhz = {freq_mid / 1e6:.6f}")
         code = choose_code(freq_mid)
         freq = {}
         freq[27], trimmed = locked_frequency(
             folder / f"code{code}_27", run, 27, code,
-            decks.retuned(state, run["corner"], capacitance(MID_CODE) / capacitance(code)))
+            decks.retuned(state, run["corner"], capacitance(MID_CODE) / capacitance(code)), settle)
 
         # one neighbour, where the first choice lands more than half a step away
         step_pct = 100 * min(WEIGHTS_FF) / capacitance(code)
@@ -77,7 +77,7 @@ def main():
             if 0 <= other <= 127:
                 other_freq, other_state = locked_frequency(
                     folder / f"code{other}_27", run, 27, other,
-                    decks.retuned(trimmed, run["corner"], capacitance(code) / capacitance(other)))
+                    decks.retuned(trimmed, run["corner"], capacitance(code) / capacitance(other)), settle)
                 if abs(other_freq - TARGET) < abs(freq[27] - TARGET):
                     code, freq[27], trimmed = other, other_freq, other_state
         print(f"code = {code}")
@@ -86,7 +86,7 @@ def main():
 
         with ThreadPoolExecutor(max_workers=len(TEMPS)) as pool:
             ends = pool.map(lambda temp: locked_frequency(folder / f"code{code}_{temp}", run, temp,
-                                                          code, moved(trimmed, 27, temp)), TEMPS)
+                                                          code, moved(trimmed, 27, temp), settle), TEMPS)
             for temp, (found, _) in zip(TEMPS, ends):
                 freq[temp] = found
                 print(f"freq_{'cold' if temp < 27 else 'hot'}_mhz = {freq[temp] / 1e6:.6f}")

@@ -20,66 +20,79 @@ VDDA -> [ribflo_bias] -IREF-> [ribflo_refnet] -VP,VN-> [ribflo_ota] -VCTRL-> [ri
 
 ## Results
 
-Every figure comes from the schematic (xschem netlists with junction areas and estimated wire loads). No layout is drawn yet, and the model is not built yet. Rows that are not met stand in signoff/pending with their reason.
+The OTA and the reference network are drawn (Magic Tcl scripts under layout/) and pass DRC and LVS. Every whole-loop bench now simulates both extracted (capacitance only), with the other four blocks as schematics. The model is not built yet. Rows that are not met stand in signoff/pending with their reason.
 
-Run E is the whole `.ci/run` (build, pytest, `signoff run signoff/ribflo.toml`) on commit e832284 in a clean clone with an empty HOME, at reltol 1e-4 and 1 ns steps. Its three trim commands were killed at their start by a process kill meant for single-bench runs on the same machine, so the trim rows of run E have no figure and its verdict is SIGNOFF FAIL on those two rows alone. Run F is the trim bench alone on the same commit (`signoff sim signoff/ribflo.toml trim --corner C`, one per corner), and gives the trim rows below. Run W is the wake command at the mid and the trimmed code at three corners, with the faster loop but before the reset-delay keeper and with N_READY = 200; N_READY = 160 was chosen from it. Figures of run A (commit 4fee6fb, the first loop) are kept in the design notes for comparison.
+The runs named below are these.
+
+| Run | What was run | Circuit |
+|---|---|---|
+| G | `.ci/run` on commit 9610bf2 in a clean clone with an empty HOME. Both drawn configurations ended (ribflo_ota SIGNOFF PASS, ribflo_refnet SIGNOFF OPEN). The models configuration was stopped after 57 minutes, when it had finished the locked run at typical, one mismatch sample, the supply bench at all nine points and the trim bench at fast_hot up to its hot point, because its end would have fallen after the time available. Its trim bench failed at typical and fast_hot on the settling check. The final commit has longer first trim runs, new presets and a longer step run for that, which no whole run has tried yet. | extracted OTA and reference network |
+| V | `signoff sim signoff/ribflo.toml BENCH --corner C` for trim at typical, step at typical and fast_hot, on the bench code before the last change of the step length. Trim at slow_cold and fast_hot, step at slow_cold and wake at typical and fast_hot were started and had not finished when this table was written | extracted OTA and reference network |
+| S | the same benches of the final commit's bench code on the earlier circuit (first OTA, schematic reference network): wake and supply at slow_cold, powerup at slow_cold, powerdown at typical | schematic |
+| E | the whole run of the previous landing (commit e832284) | schematic, first circuit |
 
 | Row (limit) | Figure | Corner | Status | Run |
 |---|---|---|---|---|
-| frequency_typical (3.88 to 4.12 MHz) | 3.9560 MHz | typical | met | E |
-| active_power (at most 14 uW) | 6.84 uW, CLK_OUT running into 50 fF | typical | met | E |
-| mismatch_sigma (at most 0.8 %) | 0.30 % over 20 samples | typical | met | E |
-| frequency_trimmed (at most 0.5 %) | 0.202 % (code 61), 0.186 % (code 21), 0.199 % (code 116) | typical, slow_cold, fast_hot | met | F |
-| drift (at most 0.5 %) | 0.166 %, 0.281 %, 0.076 % | typical, slow_cold, fast_hot | met | F |
-| supply_change (at most 0.4 %) | 0.111 % at fast_hot and 27 C; no figure at the other eight points, where the loop is still settling 40 us after the supply step | every point | missed, pending | E |
-| ready_time (at most 100 us) | mid code 49.9, 69.2 and 36.0 us; trimmed code 49.5 us (code 61), 62.7 us (code 20) and 43.0 us (code 117) | typical, slow_cold, fast_hot | met | E |
-| ready_accuracy (at most 0.5 %) | mid code 0.004, 0.004 and 0.001 %; trimmed code 0.005, 0.044 and 0.0001 % | typical, slow_cold, fast_hot | met | E |
-| powerdown_current (at most 50 nA) | 4.44, 1.80 and 15.29 nA at 80 C | typical, slow_cold, fast_hot | met | E |
-| loop_stability (at most 25 %) | 5.27 % (3.9560 to 3.8231 MHz), 8.87 % (4.8888 to 4.7249 MHz); no figure at slow_cold, not settled 40 us after the step | typical, fast_hot, slow_cold | missed at slow_cold, pending | E |
-| bias_startup (at most 20 us) | 7.00, 15.34 and 1.06 us | typical, slow_cold, fast_hot | met | E |
+| frequency_typical (3.88 to 4.12 MHz) | 3.9677 MHz (3.9560 MHz on the schematic before the layouts) | typical | met | G |
+| active_power (at most 14 uW) | 7.35 uW, CLK_OUT running into 50 fF, extracted core | typical | met | G |
+| supply_change (at most 0.4 %) | 0.131, 0.156, 0.179 % (typical at -20, 27, 80 C); 0.169, 0.191, 0.234 % (slow_cold); 0.102, 0.110, 0.135 % (fast_hot) | every point | met | G |
+| mismatch_sigma (at most 0.8 %) | 0.30 % over 20 samples on the first circuit; one sample of 20 ran on this circuit (3.9694 MHz) | typical | not re-run on this circuit | E, G |
+| frequency_trimmed (at most 0.5 %) | 0.167 % (code 108, run G), 0.399 % (code 61, run V) | fast_hot, typical | met | G, V |
+| drift (at most 0.5 %) | not finished on this circuit in the time available (runs V at typical, slow_cold and fast_hot were still running); 0.166, 0.281 and 0.076 % on the first circuit | every corner | not re-run | E |
+| ready_time (at most 100 us) | 56.9 us (mid code), 52.8 us (trimmed code 20) at slow_cold with N_READY = 120; typical and fast_hot not finished in run V | slow_cold | met | S |
+| ready_accuracy (at most 0.5 %) | 0.0008 % (mid code) and 0.18 % (code 20) at slow_cold | slow_cold | met | S |
+| powerdown_current (at most 50 nA) | 4.43 nA at 80 C on the first circuit; the drawn OTA adds about 7 nA at fast_hot (OTA block bench, 11.1 against 3.8 nA) | typical | not re-run on this circuit | S |
+| loop_stability (at most 25 %) | no figure: 26 us after the step the windows were 0.034 % (typical) and 0.025 % (fast_hot) apart; read off the same waveforms, the undershoot is about 6 % and 9 % of the step. The final commit waits 16 us longer after the step, which was not run | typical, fast_hot | pending | V |
+| bias_startup (at most 20 us) | 15.34 us | slow_cold | met | S |
+| refnet_trim_step (at most 1.0 %, drawn reference network) | 2.49, 2.53, 2.55 % | typical, slow_cold, fast_hot | missed, pending | G |
+| ota_gain (at least 66 dB, drawn OTA) | 88.6, 90.1, 79.9 dB at the VCTRL of 4 MHz | typical, slow_cold, fast_hot | met | G |
 | model_agreement, drift_model, jitter_model | model not built | | pending | |
 | sequencer_bench, sequencer_slack, sequencer_violations, sequencer_leakage | bench and flow not built | | pending | |
 
-The planted fault trim_msbs_swapped (the two upper trim pins swapped at the reference network) locks at 4.5909 MHz in run E and fails frequency_typical. The planted case ota_inputs_crossed is not caught and is listed in signoff/pending.
+The rows of the final commit were not all run on it: the whole models configuration has not run to its end on the drawn circuit in one run. The planted fault trim_msbs_swapped fails frequency_typical (run E). The planted layout fault refnet_layout_slip (bit-2 plates on the bit-3 net) is caught by LVS in run G. The planted case ota_inputs_crossed is not caught and is listed in signoff/pending.
+
+Areas of the drawn blocks (run G): ribflo_ota 13,662 um2 with 1,357 fF of wiring, ribflo_refnet 148,160 um2. Pictures are in doc/plots (`make layout-plots`).
 
 ### Simulation time
 
-Each ngspice run uses one thread. The minutes below are the wall time of each typical run in run E, where eight or more runs shared eight cores, so they are CPU minutes under full load.
+Each ngspice run uses one thread. `make signoff` times each configuration with GNU time and `tools/cpu_table.py` adds each command bench's own ngspice CPU time (its `cpu_minutes` figure). The figures below are CPU minutes from run G, where ten or more ngspice runs shared eight logical cores, so each is higher than on a free core.
 
-| Bench | Simulated time | Minutes, typical |
+| Bench | Simulated time of one run | CPU minutes |
 |---|---|---|
-| locked (also each of the 20 mismatch samples) | 58 us | 9 |
-| supply, each temperature | 92 us | 15 |
-| trim (four or five runs in turn) | 56 us each | 51 for four runs (run F) |
-| wake (mid code, then the trimmed code) | 2 x 100 us | 26 for the mid code |
-| step | 92 us | 24 |
-| powerup | 40 us | 8 |
-| powerdown (two entries in one transient) | 52 us | 8 |
+| locked, typical (each mismatch sample the same) | 37 us | 13.0 (sample 1: 13.8) |
+| supply, each of nine points (two runs side by side) | 2 x 34 us (46 us at slow_cold) | 24 to 33, 251 for nine |
+| trim, per corner | 34 us from the table preset, then 26 us per point (46 and 38 us at slow_cold) | not finished in run G |
+| step | 76 us (100 us at slow_cold) | 21.6 (typical) and 28.3 (fast_hot) for 60 us in run V |
+| wake | 2 x 70 us (2 x 100 us at slow_cold) | 42.4 at slow_cold (run S) |
+| ribflo_ota configuration (DRC, LVS, extraction, gain at three corners) | | 0.5 |
+| ribflo_refnet configuration (with its layout fault) | | 6.5 |
 
-A locked run of 60 us takes about 9 CPU minutes, almost four times the 2.5 minutes that the plan allowed, because every time point evaluates 288 PSP devices about 3.5 times. Looser simulator settings that were tried stall (Design notes, section Whole loop). Run E took 128 minutes of wall time on eight cores (7018 s for the specification rows, 680 s for the fault), against the 30 minutes that CI aims at. That figure is too high, because single-bench runs of up to nine more ngspice processes shared the cores for about an hour of it. The sum of the run times suggests about 100 minutes on eight free cores, which is close to the 120 minutes that CI allows.
+At these rates the whole models configuration costs about 1,100 CPU minutes under full load, far above the 240 that a two-core machine allows, and about 100 to 115 minutes of wall time on eight cores. That estimate rests on the partial run G and on the previous landing's 6,992 s for 1.5 times the simulated time with a lighter circuit. The extracted blocks and the gain-boosted OTA cost about 25 % more per simulated microsecond than the schematics. The shortfall stands in signoff/pending (ci-time).
 
 ## Use
 
-Two commands do all set-up on a fresh machine (Python packages from PyPI, make and rsync from Debian). They need xschem, ngspice with d_cosim, Icarus Verilog and `signoff` on the PATH, as the project's machine image has them.
+Two commands do all set-up on a fresh machine (Python packages from PyPI, make, rsync and GNU time from Debian). They need xschem, ngspice with d_cosim, Icarus Verilog, Magic, KLayout and `signoff` on the PATH, as the project's machine image has them.
 
 | Command | What it does |
 |---|---|
-| `make setup locked` | netlists the schematics, compiles the sequencer and runs the locked bench at typical, printing `freq_mhz` and `power_uw` |
-| `make setup test` | builds everything, runs the tests (pytest) and the whole `signoff run signoff/ribflo.toml`, then prints signoff/pending |
+| `make setup locked` | netlists the schematics, draws the OTA and the reference network, compiles the sequencer and runs the locked bench at typical, printing `freq_mhz` and `power_uw` |
+| `make setup test` | builds everything, runs the tests (pytest) and `signoff run` on every configuration in signoff/ (ribflo_ota, ribflo_refnet, then ribflo), then prints signoff/pending and the CPU minutes of the run |
 
 `signoff` is the project's sign-off tool, and the project needs it installed. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that fails is listed in signoff/pending, which CI prints.
 
-Block benches run with `make bench-NAME CORNER=typical` (bias, ota, refnet, vco, phases, outbuf) and write to build/blocks/NAME/CORNER.
+Block benches run with `make bench-NAME CORNER=typical` (bias, ota, refnet, vco, phases, outbuf) and write to build/blocks/NAME/CORNER. Outside CI, `make crossings` runs them and the whole loop at the crossings of the ranges, `make trim-table` writes ribflo/trim_table.py from the extracted reference network at typical, and `make layout-plots` draws the layout pictures in doc/plots.
 
 ## Layout of the project
 
 | Path | Content |
 |---|---|
 | xschem/ | leaf cells, one xschem schematic each |
+| layout/ | Magic Tcl scripts of the drawn OTA and reference network, and their make rules |
 | spice/ribflo.spice | the macro: leaf cells, sequencer (d_cosim, Icarus) and the wires between them |
 | rtl/ribflo_seq.sv | ready sequencer |
 | benches/ | sign-off decks, block benches under benches/blocks |
-| ribflo/ | frequency measurement, bench figures and the trim search (Python) |
+| ribflo/ | frequency measurement, the whole-loop bench commands, presets and the trim search (Python) |
+| tools/ | set-up, CPU table, trim-table generator, crossings, plots |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests, cases in tests/cases, planted faults in tests/faults |
 | doc/ | datasheet, design notes and design review |
