@@ -53,6 +53,7 @@ Sign-off time and presets
 - VP follows the PTAT bias (0.216 V at slow_cold, 0.280 V at typical, 0.369 V at fast_hot), so one VN preset of 0.28 V was 30 % off at slow_cold. The project's commands take VN, VCTRL and the bias nodesets from a table per corner (read from whole-loop runs), scale VN with absolute temperature, move VCTRL by 0.6 mV per kelvin and by the VCO bench's VCTRL against supply, and carry the end state of one trim point into the next through the VCO's K_V/f.
 - Even from an exact VCTRL the loop starts about 0.7 % off and rings back with a period near 20 us, because the OTA's response to the VN ripple settles at the same time. Two 4 us windows agree within 0.02 % from about 20 us on at typical and fast_hot, and later at slow_cold and at 1.1 V. This sets the length of every preset bench.
 - ngspice holds trtol at 1 when XSPICE code models are present. With trtol 7 (set xtrtol=7) and reltol 1e-3 a 12 us run needed 47 % of the Newton iterations of the careful settings, but four of six preset runs stopped with 'Timestep too small' within 2 to 21 us, each time on the step after CLK jumped from 0 to about 0.4 V. The same deck passed that instant with the sequencer and its bridges taken out, with reltol 1e-4, or with trtol 1, so the stall needs the co-simulator and the large analog step together. The commands now run reltol 1e-3 with trtol 1 (69 % of the iterations) and fall back to reltol 1e-4, and the locked, supply and step benches became commands so that they get the same fallback.
+- A step run at slow_cold failed with "waveform ends at 84.000 us, before the window end 84.000 us": the window end was a sum of settling times that came out a rounding step above the time that ngspice wrote last. The end check now allows a relative 1e-9.
 - N_READY went from 160 to 120. In the slowest wake (slow_cold, trimmed to code 20, first loop) RST_N rose at 16 us, the OTA slewed VCTRL at 16 mV/us to 0.60 V, and the frequency was within 0.5 % from 47.5 us and within 0.25 % from 48.5 us on. About 92 cycles had passed by then.
 
 Loop speed

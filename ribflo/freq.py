@@ -72,7 +72,7 @@ def window_frequency(edges, start, stop):
 
 def settled_frequency(time, value, level, stop, window):
     """Frequency of the last window, accepted only where the window before it agrees."""
-    if time[-1] < stop:
+    if time[-1] < stop * (1 - 1e-9):      # the run's end, written by ngspice, may round below stop
         raise MeasureError(
             f"waveform ends at {time[-1] * 1e6:.3f} us, before the window end {stop * 1e6:.3f} us")
     if time[0] > stop - 2 * window:

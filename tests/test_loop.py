@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from ribflo import loop
-from ribflo.freq import MeasureError
+from ribflo.freq import MeasureError, load_wrdata, settled_frequency
 
 from test_freq import CASES
 
@@ -76,3 +76,13 @@ def test_step_figures_fail_before_settling(tmp_path):
     clock_file(tmp_path / "clk.txt", edges, 45e-6)
     with pytest.raises(MeasureError, match="not settled"):
         loop.step_figures(tmp_path / "clk.txt", 20e-6, 44e-6)
+
+
+def test_window_end_rounded_above_the_last_sample(tmp_path):
+    stop = 38e-6 + 8e-6 + 38e-6
+    assert stop > 84e-6
+    edges = np.arange(0, 84e-6, 250e-9)
+    time = np.append(np.arange(0, 84e-6, 0.25e-9), 84e-6)
+    write_columns(tmp_path / "clk.txt", time, square(time, edges))
+    time, value = load_wrdata(tmp_path / "clk.txt")
+    assert settled_frequency(time, value, 0.6, stop, 4e-6) == pytest.approx(4e6, rel=1e-4)

@@ -27,7 +27,7 @@ The runs named below are these.
 | Run | What was run | Circuit |
 |---|---|---|
 | G | `.ci/run` on commit 9610bf2 in a clean clone with an empty HOME. Both drawn configurations ended (ribflo_ota SIGNOFF PASS, ribflo_refnet SIGNOFF OPEN). The models configuration was stopped after 57 minutes, when it had finished the locked run at typical, one mismatch sample, the supply bench at all nine points and the trim bench at fast_hot up to its hot point, because its end would have fallen after the time available. Its trim bench failed at typical and fast_hot on the settling check. The final commit has longer first trim runs, new presets and a longer step run for that, which no whole run has tried yet. | extracted OTA and reference network |
-| V | `signoff sim signoff/ribflo.toml BENCH --corner C` for trim at typical, step at typical and fast_hot, on the bench code before the last change of the step length. Trim at slow_cold and fast_hot, step at slow_cold and wake at typical and fast_hot were started and had not finished when this table was written | extracted OTA and reference network |
+| V | `signoff sim signoff/ribflo.toml BENCH --corner C` for trim at typical and fast_hot and step at the three corners, on the bench code before the last change of the step length. The step run at slow_cold stopped on a rounding fault of the end check (its waveform ended at 84 us, which read as before a window end of 84 us); the figure below is the same waveform measured with the mended check. Trim at slow_cold and wake at typical and fast_hot had not finished when this table was written | extracted OTA and reference network |
 | S | the same benches of the final commit's bench code on the earlier circuit (first OTA, schematic reference network): wake and supply at slow_cold, powerup at slow_cold, powerdown at typical | schematic |
 | E | the whole run of the previous landing (commit e832284) | schematic, first circuit |
 
@@ -37,12 +37,12 @@ The runs named below are these.
 | active_power (at most 14 uW) | 7.35 uW, CLK_OUT running into 50 fF, extracted core | typical | met | G |
 | supply_change (at most 0.4 %) | 0.131, 0.156, 0.179 % (typical at -20, 27, 80 C); 0.169, 0.191, 0.234 % (slow_cold); 0.102, 0.110, 0.135 % (fast_hot) | every point | met | G |
 | mismatch_sigma (at most 0.8 %) | 0.30 % over 20 samples on the first circuit; one sample of 20 ran on this circuit (3.9694 MHz) | typical | not re-run on this circuit | E, G |
-| frequency_trimmed (at most 0.5 %) | 0.167 % (code 108, run G), 0.399 % (code 61, run V) | fast_hot, typical | met | G, V |
-| drift (at most 0.5 %) | not finished on this circuit in the time available (runs V at typical, slow_cold and fast_hot were still running); 0.166, 0.281 and 0.076 % on the first circuit | every corner | not re-run | E |
+| frequency_trimmed (at most 0.5 %) | 0.399 % (code 61), 0.167 % (code 108); slow_cold had not finished | typical, fast_hot | met | V, G |
+| drift (at most 0.5 %) | 0.141 % (typical, code 61), 0.223 % (fast_hot, code 108); slow_cold had not finished (0.281 % on the first circuit, run E) | typical, fast_hot | met | V |
 | ready_time (at most 100 us) | 56.9 us (mid code), 52.8 us (trimmed code 20) at slow_cold with N_READY = 120; typical and fast_hot not finished in run V | slow_cold | met | S |
 | ready_accuracy (at most 0.5 %) | 0.0008 % (mid code) and 0.18 % (code 20) at slow_cold | slow_cold | met | S |
 | powerdown_current (at most 50 nA) | 4.43 nA at 80 C on the first circuit; the drawn OTA adds about 7 nA at fast_hot (OTA block bench, 11.1 against 3.8 nA) | typical | not re-run on this circuit | S |
-| loop_stability (at most 25 %) | no figure: 26 us after the step the windows were 0.034 % (typical) and 0.025 % (fast_hot) apart; read off the same waveforms, the undershoot is about 6 % and 9 % of the step. The final commit waits 16 us longer after the step, which was not run | typical, fast_hot | pending | V |
+| loop_stability (at most 25 %) | 1.08 % at slow_cold (3.4021 to 3.2766 MHz). At typical and fast_hot the windows 26 us after the step were still 0.034 % and 0.025 % apart, with an undershoot of about 6 % and 9 % read off the waveforms, and the final commit waits 16 us longer there, which was not run | slow_cold; typical, fast_hot | met at slow_cold; expected at typical and fast_hot, not run | V |
 | bias_startup (at most 20 us) | 15.34 us | slow_cold | met | S |
 | refnet_trim_step (at most 1.0 %, drawn reference network) | 2.49, 2.53, 2.55 % | typical, slow_cold, fast_hot | missed, pending | G |
 | ota_gain (at least 66 dB, drawn OTA) | 88.6, 90.1, 79.9 dB at the VCTRL of 4 MHz | typical, slow_cold, fast_hot | met | G |
