@@ -569,6 +569,7 @@ ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X}
+T {holds GA low in power-down, as MGDB holds GB} 3350 -140 0 0 0.2 0.2 {layer=8}
 C {lab_pin.sym} 3320 -210 0 1 {name=l316 sig_type=std_logic lab=GA}
 C {lab_pin.sym} 3280 -180 0 0 {name=l317 sig_type=std_logic lab=PD}
 C {lab_pin.sym} 3320 -150 0 1 {name=l318 sig_type=std_logic lab=VSS}
