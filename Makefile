@@ -8,7 +8,7 @@ LAYOUTS  :=
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all setup netlist rtl locked test signoff pending crossings cpu layout-plots clean
+.PHONY: all setup netlist rtl locked test signoff pending crossings cpu layout-plots clean sequencer flow
 
 all: netlist rtl
 
@@ -32,6 +32,13 @@ build/rtl/ribflo_seq.vvp: rtl/ribflo_seq.sv
 
 # LAYOUT
 -include $(wildcard layout/*.mk)
+
+# SEQUENCER
+sequencer:
+	python3 -m ribflo.sequencer
+
+flow:
+	python3 -m ribflo.flow
 
 # MAIN FIGURES
 locked: all $(LAYOUTS)
