@@ -31,7 +31,7 @@ The plan was reviewed by reading and arithmetic before design work started, and 
      - With PD low during the supply ramp the sequencer is never reset.
      - high
      - ribflo_bias gives RST_N, low in power-down and while the supply ramps.
-     - Bench powerup (RST_N and CLK_OUT). The Icarus reset test with rst_n low from time zero is not built yet (sequencer bench pending).
+     - Bench powerup (RST_N and CLK_OUT), and the sequencer's Icarus testbench, which holds rst_n low from time zero with the clock stopped and fails on any unknown READY.
    * - DR5
      - At slow_cold the OTA swing cannot cover the range with a plain V-to-I, and the phase margin falls.
      - high

@@ -1,8 +1,8 @@
 current_design ribflo_seq
 
 # CLOCK
-# The VCO tops out near 8 MHz and once started at 14 MHz before a fix, so a 20 ns
-# period keeps every flop path timed with a wide margin over any VCO frequency.
+# The VCO stays below 8 MHz, and an earlier ring started near 14 MHz. A 20 ns period
+# covers either with a wide margin.
 set clk_period 20.0
 create_clock -name clk -period $clk_period [get_ports clk]
 

@@ -30,6 +30,7 @@ The runs named below are these.
 | V | `signoff sim signoff/ribflo.toml BENCH --corner C` for trim at typical and fast_hot and step at the three corners, on the bench code before the last change of the step length. The step run at slow_cold stopped on a rounding fault of the end check (its waveform ended at 84 us, which read as before a window end of 84 us); the figure below is the same waveform measured with the mended check. Trim at slow_cold and wake at typical and fast_hot had not finished when this table was written | extracted OTA and reference network |
 | S | the same benches of the final commit's bench code on the earlier circuit (first OTA, schematic reference network): wake and supply at slow_cold, powerup at slow_cold, powerdown at typical | schematic |
 | E | the whole run of the previous landing (commit e832284) | schematic, first circuit |
+| Q | `signoff sim signoff/ribflo.toml sequencer` and `signoff sim signoff/ribflo.toml flow`, once each, and the sequencer bench on a copy with tests/faults/seq_early_ready.patch applied | sequencer RTL and its routed netlist |
 
 | Row (limit) | Figure | Corner | Status | Run |
 |---|---|---|---|---|
@@ -47,9 +48,12 @@ The runs named below are these.
 | refnet_trim_step (at most 1.0 %, drawn reference network) | 2.49, 2.53, 2.55 % | typical, slow_cold, fast_hot | missed, pending | G |
 | ota_gain (at least 66 dB, drawn OTA) | 88.6, 90.1, 79.9 dB at the VCTRL of 4 MHz | typical, slow_cold, fast_hot | met | G |
 | model_agreement, drift_model, jitter_model | model not built | | pending | |
-| sequencer_bench, sequencer_slack, sequencer_violations, sequencer_leakage | bench and flow not built | | pending | |
+| sequencer_bench (no failure) | 0 failures in 1,573 checks | Icarus, no corner | met | Q |
+| sequencer_slack (at least 0 ns) | 0.123 ns, hold at fast (setup 15.23 ns at slow and 15.68 ns at fast, hold 0.292 ns at slow), 20 ns clock with a 5 % derate | slow and fast Liberty | met | Q |
+| sequencer_violations (none) | 0 routing and 0 antenna violations | | met | Q |
+| sequencer_leakage (stretch) | 17.31 nW from the library | typical Liberty | measured | Q |
 
-The rows of the final commit were not all run on it: the whole models configuration has not run to its end on the drawn circuit in one run. The planted fault trim_msbs_swapped fails frequency_typical (run E). The planted layout fault refnet_layout_slip (bit-2 plates on the bit-3 net) is caught by LVS in run G. The planted case ota_inputs_crossed is not caught and is listed in signoff/pending.
+The rows of the final commit were not all run on it: the whole models configuration has not run to its end on the drawn circuit in one run. The planted fault trim_msbs_swapped fails frequency_typical (run E). The planted layout fault refnet_layout_slip (bit-2 plates on the bit-3 net) is caught by LVS in run G. The planted case ota_inputs_crossed is not caught and is listed in signoff/pending. The planted logic fault seq_early_ready (the count compared one cycle early) gives 10 failures on the sequencer bench, against none without it (run Q).
 
 Areas of the drawn blocks (run G): ribflo_ota 13,662 um2 with 1,357 fF of wiring, ribflo_refnet 148,160 um2. Pictures are in doc/plots (`make layout-plots`).
 
@@ -66,6 +70,8 @@ Each ngspice run uses one thread. `make signoff` times each configuration with G
 | wake | 2 x 70 us (2 x 100 us at slow_cold) | 42.4 at slow_cold (run S) |
 | ribflo_ota configuration (DRC, LVS, extraction, gain at three corners) | | 0.5 |
 | ribflo_refnet configuration (with its layout fault) | | 6.5 |
+| sequencer (Icarus testbench) | 391 us | under 0.1 |
+| flow (sequencer through the stock OpenROAD flow, one thread, run Q) | | 1.7, in 1.7 minutes of wall time |
 
 At these rates the whole models configuration costs about 1,100 CPU minutes under full load, far above the 240 that a two-core machine allows, and about 100 to 115 minutes of wall time on eight cores. That estimate rests on the partial run G and on the previous landing's 6,992 s for 1.5 times the simulated time with a lighter circuit. The extracted blocks and the gain-boosted OTA cost about 25 % more per simulated microsecond than the schematics. The shortfall stands in signoff/pending (ci-time).
 
@@ -80,7 +86,7 @@ Two commands do all set-up on a fresh machine (Python packages from PyPI, make, 
 
 `signoff` is the project's sign-off tool, and the project needs it installed. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that fails is listed in signoff/pending, which CI prints.
 
-Block benches run with `make bench-NAME CORNER=typical` (bias, ota, refnet, vco, phases, outbuf) and write to build/blocks/NAME/CORNER. Outside CI, `make crossings` runs them and the whole loop at the crossings of the ranges, `make trim-table` writes ribflo/trim_table.py from the extracted reference network at typical, and `make layout-plots` draws the layout pictures in doc/plots.
+Block benches run with `make bench-NAME CORNER=typical` (bias, ota, refnet, vco, phases, outbuf) and write to build/blocks/NAME/CORNER. Outside CI, `make crossings` runs them and the whole loop at the crossings of the ranges, `make trim-table` writes ribflo/trim_table.py from the extracted reference network at typical, and `make layout-plots` draws the layout pictures in doc/plots. `make sequencer` runs the sequencer's testbench in build/seq, and `make flow` takes the sequencer through the stock OpenROAD flow in build/flow and prints its slack, violations and leakage.
 
 ## Layout of the project
 
@@ -91,8 +97,9 @@ Block benches run with `make bench-NAME CORNER=typical` (bias, ota, refnet, vco,
 | spice/ribflo.spice | the macro: leaf cells, sequencer (d_cosim, Icarus) and the wires between them |
 | rtl/ribflo_seq.sv | ready sequencer |
 | benches/ | sign-off decks, block benches under benches/blocks |
-| ribflo/ | frequency measurement, the whole-loop bench commands, presets and the trim search (Python) |
+| ribflo/ | frequency measurement, the whole-loop bench commands, presets, the trim search and the sequencer's bench and flow commands (Python) |
 | tools/ | set-up, CPU table, trim-table generator, crossings, plots |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
-| tests/ | pytest tests, cases in tests/cases, planted faults in tests/faults |
+| flow/ | the sequencer's ORFS configuration, constraints, flow script and figure script |
+| tests/ | pytest tests, cases in tests/cases, the sequencer testbench in tests/seq, planted faults in tests/faults |
 | doc/ | datasheet, design notes and design review |
