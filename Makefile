@@ -8,7 +8,7 @@ LAYOUTS  :=
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all setup netlist rtl locked test signoff pending crossings cpu layout-plots clean sequencer flow
+.PHONY: all setup netlist rtl locked test signoff pending crossings cpu layout-plots clean sequencer flow model
 
 all: netlist rtl
 
@@ -43,6 +43,10 @@ flow:
 # MAIN FIGURES
 locked: all $(LAYOUTS)
 	signoff sim $(CONFIG) locked --corner typical --samples 0
+
+# LOCK MODEL, ONE CORNER
+model: all $(LAYOUTS)
+	signoff sim $(CONFIG) model --corner $(CORNER)
 
 # BLOCK BENCHES
 bench-%: netlist

@@ -1,0 +1,336 @@
+"""Lock model of RIBFLO from block benches at one corner, with the one-point trim and a jitter estimate."""
+
+import math
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from . import blocks, measure, spice
+from .freq import MeasureError, load_wrdata, mid_swing, settled_frequency
+
+TARGET = 4e6
+MID_CODE = 64
+REFERENCE_TEMP = 27
+CANDIDATES = 3          # codes each side of the first choice that are measured directly
+EXTENSIONS = 3          # times the window of measured codes may move
+JITTER_SPAN = 1e-3      # accumulated-jitter interval, s
+WORKERS = 2             # ngspice runs at a time
+
+
+# LOCK EQUATION
+@dataclass
+class Lock:
+    resistance: float   # R, Ohm
+    ratio: float        # I_N / I_P
+    v_p: float          # I_P R, V
+    offset: float       # V_OS, mean VN less VP at lock, V
+    c_s: float          # switched capacitance at the code, F
+    c_vn: float         # everything on VN but C_S, F
+    t_gap: float        # both phases low, s
+
+
+def sharing_error(c_s, c_vn, t_gap, t_half):
+    """e of the charge sharing on VN."""
+    if not 0 <= t_gap < t_half:
+        raise MeasureError(f"phase gap {t_gap * 1e9:.2f} ns does not fit in a half period of {t_half * 1e9:.1f} ns")
+    return c_s * (1 - t_gap / t_half) ** 2 / (2 * (c_vn + c_s))
+
+
+def offset_factor(lock):
+    return 1 + lock.offset / lock.v_p
+
+
+def locked_frequency(lock, iterations=50):
+    """f = (I_N/I_P)(1 - e) / (2 C_S R (1 + V_OS/V_P)), with e taken at T_half = 1/(2f)."""
+    if min(lock.resistance, lock.ratio, lock.v_p, lock.c_s, lock.c_vn) <= 0:
+        raise MeasureError(f"a lock parameter is not positive: {lock}")
+    ideal = lock.ratio / (2 * lock.c_s * lock.resistance * offset_factor(lock))
+    freq = ideal
+    for _ in range(iterations):
+        updated = ideal * (1 - sharing_error(lock.c_s, lock.c_vn, lock.t_gap, 1 / (2 * freq)))
+        if abs(updated / freq - 1) < 1e-12:
+            return updated
+        freq = updated
+    raise MeasureError("the lock frequency does not converge")
+
+
+# TRIM
+def capacitance(fixed, weights, code):
+    """C_S of a code from its fixed part and the pin weights."""
+    return fixed + sum(weight for bit, weight in enumerate(weights) if code >> bit & 1)
+
+
+def nearest_code(freq_by_code, target=TARGET):
+    """Code whose frequency lies nearest the target; of two equally near, the lower code."""
+    if not freq_by_code:
+        raise MeasureError("no codes to choose from")
+    return min(sorted(freq_by_code), key=lambda code: abs(freq_by_code[code] - target))
+
+
+def worst_error_pct(model_by_temp, transistor_by_temp):
+    """Largest |f_model / f_transistor - 1| over the temperatures, in percent."""
+    if not transistor_by_temp or set(model_by_temp) != set(transistor_by_temp):
+        raise MeasureError(f"model temperatures {sorted(model_by_temp)} and transistor temperatures "
+                           f"{sorted(transistor_by_temp)} differ")
+    return max(abs(model_by_temp[temp] / transistor_by_temp[temp] - 1)
+               for temp in transistor_by_temp) * 100
+
+
+# JITTER ESTIMATE
+def allan_deviation(freq, density, v_p, span=JITTER_SPAN):
+    """Allan deviation over span of the fractional frequency, from a noise density at the comparator.
+
+    Below the loop bandwidth f follows the comparator's input, y = v / V_P. The Allan weighting
+    converges for flicker noise, where the plain variance of a 1 ms average does not.
+    """
+    freq, density = np.asarray(freq, dtype=float), np.asarray(density, dtype=float)
+    if len(freq) < 10 or freq[0] <= 0 or np.any(np.diff(freq) <= 0):
+        raise MeasureError("the noise spectrum has too few or unordered points")
+    if np.any(~np.isfinite(density)) or np.any(density <= 0):
+        raise MeasureError("the noise spectrum holds a value that is not positive and finite")
+
+    # Dense grid, log-log interpolated. Past x = 20 the weight sin^4(x)/x^2 is taken at its mean,
+    # 3/(8 x^2), since its period there is finer than any grid.
+    grid = np.logspace(math.log10(freq[0]), math.log10(freq[-1]), 200 * int(math.ceil(math.log10(freq[-1] / freq[0]))) + 1)
+    level = np.exp(np.interp(np.log(grid), np.log(freq), np.log(density)))
+    x = math.pi * grid * span
+    weight = np.where(x < 20, np.sin(x) ** 4, 3 / 8) / x ** 2
+    integrand = 2 * (level / v_p) ** 2 * weight
+    return float(np.sum((integrand[1:] + integrand[:-1]) / 2 * np.diff(grid))) ** 0.5
+
+
+# BLOCK BENCHES
+def parallel(jobs):
+    """Runs (name, function) jobs two at a time and returns their results by name."""
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        futures = {name: pool.submit(job) for name, job in jobs}
+        return {name: future.result() for name, future in futures.items()}
+
+
+def bench(run, name, deck, read):
+    folder = blocks.simulate(run["folder"] / name, deck)
+    return read(folder)
+
+
+def block_parameters(run):
+    """Every block figure the lock needs, at each temperature, and the code choice at 27 C."""
+    temps = blocks.TEMPS
+    vdd = run["vdd"]
+    first = parallel(
+        [(f"reference_{t}", lambda t=t: bench(run, f"reference_{t}", blocks.reference_deck(run, t),
+                                              blocks.reference_figures)) for t in temps]
+        + [(f"vco_{t}", lambda t=t: bench(run, f"vco_{t}", blocks.vco_deck(run, t),
+                                          lambda folder: blocks.vco_figures(folder, vdd))) for t in temps])
+    reference = {t: first[f"reference_{t}"] for t in temps}
+    vco = {t: first[f"vco_{t}"] for t in temps}
+    vctrl = {t: blocks.control_voltage(vco[t], TARGET) for t in temps}
+
+    second = parallel(
+        [(f"node_{t}", lambda t=t: bench(run, f"node_{t}", blocks.node_deck(run, t, reference[t]["v_p"], vctrl[t]),
+                                         blocks.node_figures)) for t in temps]
+        + [(f"ota_{t}", lambda t=t: bench(run, f"ota_{t}", blocks.ota_deck(run, t, reference[t]["v_p"], vctrl[t]),
+                                          lambda folder, t=t: blocks.ota_figures(folder, vctrl[t]))) for t in temps]
+        + [("weights", lambda: bench(run, "switched_weights",
+                                     blocks.switched_deck(run, REFERENCE_TEMP, reference[REFERENCE_TEMP]["v_p"]),
+                                     lambda folder: blocks.switched_figures(
+                                         folder, reference[REFERENCE_TEMP]["v_p"], vdd)))])
+    return {"reference": reference, "vco": vco, "vctrl": vctrl,
+            "c_vn": {t: second[f"node_{t}"]["c_vn"] for t in temps},
+            "offset": {t: second[f"ota_{t}"]["offset"] for t in temps},
+            "weights": second["weights"]}
+
+
+def lock_at(parameters, temp, c_s, t_gap):
+    reference = parameters["reference"][temp]
+    offset = parameters["offset"][temp]
+    ratio = blocks.mirror_output(reference, reference["v_p"] + offset) / reference["i_p"]
+    return Lock(resistance=reference["resistance"], ratio=ratio, v_p=reference["v_p"], offset=offset,
+                c_s=c_s, c_vn=parameters["c_vn"][temp], t_gap=t_gap)
+
+
+def switched_at(run, temp, hold, codes, name):
+    return bench(run, name, blocks.switched_deck(run, temp, hold, codes),
+                 lambda folder: blocks.switched_figures(folder, hold, run["vdd"], codes))
+
+
+def one_point_trim(run, parameters):
+    """Model of the mid code at 27 C, a first code from the pin weights, then the nearest of the measured neighbours."""
+    weights = parameters["weights"]
+    measured = weights["capacitance"]
+    fixed = measured[0]
+    pins = tuple(measured[1 << bit] - fixed for bit in range(7))
+    mid = locked_frequency(lock_at(parameters, REFERENCE_TEMP, measured[MID_CODE], weights["t_gap"]))
+
+    estimate = {code: locked_frequency(lock_at(parameters, REFERENCE_TEMP, capacitance(fixed, pins, code),
+                                               weights["t_gap"])) for code in range(128)}
+    first = nearest_code(estimate)
+    hold = parameters["reference"][REFERENCE_TEMP]["v_p"]
+    codes = [code for code in range(first - CANDIDATES, first + CANDIDATES + 1) if 0 <= code <= 127]
+    freqs, gaps, found = {}, {}, {}
+
+    # The pin weights do not add up exactly, so the window moves on while the nearest code is at its edge.
+    for attempt in range(EXTENSIONS + 1):
+        near = switched_at(run, REFERENCE_TEMP, hold, tuple(codes), f"switched_candidates{attempt}")
+        for code in codes:
+            found[code] = near["capacitance"][code]
+            gaps[code] = near["t_gap"]
+            freqs[code] = locked_frequency(lock_at(parameters, REFERENCE_TEMP, found[code], gaps[code]))
+        code = nearest_code(freqs)
+        if code == min(freqs) and code > 0:
+            codes = [other for other in range(code - CANDIDATES, code) if other >= 0]
+        elif code == max(freqs) and code < 127:
+            codes = [other for other in range(code + 1, code + CANDIDATES + 1) if other <= 127]
+        else:
+            break
+    else:
+        raise MeasureError(f"the nearest code is still at the edge of the measured codes {sorted(freqs)}")
+    return {"mid": mid, "first": first, "code": code, "candidates": dict(sorted(freqs.items())),
+            "t_gap": gaps[code], "c_s": found[code]}
+
+
+def trimmed_locks(run, parameters, trim):
+    """The lock at the chosen code at every temperature, with C_S and t_gap measured there."""
+    others = [t for t in blocks.TEMPS if t != REFERENCE_TEMP]
+    found = parallel([(t, lambda t=t: switched_at(run, t, parameters["reference"][t]["v_p"], (trim["code"],),
+                                                  f"switched_code_{t}")) for t in others])
+    locks = {REFERENCE_TEMP: lock_at(parameters, REFERENCE_TEMP, trim["c_s"], trim["t_gap"])}
+    for t in others:
+        locks[t] = lock_at(parameters, t, found[t]["capacitance"][trim["code"]], found[t]["t_gap"])
+    return dict(sorted(locks.items()))
+
+
+def jitter_ppm(run, parameters, code):
+    """Accumulated jitter over 1 ms at the corner's temperature, an estimate from .noise."""
+    temp = int(round(run["temp"]))
+    if temp not in parameters["reference"]:
+        raise MeasureError(f"no block figures at the corner temperature {run['temp']} C")
+    reference = parameters["reference"][temp]
+    offset = parameters["offset"][temp]
+    level = reference["v_p"] + offset
+    r_sc = level / blocks.mirror_output(reference, level)
+    spectra = parallel([
+        ("ota", lambda: bench(run, f"ota_noise_{temp}",
+                              blocks.ota_noise_deck(run, temp, reference["v_p"], parameters["vctrl"][temp], offset),
+                              lambda folder: blocks.noise_spectrum(folder / "ota_noise.txt"))),
+        ("reference", lambda: bench(run, f"reference_noise_{temp}",
+                                    blocks.reference_noise_deck(run, temp, code, r_sc, level),
+                                    lambda folder: blocks.noise_spectrum(folder / "reference_noise.txt")))])
+    (freq, ota), (other, network) = spectra["ota"], spectra["reference"]
+    if len(freq) != len(other) or np.any(np.abs(freq / other - 1) > 1e-9):
+        raise MeasureError("the OTA and reference noise sweeps have different frequencies")
+    for name, density in (("ota", ota), ("reference", network)):
+        print(f"noise_{name}_1khz_nv = {np.interp(1e3, freq, density) * 1e9:.2f}")
+    return allan_deviation(freq, np.sqrt(ota ** 2 + network ** 2), reference["v_p"]) * 1e6
+
+
+# WHOLE-LOOP TRANSISTOR RUN
+# Settling from a preset to two 4 us windows that agree within 0.02 %; the loop is slowest at slow_cold.
+STOP = {"typical": 34e-6, "slow_cold": 46e-6, "fast_hot": 34e-6}
+WINDOW = 4e-6
+
+
+def transistor_frequency(run, temp, code, start):
+    """Settled CLK frequency of the whole macro at a temperature and code, from a preset near lock.
+
+    start holds the loop nodes to preset: vn, vctrl and the bias nodes vgn and vgp.
+    """
+    try:
+        stop = STOP[run["corner"]]
+    except KeyError:
+        raise MeasureError(f"no settling time for corner {run['corner']}")
+    vdd = run["vdd"]
+    root = run["root"]
+    macro = (Path(root) / "spice" / "ribflo.spice").read_text().replace("$ROOT", str(root))
+    pins = "\n".join(f"alterparam b{bit} = {code >> bit & 1}" for bit in range(7))
+
+    def deck(step, careful):
+        return f"""* RIBFLO locked at code {code} and {temp} C, against the lock model
+.include {run['header']}
+.include {run['netlist']}
+.temp {temp}
+.param vdd={vdd}
+{macro}
+.include {root}/benches/macro.inc
+.options reltol={'1e-4' if careful else '1e-3'} rshunt=1e12
+.nodeset v(xdut.xbias.vgn)={start['vgn']:.4f} v(xdut.xbias.vgp)={start['vgp']:.4f}
+.ic v(xdut.vn)={start['vn']:.4f} v(xdut.vctrl)={start['vctrl']:.4f}
+.ic v(xdut.xbias.d)={0.4 * vdd:.4f}
+.ic v(xdut.xvco.n1)=0 v(xdut.xvco.n2)={vdd} v(xdut.xvco.n3)=0 v(xdut.xvco.n4)={vdd} v(xdut.xvco.n5)=0
+
+.control
+{pins}
+reset
+save v(xdut.clk)
+tran {step} {stop * 1e6:g}u
+wrdata clk.txt v(xdut.clk)
+.endc
+.end
+"""
+
+    done = spice.run_stepped(run["folder"] / f"loop_{temp}", deck)
+    time, value = load_wrdata(done / "clk.txt")
+    return settled_frequency(time, value, mid_swing(value), stop, WINDOW)
+
+
+def loop_start(parameters, temp, freq):
+    """A preset from the block benches: VN at V_P + V_OS, VCTRL for the model's frequency."""
+    reference = parameters["reference"][temp]
+    return {"vn": reference["v_p"] + parameters["offset"][temp],
+            "vctrl": blocks.control_voltage(parameters["vco"][temp], freq),
+            "vgn": reference["vgn"], "vgp": reference["vgp"]}
+
+
+# REPORT
+def print_lock(temp, lock, freq):
+    tag = f"{'m' if temp < 0 else ''}{abs(temp)}"
+    print(f"r_kohm_{tag} = {lock.resistance / 1e3:.4f}")
+    print(f"ratio_{tag} = {lock.ratio:.6f}")
+    print(f"v_p_{tag} = {lock.v_p:.5f}")
+    print(f"offset_uv_{tag} = {lock.offset * 1e6:.2f}")
+    print(f"c_s_ff_{tag} = {lock.c_s * 1e15:.3f}")
+    print(f"c_vn_pf_{tag} = {lock.c_vn * 1e12:.4f}")
+    print(f"t_gap_ns_{tag} = {lock.t_gap * 1e9:.3f}")
+    print(f"e_pct_{tag} = {sharing_error(lock.c_s, lock.c_vn, lock.t_gap, 1 / (2 * freq)) * 100:.4f}")
+    print(f"freq_model_mhz_{tag} = {freq / 1e6:.6f}")
+
+
+def main():
+    try:
+        run = blocks.context()
+        parameters = block_parameters(run)
+        trim = one_point_trim(run, parameters)
+        print(f"freq_model_mid_mhz = {trim['mid'] / 1e6:.6f}")
+        print(f"code_from_weights = {trim['first']}")
+        for code, freq in trim["candidates"].items():
+            print(f"freq_model_code{code}_mhz = {freq / 1e6:.6f}")
+        code = trim["code"]
+        print(f"code = {code}")
+
+        locks = trimmed_locks(run, parameters, trim)
+        model = {}
+        for temp, lock in locks.items():
+            model[temp] = locked_frequency(lock)
+            print_lock(temp, lock, model[temp])
+        drift = measure.drift_pct(model, REFERENCE_TEMP)
+        jitter = jitter_ppm(run, parameters, code)
+        print(f"blocks_cpu_minutes = {spice.cpu_minutes():.2f}")
+
+        transistor = parallel([(temp, lambda temp=temp: transistor_frequency(
+            run, temp, code, loop_start(parameters, temp, model[temp]))) for temp in locks])
+        for temp in locks:
+            print(f"freq_transistor_mhz_{'m' if temp < 0 else ''}{abs(temp)} = {transistor[temp] / 1e6:.6f}")
+        print(f"error_pct = {worst_error_pct(model, transistor):.4f}")
+        print(f"drift_pct = {drift:.4f}")
+        print(f"jitter_ppm = {jitter:.3f}")
+        print(f"cpu_minutes = {spice.cpu_minutes():.2f}")
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
