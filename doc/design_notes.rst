@@ -168,3 +168,100 @@ The sequencer is timed with a 20 ns clock. The VCO stays below 8 MHz at the top 
 - A 0.5 ns clock uncertainty, which also applies to hold, made the flow insert 22 delay cells for hold at the fast corner, and the leakage rose from 17.3 to 38.4 nW. The constraints now carry no uncertainty, since the setup slack is over 15 ns and the 5 % derate covers on-chip variation. The worst hold slack without the delay cells is 0.123 ns at the fast corner.
 - The testbench first printed its mismatches as lines starting with "error:". Sign-off reads such a line as a failed run, so the planted early-ready fault gave no figure instead of a failure count. The lines now start with "mismatch".
 - A release of rst_n on a rising clock edge may or may not be taken by the synchroniser. After such a release the reference model accepts READY one cycle early, and only there.
+
+
+Lock model
+----------
+
+The model command (``python3 -m ribflo.model``) evaluates the lock equation of the architecture note from block testbenches at the corner of the run, at -20, 27 and 80 C. Every testbench includes the sign-off header and netlist, so the drawn OTA and reference network are simulated extracted. Each parameter comes from its own short deck:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Testbench
+   * - R, V_P = I_P R, I_N against VN
+     - reference network and bias, VP and VN forced together in a DC sweep; VP's natural level is where its meter reads zero, and 1/R is the slope there less the mirror's output conductance
+   * - C_S at a code, t_gap
+     - bias, phase generator clocked at 4 MHz through kit inverters and the reference network with VN and VP held at V_P; C_S is the clocked current into VN taken against the current into VP
+   * - C_VN
+     - AC current into VN at 100 kHz with both phases low and the OTA on VN and VP
+   * - V_OS
+     - OTA DC transfer with OUT loaded by the VCO input, taken where OUT crosses the VCTRL of 4 MHz
+   * - VCTRL of a frequency
+     - VCO at three VCTRL levels with its phase and output loads
+   * - noise
+     - .noise of the OTA referred to its input, and of v(VN, VP) of the reference network with a resistor of 1/(2 f C_S) in place of the switched pair
+
+The frequency is solved with e taken at T_half = 1/(2f). The trim is chosen as a tester would: the model at 27 C gives a first code from the pin weights, the codes around it are measured directly, and the one nearest 4 MHz is kept, so the drift is taken at that code.
+
+We found two effects that a quick bench gets wrong:
+
+- Starting the phase clock kicks the mirror gate (IIN), which then settles with a time constant of about 2 us and moves I_N by up to 0.2 %. Taking the current into VN against the current into VP removes it, and the bench then reads the same C_S in a 0.5 us slot as after 4 us.
+- The pin weights do not add up. At typical the weights predict C_S(61) above C_S(64), while the directly measured C_S(61) is 1.2 % below it. The trim therefore rests on directly measured codes, and the first choice from the weights can be three codes away.
+
+ngspice has no periodic noise analysis, so the jitter figure is an estimate from .noise. Below the loop bandwidth f follows the comparator input, so y = v/V_P, where v is the OTA input noise and the noise of v(VN, VP) added in power. The figure is the Allan deviation of y over 1 ms, in ppm. The switched pair is replaced in that testbench by a plain resistor, whose thermal noise equals the kT/C noise of two packets a period. The kit's rppd and rhigh give 4kTR in .noise (checked on a lone resistor at 27 C to 0.05 %), and no density was negative or not a number.
+
+Figures of run M, which ran the block testbenches and the model on the header and extracted netlist of run V, without the whole-loop part of the command (code 64 is the mid code):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at 27 C
+     - typical
+     - slow_cold
+     - fast_hot
+   * - R
+     - 299.61 kOhm
+     - 332.66 kOhm
+     - 266.58 kOhm
+   * - V_P
+     - 0.2801 V
+     - 0.2555 V
+     - 0.3014 V
+   * - I_N/I_P
+     - 1.000041
+     - 1.000005
+     - 1.000224
+   * - V_OS
+     - -1.2 uV
+     - 1.7 uV
+     - -1.0 uV
+   * - C_S at the mid code
+     - 407.6 fF
+     - 428.2 fF
+     - 387.0 fF
+   * - C_VN
+     - 5.98 pF
+     - 6.37 pF
+     - 5.46 pF
+   * - t_gap
+     - 1.45 ns
+     - 2.10 ns
+     - 1.11 ns
+   * - f at the mid code, model
+     - 3.9671 MHz
+     - 3.4032 MHz
+     - 4.6907 MHz
+   * - f at the mid code, extracted layout
+     - 3.9677 MHz (run G)
+     - 3.4108 MHz (run V)
+     - 4.6882 MHz (run V)
+   * - code chosen by the model (by the trim bench)
+     - 61 (61)
+     - 28 (27)
+     - 108 (108)
+   * - drift after the trim, model
+     - 0.194 %
+     - 0.202 %
+     - 0.274 %
+   * - jitter over 1 ms, estimate from .noise
+     - 35 ppm
+     - 42 ppm
+     - 29 ppm
+
+At the trimmed code the model reads 4.0102, 4.0158 and 4.0080 MHz at -20, 27 and 80 C (typical, code 61) against 4.0103, 4.0160 and 4.0116 MHz from the trim bench (run V), and 3.9965, 3.9955 and 3.9846 MHz (fast_hot, code 108) against 3.9927, 3.9933 and 3.9844 MHz. The worst difference is 0.097 % (fast_hot, -20 C). At slow_cold the model reads low: 0.22 % at the mid code, and 0.17 % at code 28 and 27 C, where one whole-loop run from the model's preset (run M) gave 4.0081 MHz against the model's 4.0011 MHz. Neither -20 nor 80 C has been run there. The charge sharing of e is taken as instant, while at ss and 1.1 V the switch time constant is several nanoseconds, which would lower e there. That has not been measured.
+
+The model's drift is about 0.05 percentage points above the trim bench's at typical and fast_hot (0.194 % against 0.141 %, 0.274 % against 0.223 %).
+
+The planted model fault rhigh_short enters the rhigh segment as 7.52 um instead of 75.2 um. The patch must change the layout script as well as the schematic, because the whole-loop benches simulate the extracted reference network and a schematic change alone never reaches them. With it (run M) the extracted R at typical falls from 299.61 to 280.90 kOhm and rises by 1.5 % from -20 to 80 C, the model's mid-code frequency is 4.2292 MHz against 4.2324 MHz from the locked bench, so frequency_typical fails, and the model's drift after the trim grows from 0.194 to 0.942 %.

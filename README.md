@@ -20,7 +20,7 @@ VDDA -> [ribflo_bias] -IREF-> [ribflo_refnet] -VP,VN-> [ribflo_ota] -VCTRL-> [ri
 
 ## Results
 
-The OTA and the reference network are drawn (Magic Tcl scripts under layout/) and pass DRC and LVS. Every whole-loop bench now simulates both extracted (capacitance only), with the other four blocks as schematics. The model is not built yet. Rows that are not met stand in signoff/pending with their reason.
+The OTA and the reference network are drawn (Magic Tcl scripts under layout/) and pass DRC and LVS. Every whole-loop bench now simulates both extracted (capacitance only), with the other four blocks as schematics. The lock model and its block testbenches are built, and their figures come from run M alone. Rows that are not met stand in signoff/pending with their reason.
 
 The runs named below are these.
 
@@ -30,6 +30,7 @@ The runs named below are these.
 | V | `signoff sim signoff/ribflo.toml BENCH --corner C` for trim at typical and fast_hot and step at the three corners, on the bench code before the last change of the step length. The step run at slow_cold stopped on a rounding fault of the end check (its waveform ended at 84 us, which read as before a window end of 84 us); the figure below is the same waveform measured with the mended check. Trim at slow_cold and wake at typical and fast_hot had not finished when this table was written | extracted OTA and reference network |
 | S | the same benches of the final commit's bench code on the earlier circuit (first OTA, schematic reference network): wake and supply at slow_cold, powerup at slow_cold, powerdown at typical | schematic |
 | E | the whole run of the previous landing (commit e832284) | schematic, first circuit |
+| M | the model's block testbenches and the model, by a driver that sets the sign-off variables to the headers and netlists of run V at each corner, without the command's three whole-loop runs; one whole-loop run at slow_cold, 27 C and code 28 from the model's preset, whose sequencer was not built (CLK, which feeds the output gate, was measured); the locked bench and the model's block testbenches on a copy with tests/faults/rhigh_short.patch applied | extracted OTA and reference network |
 | Q | `signoff sim signoff/ribflo.toml sequencer` and `signoff sim signoff/ribflo.toml flow`, once each, and the sequencer bench on a copy with tests/faults/seq_early_ready.patch applied | sequencer RTL and its routed netlist |
 
 | Row (limit) | Figure | Corner | Status | Run |
@@ -47,13 +48,15 @@ The runs named below are these.
 | bias_startup (at most 20 us) | 15.34 us | slow_cold | met | S |
 | refnet_trim_step (at most 1.0 %, drawn reference network) | 2.49, 2.53, 2.55 % | typical, slow_cold, fast_hot | missed, pending | G |
 | ota_gain (at least 66 dB, drawn OTA) | 88.6, 90.1, 79.9 dB at the VCTRL of 4 MHz | typical, slow_cold, fast_hot | met | G |
-| model_agreement, drift_model, jitter_model | model not built | | pending | |
+| model_agreement (at most 0.2 %) | 0.097 % (fast_hot, -20 C), 0.089 % (typical, 80 C) against the trim bench's runs; 0.17 % at slow_cold, 27 C, code 28, the only slow_cold point at the trimmed code; not yet run by the model command | typical, fast_hot, slow_cold at 27 C | pending | M, V |
+| drift_model (stretch, at most 0.25 %) | 0.194 % (typical), 0.202 % (slow_cold), 0.274 % (fast_hot), model | every corner | measured | M |
+| jitter_model (stretch, at most 100 ppm) | 35, 42, 29 ppm (typical, slow_cold, fast_hot), Allan deviation over 1 ms, estimate from .noise | every corner | measured | M |
 | sequencer_bench (no failure) | 0 failures in 1,573 checks | Icarus, no corner | met | Q |
 | sequencer_slack (at least 0 ns) | 0.123 ns, hold at fast (setup 15.23 ns at slow and 15.68 ns at fast, hold 0.292 ns at slow), 20 ns clock with a 5 % derate | slow and fast Liberty | met | Q |
 | sequencer_violations (none) | 0 routing and 0 antenna violations | | met | Q |
 | sequencer_leakage (stretch) | 17.31 nW from the library | typical Liberty | measured | Q |
 
-The rows of the final commit were not all run on it: the whole models configuration has not run to its end on the drawn circuit in one run. The planted fault trim_msbs_swapped fails frequency_typical (run E). The planted layout fault refnet_layout_slip (bit-2 plates on the bit-3 net) is caught by LVS in run G. The planted case ota_inputs_crossed is not caught and is listed in signoff/pending. The planted logic fault seq_early_ready (the count compared one cycle early) gives 10 failures on the sequencer bench, against none without it (run Q).
+The rows of the final commit were not all run on it: the whole models configuration has not run to its end on the drawn circuit in one run. The planted fault trim_msbs_swapped fails frequency_typical (run E). The planted model fault rhigh_short (the rhigh segment drawn and netlisted 7.52 um long instead of 75.2 um) raises the locked frequency at typical to 4.2324 MHz, so frequency_typical fails (run M, extracted reference network). The planted layout fault refnet_layout_slip (bit-2 plates on the bit-3 net) is caught by LVS in run G. The planted case ota_inputs_crossed is not caught and is listed in signoff/pending. The planted logic fault seq_early_ready (the count compared one cycle early) gives 10 failures on the sequencer bench, against none without it (run Q).
 
 Areas of the drawn blocks (run G): ribflo_ota 13,662 um2 with 1,357 fF of wiring, ribflo_refnet 148,160 um2. Pictures are in doc/plots (`make layout-plots`).
 
