@@ -185,7 +185,7 @@ The model command (``python3 -m ribflo.model``) evaluates the lock equation of t
    * - C_S at a code, t_gap
      - bias, phase generator clocked at 4 MHz through kit inverters and the reference network with VN and VP held at V_P; C_S is the clocked current into VN taken against the current into VP
    * - C_VN
-     - AC current into VN at 100 kHz with both phases low and the OTA on VN and VP
+     - AC current into VN at 100 kHz with PH1 high and the OTA on VN and VP, less C_S at the same code; this sum is the denominator of e, and with both phases low the floating plates of C_S leave no DC operating point
    * - V_OS
      - OTA DC transfer with OUT loaded by the VCO input, taken where OUT crosses the VCTRL of 4 MHz
    * - VCTRL of a frequency
@@ -232,17 +232,17 @@ Figures of run M, which ran the block testbenches and the model on the header an
      - 428.2 fF
      - 387.0 fF
    * - C_VN
-     - 5.98 pF
-     - 6.37 pF
+     - 5.91 pF
+     - 6.36 pF
      - 5.46 pF
    * - t_gap
      - 1.45 ns
      - 2.10 ns
      - 1.11 ns
    * - f at the mid code, model
-     - 3.9671 MHz
-     - 3.4032 MHz
-     - 4.6907 MHz
+     - 3.9656 MHz
+     - 3.4030 MHz
+     - 4.6905 MHz
    * - f at the mid code, extracted layout
      - 3.9677 MHz (run G)
      - 3.4108 MHz (run V)
@@ -252,16 +252,16 @@ Figures of run M, which ran the block testbenches and the model on the header an
      - 28 (27)
      - 108 (108)
    * - drift after the trim, model
-     - 0.194 %
-     - 0.202 %
-     - 0.274 %
+     - 0.161 %
+     - 0.201 %
+     - 0.275 %
    * - jitter over 1 ms, estimate from .noise
      - 35 ppm
      - 42 ppm
      - 29 ppm
 
-At the trimmed code the model reads 4.0102, 4.0158 and 4.0080 MHz at -20, 27 and 80 C (typical, code 61) against 4.0103, 4.0160 and 4.0116 MHz from the trim bench (run V), and 3.9965, 3.9955 and 3.9846 MHz (fast_hot, code 108) against 3.9927, 3.9933 and 3.9844 MHz. The worst difference is 0.097 % (fast_hot, -20 C). At slow_cold the model reads low: 0.22 % at the mid code, and 0.17 % at code 28 and 27 C, where one whole-loop run from the model's preset (run M) gave 4.0081 MHz against the model's 4.0011 MHz. Neither -20 nor 80 C has been run there. The charge sharing of e is taken as instant, while at ss and 1.1 V the switch time constant is several nanoseconds, which would lower e there. That has not been measured.
+At the trimmed code the model reads 4.0101, 4.0143 and 4.0078 MHz at -20, 27 and 80 C (typical, code 61) against 4.0103, 4.0160 and 4.0116 MHz from the trim bench (run V), and 3.9963, 3.9953 and 3.9844 MHz (fast_hot, code 108) against 3.9927, 3.9933 and 3.9844 MHz. The worst difference is 0.093 % (typical, 80 C). At slow_cold the model reads low: 0.23 % at the mid code, and 0.18 % at code 28 and 27 C, where one whole-loop run from the model's preset (run M) gave 4.0081 MHz against the model's 4.0009 MHz. Neither -20 nor 80 C has been run there. The charge sharing of e is taken as instant, while at ss and 1.1 V the switch time constant is several nanoseconds, which would lower e there. That has not been measured.
 
-The model's drift is about 0.05 percentage points above the trim bench's at typical and fast_hot (0.194 % against 0.141 %, 0.274 % against 0.223 %).
+The model's drift is 0.02 to 0.05 percentage points above the trim bench's at typical and fast_hot (0.161 % against 0.141 %, 0.275 % against 0.223 %). The block testbenches of one corner take 3.8 to 4.9 CPU minutes (run M).
 
-The planted model fault rhigh_short enters the rhigh segment as 7.52 um instead of 75.2 um. The patch must change the layout script as well as the schematic, because the whole-loop benches simulate the extracted reference network and a schematic change alone never reaches them. With it (run M) the extracted R at typical falls from 299.61 to 280.90 kOhm and rises by 1.5 % from -20 to 80 C, the model's mid-code frequency is 4.2292 MHz against 4.2324 MHz from the locked bench, so frequency_typical fails, and the model's drift after the trim grows from 0.194 to 0.942 %.
+The planted model fault rhigh_short enters the rhigh segment as 7.52 um instead of 75.2 um. The patch must change the layout script as well as the schematic, because the whole-loop benches simulate the extracted reference network and a schematic change alone never reaches them. With it (run M, before C_VN was taken with PH1 high) the extracted R at typical falls from 299.61 to 280.90 kOhm and rises by 1.5 % from -20 to 80 C, the model's mid-code frequency is 4.2292 MHz against 4.2324 MHz from the locked bench, so frequency_typical fails, and the model's drift after the trim grows from 0.194 to 0.942 %.

@@ -42,10 +42,10 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
 def figures(text, names, source):
-    """Values printed as 'name = number'; every name must be there, once read, and finite."""
+    """Values printed as 'name = number'. Each name must be there with a finite number."""
     found = {}
     for line in text.splitlines():
-        match = re.match(rf"^(\w+) = (\S+)\s*$", line)
+        match = re.match(r"^(\w+) = (\S+)\s*$", line)
         if match and match.group(1) in names:
             if not re.fullmatch(NUMBER, match.group(2)):
                 raise MeasureError(f"{match.group(1)} in {source} is not a number: {match.group(2)}")
@@ -320,11 +320,16 @@ def switched_figures(folder, hold, vdd, codes=CODES):
 
 
 # CAPACITANCE ON VN
-def node_deck(run, temp, hold, vctrl):
+def node_deck(run, temp, hold, vctrl, code=64):
+    """Capacitance on VN with PH1 high, that is C_VN with one C_S connected.
+
+    With both phases low the plates of C_S float, the operating point fails and ngspice falls
+    back on a transient one, which moved the result by 1.5 % between two runs.
+    """
     vdd = run["vdd"]
     return (preamble(f"RIBFLO model bench: capacitance on VN at {temp} C", run, temp)
-            + bias(vdd, iref_load=False, iota_load=False) + static_pins(64, vdd)
-            + static_phases(vdd, False, False) + REFNET + f"""
+            + bias(vdd, iref_load=False, iota_load=False) + static_pins(code, vdd)
+            + static_phases(vdd, True, False) + REFNET + f"""
 * THE OTA ON VN AND VP, OUTPUT HELD AT THE LOCKED VCTRL
 xota vdda 0 pd iota vn vp vctrl ribflo_ota
 vctrl vctrl 0 {vctrl:.6f}
@@ -338,16 +343,17 @@ vmeter_n hold vn 0
 .control
 save i(vmeter_n)
 ac lin 1 {NODE_FREQ:g} {NODE_FREQ:g}
-let c_vn = imag(i(vmeter_n))/(2*pi*{NODE_FREQ:g})
-echo "c_vn = $&c_vn"
+let c_node = imag(i(vmeter_n))/(2*pi*{NODE_FREQ:g})
+echo "c_node = $&c_node"
 .endc
 .end
 """)
 
 
 def node_figures(folder):
-    value = figures((Path(folder) / "run.log").read_text(errors="replace"), ["c_vn"], Path(folder) / "run.log")
-    if value["c_vn"] <= 0:
+    text = (Path(folder) / "run.log").read_text(errors="replace")
+    value = figures(text, ["c_node"], Path(folder) / "run.log")
+    if value["c_node"] <= 0:
         raise MeasureError(f"the capacitance on VN is not positive in {folder}")
     return value
 
@@ -460,6 +466,12 @@ def noise_spectrum(path):
 
 # RUNNING
 def simulate(folder, deck):
-    """Runs a block deck in its own folder, and returns that folder."""
-    spice.run(folder, deck)
+    """Runs a block deck in its own folder, and returns that folder.
+
+    A DC operating point that fails gmin and source stepping is refused, because ngspice then
+    takes one from a transient, which leaves floating nodes wherever the transient stopped.
+    """
+    text = spice.run(folder, deck)
+    if "source stepping failed" in text:
+        raise MeasureError(f"no DC operating point in {Path(folder) / 'run.log'}")
     return Path(folder)

@@ -129,7 +129,7 @@ def block_parameters(run):
     vctrl = {t: blocks.control_voltage(vco[t], TARGET) for t in temps}
 
     second = parallel(
-        [(f"node_{t}", lambda t=t: bench(run, f"node_{t}", blocks.node_deck(run, t, reference[t]["v_p"], vctrl[t]),
+        [(f"node_{t}", lambda t=t: bench(run, f"node_{t}", blocks.node_deck(run, t, reference[t]["v_p"], vctrl[t], MID_CODE),
                                          blocks.node_figures)) for t in temps]
         + [(f"ota_{t}", lambda t=t: bench(run, f"ota_{t}", blocks.ota_deck(run, t, reference[t]["v_p"], vctrl[t]),
                                           lambda folder, t=t: blocks.ota_figures(folder, vctrl[t]))) for t in temps]
@@ -138,7 +138,7 @@ def block_parameters(run):
                                      lambda folder: blocks.switched_figures(
                                          folder, reference[REFERENCE_TEMP]["v_p"], vdd)))])
     return {"reference": reference, "vco": vco, "vctrl": vctrl,
-            "c_vn": {t: second[f"node_{t}"]["c_vn"] for t in temps},
+            "c_vn": {t: second[f"node_{t}"]["c_node"] - second["weights"]["capacitance"][MID_CODE] for t in temps},
             "offset": {t: second[f"ota_{t}"]["offset"] for t in temps},
             "weights": second["weights"]}
 

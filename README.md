@@ -48,8 +48,8 @@ The runs named below are these.
 | bias_startup (at most 20 us) | 15.34 us | slow_cold | met | S |
 | refnet_trim_step (at most 1.0 %, drawn reference network) | 2.49, 2.53, 2.55 % | typical, slow_cold, fast_hot | missed, pending | G |
 | ota_gain (at least 66 dB, drawn OTA) | 88.6, 90.1, 79.9 dB at the VCTRL of 4 MHz | typical, slow_cold, fast_hot | met | G |
-| model_agreement (at most 0.2 %) | 0.097 % (fast_hot, -20 C), 0.089 % (typical, 80 C) against the trim bench's runs; 0.17 % at slow_cold, 27 C, code 28, the only slow_cold point at the trimmed code; not yet run by the model command | typical, fast_hot, slow_cold at 27 C | pending | M, V |
-| drift_model (stretch, at most 0.25 %) | 0.194 % (typical), 0.202 % (slow_cold), 0.274 % (fast_hot), model | every corner | measured | M |
+| model_agreement (at most 0.2 %) | 0.093 % (typical, 80 C), 0.092 % (fast_hot, -20 C) against the trim bench's runs; 0.18 % at slow_cold, 27 C, code 28, the only slow_cold point at the trimmed code; not yet run by the model command | typical, fast_hot, slow_cold at 27 C | pending | M, V |
+| drift_model (stretch, at most 0.25 %) | 0.161 % (typical), 0.201 % (slow_cold), 0.275 % (fast_hot), model | every corner | measured | M |
 | jitter_model (stretch, at most 100 ppm) | 35, 42, 29 ppm (typical, slow_cold, fast_hot), Allan deviation over 1 ms, estimate from .noise | every corner | measured | M |
 | sequencer_bench (no failure) | 0 failures in 1,573 checks | Icarus, no corner | met | Q |
 | sequencer_slack (at least 0 ns) | 0.123 ns, hold at fast (setup 15.23 ns at slow and 15.68 ns at fast, hold 0.292 ns at slow), 20 ns clock with a 5 % derate | slow and fast Liberty | met | Q |
