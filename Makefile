@@ -8,7 +8,7 @@ LAYOUTS  :=
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all setup netlist rtl locked test signoff pending crossings cpu layout-plots clean sequencer flow model
+.PHONY: all setup netlist rtl locked test signoff pending crossings cpu layout-plots clean sequencer flow model presets
 
 all: netlist rtl
 
@@ -78,6 +78,10 @@ layout-plots: $(LAYOUTS)
 # RANGE CROSSINGS, OUTSIDE CI
 crossings: all
 	tools/crossings
+
+# Warm starts of the whole-loop benches (ribflo/presets), from settled runs at every corner
+presets: all $(LAYOUTS)
+	tools/make_presets
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending

@@ -1,13 +1,12 @@
 """Block benches of RIBFLO that give the lock model its parameters at one corner."""
 
 import math
-import os
 import re
 from pathlib import Path
 
 import numpy as np
 
-from . import spice
+from . import decks, spice
 from .freq import MeasureError, load_wrdata, rising_edges
 
 TEMPS = (-20, 27, 80)
@@ -21,20 +20,7 @@ NODE_FREQ = 100e3       # probe frequency of the VN capacitance
 NOISE_SPAN = (1, 1e6)   # .noise sweep, Hz
 
 
-def context():
-    """Header, netlist, folder, corner and supply of this run, as signoff sets them."""
-    try:
-        return {"root": Path.cwd(),
-                "header": os.environ["SIGNOFF_HEADER"],
-                "netlist": os.environ["SIGNOFF_NETLIST"],
-                "folder": Path(os.environ["SIGNOFF_DIR"]),
-                "corner": os.environ["SIGNOFF_CORNER"],
-                "temp": float(os.environ["SIGNOFF_TEMP"]),
-                "vdd": float(os.environ["SIGNOFF_VDD"])}
-    except KeyError as missing:
-        raise MeasureError(f"{missing} is not set")
-    except ValueError as error:
-        raise MeasureError(f"unreadable corner setting: {error}")
+context = decks.context
 
 
 # READING RESULTS

@@ -5,11 +5,14 @@ import os
 import sys
 from pathlib import Path
 
+from . import presets
 from .freq import MeasureError
+from .trim_table import FIXED_FF, WEIGHTS_FF
 
-# The sequencer's co-simulation makes ngspice hold trtol at 1. Raising it to 7 (set xtrtol)
-# halved the time points but stalled at a CLK edge in one run of two, and only with the
-# co-simulator in the deck, so the loose settings keep trtol at 1.
+# The sequencer's co-simulation makes ngspice hold trtol at 1, and the ring needs it. At trtol 3
+# to 7 with steps of 4 ns and more, the CLK period scattered by 0.5 to 1.2 ns from one cycle to
+# the next and some runs stalled. At trtol 1 a 2 ns step limit reads the same window frequencies
+# as 1 ns within 0.005 %, for 30 % less CPU time.
 OPTIONS = ".options reltol=1e-3 rshunt=1e12"
 CAREFUL_OPTIONS = ".options reltol=1e-4 rshunt=1e12"
 
@@ -77,6 +80,72 @@ def preset_lines(values, vdd):
     ])
 
 
+# WARM STARTS
+# A stored state of the same condition starts the loop at lock, and two windows follow at once.
+# A state of a neighbouring code, temperature or supply has its VCTRL moved by K_V/f and the
+# slopes above, and the loop gets longer to settle from it. Without a stored state for this
+# netlist the short preset above is used, which kicks the bias start-up branch (RESET_FRACTION).
+EXACT_STOP = 9e-6
+NEAR_STOP = 28e-6
+
+
+def capacitance(code):
+    """Switched capacitance of a trim code, in fF, from the trim table."""
+    return FIXED_FF + sum(weight for bit, weight in enumerate(WEIGHTS_FF) if code >> bit & 1)
+
+
+class Start:
+    def __init__(self, lines, kind, stop):
+        self.lines, self.kind, self.stop = lines, kind, stop
+
+
+def start_for(run, temp, vdd, code, capacitance=capacitance):
+    """The initial conditions of a locked run and the stop that they need."""
+    found = presets.find(run["corner"], temp, vdd, code, run["netlist"], made=generating())
+    if found is None:
+        values = preset(run["corner"], temp, vdd)
+        return Start(preset_lines(values, vdd), "table", settle_time(run["corner"]) + PRESET_EXTRA)
+    values, exact, (found_temp, found_vdd, found_code) = found
+    if exact:
+        return Start(presets.ic_lines(values), "exact", EXACT_STOP)
+    shift = VCTRL_PER_KELVIN * (temp - found_temp) + VCTRL_PER_VOLT[run["corner"]] * (vdd - found_vdd)
+    if found_code != code:
+        shift += math.log(capacitance(found_code) / capacitance(code)) / KV_PER_VOLT[run["corner"]]
+    values["xdut.vctrl"] = values["xdut.vctrl"] + shift
+    values["xdut.vn"] = values["xdut.vn"] * (temp + 273.15) / (found_temp + 273.15)
+    return Start(presets.ic_lines(values), "near", NEAR_STOP)
+
+
+# STORED STATES
+# With RIBFLO_PRESET_OUT set (make presets), locked runs keep every node over their last
+# microseconds and store the state of the last point there.
+SNAPSHOT_SPAN = 9e-6
+
+
+def generating():
+    folder = os.environ.get("RIBFLO_PRESET_OUT")
+    return Path(folder) if folder else None
+
+
+def tran_lines(stop):
+    """The transient of a locked run, with every node kept over its end while presets are made."""
+    if generating() is None:
+        return f"tran STEP {stop * 1e6:g}u 0 TMAX"
+    return "\n".join(["save all", "set filetype=binary",
+                      f"tran STEP {stop * 1e6:g}u {(stop - SNAPSHOT_SPAN) * 1e6:g}u TMAX",
+                      "write end.raw"])
+
+
+def keep_state(done, run, temp, vdd, code):
+    """Stores the last state of a settled run while presets are made."""
+    out = generating()
+    raw = Path(done) / "end.raw"
+    if out is None:
+        return
+    presets.save_snapshot(out, run["corner"], temp, vdd, code, run["netlist"], presets.read_raw_end(raw))
+    raw.unlink()
+
+
 def context():
     """Project root, sign-off header and netlist of this run, its folder, corner and supply."""
     try:
@@ -104,12 +173,12 @@ def supply_range():
     return found
 
 
-def macro_deck(title, run, code, body, temp=None, vdd=None, start="preset", params=None,
+def macro_deck(title, run, code, body, temp=None, vdd=None, start=None, params=None,
                careful=False):
     """A deck with the macro at a temperature, supply and trim code; body holds the control lines.
 
-    start is "preset" for the corner's preset, a dict of loop node values, or None for a run
-    from power-down.
+    start is a Start, a dict of loop node values for the short preset, or None for a run from
+    power-down.
     """
     root = run["root"]
     vdd = run["vdd"] if vdd is None else vdd
@@ -118,9 +187,10 @@ def macro_deck(title, run, code, body, temp=None, vdd=None, start="preset", para
     changes = {f"b{bit}": code >> bit & 1 for bit in range(7)}
     changes.update(params or {})
     alter = "\n".join(f"alterparam {name} = {value}" for name, value in changes.items())
-    if start == "preset":
-        start = preset(run["corner"], temp, vdd)
-    initial = preset_lines(start, vdd) if start else ""
+    if isinstance(start, Start):
+        initial = start.lines
+    else:
+        initial = preset_lines(start, vdd) if start else ""
     return f"""* {title}
 .include {run['header']}
 .include {run['netlist']}
@@ -138,31 +208,6 @@ reset
 .endc
 .end
 """
-
-
-def end_state_lines(stop, span=1e-6):
-    """Control lines that print the mean loop nodes over the last span of a run."""
-    start = (stop - span) * 1e6
-    return "\n".join(
-        [f"meas tran {name}_end avg v(xdut.{name}) from={start:g}u to={stop * 1e6:g}u" for name in ("vn", "vctrl")]
-        + [f'echo "{name}_end = $&{name}_end"' for name in ("vn", "vctrl")])
-
-
-def end_state(folder, corner):
-    """The loop nodes that a run ended at, as a preset for the next run at the same corner."""
-    values = dict(PRESETS[corner])
-    log = (Path(folder) / "run.log").read_text(errors="replace")
-    for name in ("vn", "vctrl"):
-        found = [line for line in log.splitlines() if line.startswith(f"{name}_end = ")]
-        if not found:
-            raise MeasureError(f"no {name}_end in {Path(folder) / 'run.log'}")
-        values[name] = float(found[-1].split("=")[1])
-    return values
-
-
-def retuned(state, corner, ratio):
-    """A loop state carried to a frequency ratio times higher, through the VCO's K_V/f."""
-    return dict(state, vctrl=state["vctrl"] + math.log(ratio) / KV_PER_VOLT[corner])
 
 
 def fail(error):

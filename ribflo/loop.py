@@ -1,6 +1,7 @@
 """Whole-loop benches of RIBFLO from the locked presets: locked frequency and power, supply change, trim step."""
 
 import argparse
+import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -12,9 +13,12 @@ MID_CODE = 64
 WINDOW = 4e-6
 SERIES = 4e-6           # windows of the printed settling series
 
-# The locked run ends one window after READY, the others once two windows agree.
+# The locked run ends one window after READY, which the sequencer asserts 122 CLK cycles after
+# RST_N. A mismatch sample starts from the typical state of the nominal circuit and gets the
+# stop of a neighbouring state. The undershoot after a trim step creeps back for about 30 us.
 LOCKED_STOP = 37e-6
-STEP_EXTRA = 16e-6      # the undershoot after a trim step rings back for about 20 us
+STEP_AFTER = 38e-6
+RETRY_EXTRA = 16e-6     # one longer run where the windows still disagree
 
 
 def clock(path, column=1):
@@ -28,34 +32,57 @@ def print_series(name, time, value, level, stop):
 
 
 def run_deck(folder, title, run, body, **deck_args):
-    """Runs one deck, retried at other print steps where ngspice stalls, and returns its folder."""
-    return spice.run_stepped(folder, lambda step, careful: decks.macro_deck(
-        title, run, body=body.replace("STEP", step), careful=careful, **deck_args))
+    """Runs one deck, retried at other time steps where ngspice stalls, and returns its folder."""
+    return spice.run_stepped(folder, lambda step, limit, careful: decks.macro_deck(
+        title, run, body=body.replace("STEP", step).replace("TMAX", limit), careful=careful,
+        **deck_args))
+
+
+def settled_clock(folder, title, run, temp, vdd, code, saves="v(xdut.clk)", extra="", stop=0.0,
+                  series=None):
+    """Settled CLK frequency of a locked run from its warm start, and the folder of the run.
+
+    Where the two last windows still disagree, the run is repeated once, longer.
+    """
+    start = decks.start_for(run, temp, vdd, code)
+    stop = max(stop, start.stop + (decks.SNAPSHOT_SPAN if decks.generating() else 0))
+    for attempt in range(2):
+        lines = extra(stop) if callable(extra) else extra
+        body = "\n".join([f"save {saves}", decks.tran_lines(stop), "wrdata clk.txt v(xdut.clk)", lines])
+        done = run_deck(folder / ("run" if attempt == 0 else "longer"), title, run, body, code=code,
+                        temp=temp, vdd=vdd, start=start)
+        time, value, level = clock(done / "clk.txt")
+        if series and not decks.generating():
+            print_series(series, time, value, level, stop)
+        try:
+            freq = settled_frequency(time, value, level, stop, WINDOW)
+        except MeasureError as error:
+            if attempt or "not settled" not in str(error):
+                raise
+            print(f"note: {error} at {stop * 1e6:g} us from a {start.kind} start; "
+                  f"running {RETRY_EXTRA * 1e6:g} us longer", file=sys.stderr)
+            stop += RETRY_EXTRA
+            continue
+        decks.keep_state(done, run, temp, vdd, code)
+        return freq, done, stop
 
 
 # LOCKED FREQUENCY AND POWER
-LOCKED_BODY = f"""save v(clk_out) v(xdut.clk) v(ready) i(vdda) v(vdda)
-tran STEP {LOCKED_STOP * 1e6:g}u
-wrdata clk_out.txt v(clk_out)
-wrdata clk.txt v(xdut.clk)
-let power = -v(vdda)*i(vdda)
-meas tran power_w avg power from={(LOCKED_STOP - WINDOW) * 1e6:g}u to={LOCKED_STOP * 1e6:g}u
-let power_uw = power_w*1e6
-echo "power_uw = $&power_uw"
-"""
+def power_lines(stop):
+    return "\n".join(["let power = -v(vdda)*i(vdda)",
+                      f"meas tran power_w avg power from={(stop - WINDOW) * 1e6:g}u to={stop * 1e6:g}u",
+                      "let power_uw = power_w*1e6",
+                      'echo "power_uw = $&power_uw"',
+                      "wrdata clk_out.txt v(clk_out)"])
 
 
-def locked_figures(folder, stop=LOCKED_STOP, window=WINDOW):
-    """Settled CLK frequency, which CLK_OUT must carry in the last window, after READY."""
-    time, value, level = clock(folder / "clk.txt")
-    print_series("window", time, value, level, stop)
-    settled = settled_frequency(time, value, level, stop, window)
-
+def output_check(folder, settled, stop=LOCKED_STOP, window=WINDOW):
+    """CLK_OUT must carry the settled CLK frequency in the last window, after READY."""
     time, value, level = clock(folder / "clk_out.txt")
     output = window_frequency(rising_edges(time, value, level), stop - window, stop)
     if abs(output / settled - 1) > 1e-4:
         raise MeasureError(f"CLK_OUT runs at {output / 1e6:.5f} MHz, CLK at {settled / 1e6:.5f} MHz")
-    return {"freq_mhz": output / 1e6}
+    return output
 
 
 def power_figure(folder):
@@ -66,44 +93,36 @@ def power_figure(folder):
 
 
 def locked(run):
-    done = run_deck(run["folder"] / "locked", "RIBFLO locked at the mid code", run, LOCKED_BODY,
-                    code=MID_CODE)
-    figures = locked_figures(done)
-    figures["power_uw"] = power_figure(done)
-    return figures
+    """The nominal run measures CLK_OUT after READY and the power; a mismatch sample, CLK alone."""
+    title = "RIBFLO locked at the mid code"
+    if os.environ.get("SIGNOFF_SEED"):
+        freq, _, _ = settled_clock(run["folder"] / "locked", title, run, run["temp"], run["vdd"],
+                                   MID_CODE, stop=decks.NEAR_STOP, series="window")
+        return {"freq_mhz": freq / 1e6}
+    freq, done, stop = settled_clock(run["folder"] / "locked", title, run, run["temp"], run["vdd"],
+                                     MID_CODE, saves="v(clk_out) v(xdut.clk) v(ready) i(vdda) v(vdda)",
+                                     extra=power_lines, stop=LOCKED_STOP, series="window")
+    return {"freq_mhz": output_check(done, freq, stop) / 1e6, "power_uw": power_figure(done)}
 
 
 # SUPPLY CHANGE
-SUPPLY_BODY = """save v(xdut.clk)
-tran STEP STOPu
-wrdata clk.txt v(xdut.clk)
-"""
-
-
 def supply(run):
-    """Locked frequency at vdd_min and at vdd_max, each from its own preset run, side by side."""
+    """Locked frequency at vdd_min and at vdd_max, each from its own warm start, side by side."""
     supplies = {"low": run["vdd_min"], "high": run["vdd_max"]}
-    stop = decks.settle_time(run["corner"]) + decks.PRESET_EXTRA
-    body = SUPPLY_BODY.replace("STOP", f"{stop * 1e6:g}")
     with ThreadPoolExecutor(max_workers=len(supplies)) as pool:
-        done = dict(zip(supplies, pool.map(
-            lambda name: run_deck(run["folder"] / f"supply_{name}", f"RIBFLO locked at {supplies[name]} V",
-                                  run, body, code=MID_CODE, vdd=supplies[name]),
+        found = dict(zip(supplies, pool.map(
+            lambda name: settled_clock(run["folder"] / f"supply_{name}", f"RIBFLO locked at {supplies[name]} V",
+                                       run, run["temp"], supplies[name], MID_CODE, series=f"{name}_window"),
             supplies)))
     freqs = []
     for name in supplies:
-        time, value, level = clock(done[name] / "clk.txt")
-        print_series(f"{name}_window", time, value, level, stop)
-        freqs.append(settled_frequency(time, value, level, stop, WINDOW))
+        freqs.append(found[name][0])
         print(f"freq_{name}_mhz = {freqs[-1] / 1e6:.6f}")
     return {"change_pct": measure.change_pct(freqs)}
 
 
 # TRIM STEP
-STEP_BODY = """save v(xdut.clk)
-tran STEP STOPu
-wrdata clk.txt v(xdut.clk)
-"""
+STEP_LINES = "wrdata clk.txt v(xdut.clk)"
 
 
 def step_figures(path, step_time, stop, window=WINDOW):
@@ -117,12 +136,22 @@ def step_figures(path, step_time, stop, window=WINDOW):
 
 def step(run):
     """TRIM3 rises once the loop has settled, eight codes above the mid code."""
-    step_time = decks.settle_time(run["corner"]) + decks.PRESET_EXTRA
-    stop = step_time + decks.settle_time(run["corner"]) + STEP_EXTRA
-    done = run_deck(run["folder"] / "step", "RIBFLO answer to a trim step of eight codes", run,
-                    STEP_BODY.replace("STOP", f"{stop * 1e6:g}"), code=MID_CODE,
-                    params={"step_bit3": 1, "tstep": f"{step_time * 1e6:g}u"})
-    return step_figures(done / "clk.txt", step_time, stop)
+    start = decks.start_for(run, run["temp"], run["vdd"], MID_CODE)
+    step_time = start.stop
+    stop = step_time + STEP_AFTER
+    for attempt in range(2):
+        body = "\n".join(["save v(xdut.clk)", f"tran STEP {stop * 1e6:g}u 0 TMAX", STEP_LINES])
+        done = run_deck(run["folder"] / ("step" if attempt == 0 else "longer"),
+                        "RIBFLO answer to a trim step of eight codes", run, body, code=MID_CODE, start=start,
+                        params={"step_bit3": 1, "tstep": f"{step_time * 1e6:g}u"})
+        try:
+            return step_figures(done / "clk.txt", step_time, stop)
+        except MeasureError as error:
+            if attempt or "not settled" not in str(error):
+                raise
+            print(f"note: {error} at {stop * 1e6:g} us; running {RETRY_EXTRA * 1e6:g} us longer",
+                  file=sys.stderr)
+            stop += RETRY_EXTRA
 
 
 BENCHES = {"locked": locked, "supply": supply, "step": step}

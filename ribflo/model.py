@@ -4,12 +4,11 @@ import math
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
-from pathlib import Path
 
 import numpy as np
 
-from . import blocks, measure, spice
-from .freq import MeasureError, load_wrdata, mid_swing, settled_frequency
+from . import blocks, decks, loop, measure, spice
+from .freq import MeasureError
 
 TARGET = 4e6
 MID_CODE = 64
@@ -227,60 +226,11 @@ def jitter_ppm(run, parameters, code):
 
 
 # WHOLE-LOOP TRANSISTOR RUN
-# Settling from a preset to two 4 us windows that agree within 0.02 %; the loop is slowest at slow_cold.
-STOP = {"typical": 34e-6, "slow_cold": 46e-6, "fast_hot": 34e-6}
-WINDOW = 4e-6
-
-
-def transistor_frequency(run, temp, code, start):
-    """Settled CLK frequency of the whole macro at a temperature and code, from a preset near lock.
-
-    start holds the loop nodes to preset: vn, vctrl and the bias nodes vgn and vgp.
-    """
-    try:
-        stop = STOP[run["corner"]]
-    except KeyError:
-        raise MeasureError(f"no settling time for corner {run['corner']}")
-    vdd = run["vdd"]
-    root = run["root"]
-    macro = (Path(root) / "spice" / "ribflo.spice").read_text().replace("$ROOT", str(root))
-    pins = "\n".join(f"alterparam b{bit} = {code >> bit & 1}" for bit in range(7))
-
-    def deck(step, careful):
-        return f"""* RIBFLO locked at code {code} and {temp} C, against the lock model
-.include {run['header']}
-.include {run['netlist']}
-.temp {temp}
-.param vdd={vdd}
-{macro}
-.include {root}/benches/macro.inc
-.options reltol={'1e-4' if careful else '1e-3'} rshunt=1e12
-.nodeset v(xdut.xbias.vgn)={start['vgn']:.4f} v(xdut.xbias.vgp)={start['vgp']:.4f}
-.ic v(xdut.vn)={start['vn']:.4f} v(xdut.vctrl)={start['vctrl']:.4f}
-.ic v(xdut.xbias.d)={0.4 * vdd:.4f}
-.ic v(xdut.xvco.n1)=0 v(xdut.xvco.n2)={vdd} v(xdut.xvco.n3)=0 v(xdut.xvco.n4)={vdd} v(xdut.xvco.n5)=0
-
-.control
-{pins}
-reset
-save v(xdut.clk)
-tran {step} {stop * 1e6:g}u
-wrdata clk.txt v(xdut.clk)
-.endc
-.end
-"""
-
-    done = spice.run_stepped(run["folder"] / f"loop_{temp}", deck)
-    time, value = load_wrdata(done / "clk.txt")
-    return settled_frequency(time, value, mid_swing(value), stop, WINDOW)
-
-
-def loop_start(parameters, temp, freq):
-    """A preset from the block benches: VN at V_P + V_OS, VCTRL for the model's frequency."""
-    reference = parameters["reference"][temp]
-    return {"vn": reference["v_p"] + parameters["offset"][temp],
-            "vctrl": blocks.control_voltage(parameters["vco"][temp], freq),
-            "vgn": reference["vgn"], "vgp": reference["vgp"]}
+def transistor_frequency(run, temp, code):
+    """Settled CLK frequency of the whole macro at a temperature and code, from its stored state."""
+    freq, _, _ = loop.settled_clock(run["folder"] / f"loop_{temp:g}", f"RIBFLO locked at code {code} and {temp:g} C",
+                                    run, temp, run["vdd"], code)
+    return freq
 
 
 # REPORT
@@ -299,7 +249,7 @@ def print_lock(temp, lock, freq):
 
 def main():
     try:
-        run = blocks.context()
+        run = decks.context()
         parameters = block_parameters(run)
         trim = one_point_trim(run, parameters)
         print(f"freq_model_mid_mhz = {trim['mid'] / 1e6:.6f}")
@@ -318,8 +268,8 @@ def main():
         jitter = jitter_ppm(run, parameters, code)
         print(f"blocks_cpu_minutes = {spice.cpu_minutes():.2f}")
 
-        transistor = parallel([(temp, lambda temp=temp: transistor_frequency(
-            run, temp, code, loop_start(parameters, temp, model[temp]))) for temp in locks])
+        transistor = parallel([(temp, lambda temp=temp: transistor_frequency(run, temp, code))
+                               for temp in locks])
         for temp in locks:
             print(f"freq_transistor_mhz_{'m' if temp < 0 else ''}{abs(temp)} = {transistor[temp] / 1e6:.6f}")
         print(f"error_pct = {worst_error_pct(model, transistor):.4f}")

@@ -18,10 +18,14 @@ def spiceinit():
     return "\n".join(lines) + "\n"
 
 
-# Attempts in turn: print step and whether to use the careful settings. A time point where
-# the SG13G2 models stop converging ('Timestep too small') has been passed at another step
-# pattern, and the careful settings (reltol 1e-4, XSPICE's trtol) stall least.
-ATTEMPTS = (("1n", False), ("0.7n", False), ("1n", True), ("0.7n", True))
+# Attempts in turn: print step, step limit and whether to use the careful settings. A time
+# point where the SG13G2 models stop converging ('Timestep too small') has been passed at
+# another step pattern, and the careful settings (reltol 1e-4) stall least.
+ATTEMPTS = (("1n", "2n", False), ("1n", "1n", False), ("1n", "1n", True), ("0.7n", "0.7n", True))
+
+# A wake-up from power-down slews every node, and both loose runs of a typical wake stalled at the
+# 2 ns limit (25 and 45 us), so wake runs start at 1 ns.
+START_ATTEMPTS = ATTEMPTS[1:]
 
 
 class Stalled(MeasureError):
@@ -54,11 +58,11 @@ def run(folder, deck):
     return text
 
 
-def run_stepped(folder, make_deck):
-    """Runs the deck that make_deck(step, careful) writes for each attempt in turn, and returns the folder that converged."""
-    for attempt, (step, careful) in enumerate(ATTEMPTS):
+def run_stepped(folder, make_deck, attempts=ATTEMPTS):
+    """Runs the deck that make_deck(step, limit, careful) writes for each attempt in turn, and returns the folder that converged."""
+    for attempt, (step, limit, careful) in enumerate(attempts):
         try:
-            run(Path(folder) / f"step{attempt}", make_deck(step, careful))
+            run(Path(folder) / f"step{attempt}", make_deck(step, limit, careful))
             return Path(folder) / f"step{attempt}"
         except Stalled as error:
             print(f"note: {error}; trying the next attempt", file=sys.stderr)

@@ -1,27 +1,36 @@
 """Wake-up of RIBFLO from power-down, at the mid code and at the code that trims the part to 4 MHz."""
 
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
-from . import decks, measure, spice, trim
-from .freq import MeasureError, load_wrdata, mid_swing, rising_edges, settled_frequency
+from . import decks, loop, measure, spice, trim
+from .freq import MeasureError, load_wrdata, mid_swing, rising_edges
 
 RELEASE = 2e-6
-STOPS = {"typical": 70e-6, "slow_cold": 100e-6, "fast_hot": 70e-6}    # slow_cold creeps longest
+LIMIT = 100e-6        # the specification's ready time
+AFTER_READY = 3e-6    # room for the cycles that give the frequency at ready
 SAME_CODE = 2         # a trimmed code this close to the mid code is not run again
-WINDOW = 10e-6
 
+# The run stops 3 us after READY rises. The settled frequency that the error at ready refers to
+# comes from a locked run of the same code from its stored state, which settles in far less
+# simulated time than the approach after READY.
 BODY = """save v(ready) v(xdut.clk) v(xdut.vn)
-tran STEP STOPu
+stop when v(ready) > HALF
+tran STEP LASTu 0 TMAX
+let ready_at = time[length(time) - 1]
+let last = ready_at + AFTER
+delete all
+stop when time > $&last
+resume
 wrdata wake.txt v(ready) v(xdut.clk) v(xdut.vn)"""
 
 
-def figures(path, stop=100e-6):
+def figures(path, settled):
     """Ready time after release, error at ready against the settled frequency, and the peak of VN."""
     time, ready = load_wrdata(path, 1)
     _, clk = load_wrdata(path, 2)
     _, vn = load_wrdata(path, 3)
     ready_time = measure.first_rise(time, ready, mid_swing(ready), after=RELEASE)
-    settled = settled_frequency(time, clk, mid_swing(clk), stop, WINDOW)
     edges = rising_edges(time, clk, mid_swing(clk))
     return {"ready_us": (ready_time - RELEASE) * 1e6,
             "ready_error_pct": measure.ready_error_pct(edges, ready_time, settled),
@@ -34,37 +43,46 @@ def worst(runs):
     return {name: max(run[name] for run in runs) for name in ("ready_us", "ready_error_pct")}
 
 
-def run_code(folder, code, run):
-    try:
-        stop = STOPS[run["corner"]]
-    except KeyError:
-        raise MeasureError(f"no wake length for corner {run['corner']}")
-
-    def deck(step, careful):
-        body = BODY.replace("STOP", f"{stop * 1e6:g}").replace("STEP", step)
+def wake_run(folder, code, run):
+    """The waveform of a wake-up from power-down at one code."""
+    def deck(step, limit, careful):
+        body = (BODY.replace("LAST", f"{(RELEASE + LIMIT + AFTER_READY) * 1e6:g}")
+                .replace("STEP", step).replace("TMAX", limit)
+                .replace("HALF", f"{run['vdd'] / 2:g}").replace("AFTER", f"{AFTER_READY:g}"))
         return decks.macro_deck(f"RIBFLO wake-up at code {code}", run, code, body,
                                 start=None, params={"pd_before": 1, "tpd": f"{RELEASE * 1e6:g}u"},
                                 careful=careful)
-    return figures(spice.run_stepped(folder, deck) / "wake.txt", stop)
+    return spice.run_stepped(folder, deck, spice.START_ATTEMPTS) / "wake.txt"
+
+
+def settled(folder, code, run):
+    freq, _, _ = loop.settled_clock(folder, f"RIBFLO locked at code {code}", run, run["temp"], run["vdd"],
+                                    code)
+    return freq
 
 
 def main():
     try:
         run = decks.context()
         folder = run["folder"]
-        runs = [run_code(folder / "mid", trim.MID_CODE, run)]
-        code = trim.choose_code(runs[0]["settled_mhz"] * 1e6)
-        if abs(code - trim.MID_CODE) > SAME_CODE:
-            runs.append(run_code(folder / f"code{code}", code, run))
-        else:
-            print(f"note: the trimmed code {code} is within {SAME_CODE} of the mid code, "
-                  "so the mid-code run stands for it", file=sys.stderr)
+        with ThreadPoolExecutor(max_workers=3) as pool:
+            mid_wave = pool.submit(wake_run, folder / "mid", trim.MID_CODE, run)
+            mid_settled = settled(folder / "settled_mid", trim.MID_CODE, run)
+            code = trim.choose_code(mid_settled)
+            codes = {"mid": (mid_wave, mid_settled)}
+            if abs(code - trim.MID_CODE) > SAME_CODE:
+                wave = pool.submit(wake_run, folder / f"code{code}", code, run)
+                codes["trimmed"] = (wave, settled(folder / f"settled_code{code}", code, run))
+            else:
+                print(f"note: the trimmed code {code} is within {SAME_CODE} of the mid code, "
+                      "so the mid-code run stands for it", file=sys.stderr)
+            runs = {label: figures(wave.result(), freq) for label, (wave, freq) in codes.items()}
 
-        for label, run in zip(("mid", "trimmed"), runs):
-            for name, value in run.items():
+        for label, found in runs.items():
+            for name, value in found.items():
                 print(f"{label}_{name} = {value:.4f}")
         print(f"code = {code}")
-        for name, value in worst(runs).items():
+        for name, value in worst(list(runs.values())).items():
             print(f"{name} = {value:.4f}")
         print(f"cpu_minutes = {spice.cpu_minutes():.2f}")
     except (MeasureError, KeyError, ValueError) as error:

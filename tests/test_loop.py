@@ -29,24 +29,20 @@ def clock_file(path, edges, stop, step=0.25e-9):
     write_columns(path, time, square(time, edges))
 
 
-def test_locked_reads_clk_out(tmp_path):
-    shutil.copy(CASES / "clock_4mhz.txt", tmp_path / "clk.txt")
+def test_output_check_reads_clk_out(tmp_path):
     shutil.copy(CASES / "clock_4mhz.txt", tmp_path / "clk_out.txt")
-    figures = loop.locked_figures(tmp_path, stop=59e-6)
-    assert figures["freq_mhz"] == pytest.approx(4.0, abs=1e-6)
+    assert loop.output_check(tmp_path, 4.0e6, stop=59e-6) == pytest.approx(4.0e6, rel=1e-6)
 
 
-def test_locked_fails_where_clk_out_differs(tmp_path):
-    shutil.copy(CASES / "clock_4mhz.txt", tmp_path / "clk.txt")
+def test_output_check_fails_where_clk_out_differs(tmp_path):
     shutil.copy(CASES / "clock_3m2hz.txt", tmp_path / "clk_out.txt")
     with pytest.raises(MeasureError, match="CLK_OUT"):
-        loop.locked_figures(tmp_path, stop=59e-6)
+        loop.output_check(tmp_path, 4.0e6, stop=59e-6)
 
 
-def test_locked_fails_without_clk_out(tmp_path):
-    shutil.copy(CASES / "clock_4mhz.txt", tmp_path / "clk.txt")
+def test_output_check_fails_without_clk_out(tmp_path):
     with pytest.raises(MeasureError):
-        loop.locked_figures(tmp_path, stop=59e-6)
+        loop.output_check(tmp_path, 4.0e6, stop=59e-6)
 
 
 def test_power_figure_read_from_log(tmp_path):

@@ -13,7 +13,7 @@ def test_figures_known_wake(tmp_path):
     ready = np.where(time > 52e-6, 1.2, 0.0)
     vn = 0.3 + 0.2 * np.exp(-((time - 20e-6) / 5e-6) ** 2)
     write_columns(tmp_path / "wake.txt", time, ready, square(time, edges), vn)
-    found = wake.figures(tmp_path / "wake.txt")
+    found = wake.figures(tmp_path / "wake.txt", 4.0e6)
     assert found["ready_us"] == pytest.approx(50.0, abs=0.01)
     assert found["ready_error_pct"] == pytest.approx(0.0, abs=0.01)
     assert found["settled_mhz"] == pytest.approx(4.0, rel=1e-4)
@@ -26,7 +26,7 @@ def test_figures_error_before_settling(tmp_path):
     ready = np.where(time > 30e-6, 1.2, 0.0)
     vn = np.full_like(time, 0.3)
     write_columns(tmp_path / "wake.txt", time, ready, square(time, edges), vn)
-    assert wake.figures(tmp_path / "wake.txt")["ready_error_pct"] == pytest.approx(2.5, abs=0.2)
+    assert wake.figures(tmp_path / "wake.txt", 4.0e6)["ready_error_pct"] == pytest.approx(2.5, abs=0.2)
 
 
 def test_figures_fail_without_ready(tmp_path):
@@ -34,12 +34,12 @@ def test_figures_fail_without_ready(tmp_path):
     edges = np.arange(3e-6, 161e-6, 250e-9)
     write_columns(tmp_path / "wake.txt", time, np.zeros_like(time), square(time, edges), time * 0)
     with pytest.raises(MeasureError):
-        wake.figures(tmp_path / "wake.txt")
+        wake.figures(tmp_path / "wake.txt", 4.0e6)
 
 
 def test_figures_fail_on_missing_file(tmp_path):
     with pytest.raises(MeasureError):
-        wake.figures(tmp_path / "wake.txt")
+        wake.figures(tmp_path / "wake.txt", 4.0e6)
 
 
 @pytest.mark.parametrize("first,second", [((60.0, 0.1), (80.0, 0.3)), ((80.0, 0.3), (60.0, 0.1)),
