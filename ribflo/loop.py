@@ -18,7 +18,7 @@ SERIES = 4e-6           # windows of the printed settling series
 # stop of a neighbouring state. The undershoot after a trim step creeps back for about 30 us.
 LOCKED_STOP = 37e-6
 STEP_AFTER = 38e-6
-RETRY_EXTRA = 16e-6     # one longer run where the windows still disagree
+RETRY_EXTRA = 24e-6     # one longer run where the windows still disagree
 
 
 def clock(path, column=1):
@@ -39,12 +39,12 @@ def run_deck(folder, title, run, body, **deck_args):
 
 
 def settled_clock(folder, title, run, temp, vdd, code, saves="v(xdut.clk)", extra="", stop=0.0,
-                  series=None):
+                  series=None, ready=False):
     """Settled CLK frequency of a locked run from its warm start, and the folder of the run.
 
     Where the two last windows still disagree, the run is repeated once, longer.
     """
-    start = decks.start_for(run, temp, vdd, code)
+    start = decks.start_for(run, temp, vdd, code, ready=ready)
     stop = max(stop, start.stop + (decks.SNAPSHOT_SPAN if decks.generating() else 0))
     for attempt in range(2):
         lines = extra(stop) if callable(extra) else extra
@@ -101,7 +101,7 @@ def locked(run):
         return {"freq_mhz": freq / 1e6}
     freq, done, stop = settled_clock(run["folder"] / "locked", title, run, run["temp"], run["vdd"],
                                      MID_CODE, saves="v(clk_out) v(xdut.clk) v(ready) i(vdda) v(vdda)",
-                                     extra=power_lines, stop=LOCKED_STOP, series="window")
+                                     extra=power_lines, stop=LOCKED_STOP, series="window", ready=True)
     return {"freq_mhz": output_check(done, freq, stop) / 1e6, "power_uw": power_figure(done)}
 
 

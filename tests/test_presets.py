@@ -135,3 +135,16 @@ def test_near_start_moves_vctrl_with_the_frequency(tmp_path, monkeypatch, stored
 def test_exact_start_is_short(tmp_path, monkeypatch):
     start = start_near(tmp_path, monkeypatch, 64, 64)
     assert start.kind == "exact" and start.stop == decks.EXACT_STOP
+
+
+def test_ready_start_resets_the_delay_chain(tmp_path, monkeypatch):
+    path = netlist(tmp_path)
+    folder = table(tmp_path, presets.fingerprint(path),
+                   {"27_1.2_64": {"xdut.vctrl": 0.40, "xdut.xbias.d": 1.2, "xdut.xbias.db": 0.0, "xdut.rst_n": 1.2}})
+    monkeypatch.setattr(presets, "FOLDER", folder)
+    run = {"corner": "typical", "netlist": path}
+    plain = decks.start_for(run, 27, 1.2, 64).lines
+    ready = decks.start_for(run, 27, 1.2, 64, ready=True).lines
+    assert ".ic v(xdut.xbias.d)=1.2" in plain and ".ic v(xdut.rst_n)=0" in plain
+    assert f".ic v(xdut.xbias.d)={decks.RESET_FRACTION * 1.2:.6g}" in ready
+    assert ".ic v(xdut.xbias.db)=1.2" in ready and ".ic v(xdut.rst_n)=0" in ready
