@@ -57,9 +57,10 @@ Sign-off time and presets
 - N_READY went from 160 to 120. In the slowest wake (slow_cold, trimmed to code 20, first loop) RST_N rose at 16 us, the OTA slewed VCTRL at 16 mV/us to 0.60 V, and the frequency was within 0.5 % from 47.5 us and within 0.25 % from 48.5 us on. About 92 cycles had passed by then.
 - A preset run still started 1 to 1.5 % away from lock, whatever VCTRL it was given. Two things kick the loop at t = 0. The operating point holds VN and VCTRL, so the gain-boosted OTA sits saturated against its held output and recovers in the first microseconds. And the reset-delay node D, started at 0.4 VDDA to reset the sequencer, turns the bias start-up branch on again until D has charged, which moves IREF and VP. The ringing that follows has a period near 20 us and sets every preset bench's length.
 - The loop now starts from stored states (ribflo/presets, written by ``make presets``). A settled run keeps every node over its last 9 us, and the last point's voltage of each subcircuit node (not the devices' internal nodes) is stored for its corner, temperature, supply and code, with a hash of the netlist's device lines. A run of the same condition gets ``.ic`` on all of them. Only RST_N starts low: the inverter that drives it lifts it within nanoseconds, the co-simulated sequencer and the output gate see a reset at t = 0, and D keeps its locked value, so the start-up branch stays off. On a fast_hot trim point the 2 us windows of such a run read 3.9942, 3.9937, 3.9933, 3.9928 and 3.9929 MHz, against 3.9957, 3.9989, 3.9947, 3.9929 and 3.9901 MHz from the same state with D at 0.4 VDDA, and the cycle-to-cycle scatter of the period fell from 0.23 to 0.04 ns. A run from the state of a neighbouring code, temperature or supply gets its VCTRL moved by K_V/f and by the slopes of the short preset, and 28 us. A table that was taken on another netlist is not used, and the short preset stands in, with its longer runs.
+- The first sign-off run from stored states gave no CLK_OUT in the locked bench, with CLK settled at 3.9677 MHz. The sequencer never counted: its RST_N pulse was about 1 ns long with no CLK edge inside it, its state stayed unknown and READY stayed low. A stored state with the delay chain at reset (D at 0.4 VDDA) did no better: CLK_OUT rose once at 5.6 us and READY was still low at 37 us, which was not analysed further. The locked run, which needs READY for CLK_OUT and the power, therefore starts from the short preset, as in run G. In that run READY came at 31.7 us, and CLK_OUT then left out one pulse at about 34 us (a 504 ns gap between rising edges, every other period 252 ns), so its 33 to 37 us window read 3.703 MHz against 3.968 MHz on CLK. The 41 us run of the same deck left out the same pulse (at 33.95 us) and read 3.9677 MHz on both outputs from 37 us on. The cause was not found. The locked run now ends at 41 us and checks CLK_OUT from 37 us on, and the gap stays open in signoff/pending. The other stored-state runs measure CLK alone, and READY stays low in them.
 - ngspice time-step settings were compared on 6 and 10 us runs from the same state. With the co-simulator (trtol 1), a 2 ns step limit gives window frequencies within 0.005 % of a 1 ns limit for about 25 % less CPU time, and 3 ns stalled once. With trtol 3 or 7 (``set xtrtol``) and 4 to 6 ns, runs were up to 2.5 times cheaper but the CLK period scattered by 0.5 to 1.2 ns from cycle to cycle and the window frequencies by 0.1 %, and two runs stalled. The commands use trtol 1 and a 2 ns limit first, then 1 ns, then reltol 1e-4.
 - ngspice spends about 90 % of a whole-loop run in device evaluation, about 10 us for each of the 370 PSP devices at each Newton iteration. The extracted blocks hold 244 of them, the reference network's static trim switches most. Merging parallel fingers would remove only 20 %, and copies made with m= would share one mismatch draw, so the netlist is simulated as extracted.
-- A mismatch sample starts from the typical state of the nominal circuit, with the frequency taken from CLK, because CLK_OUT only repeats CLK after READY (the nominal run checks that). Sample 3 started at 3.971 MHz and fell towards 3.953 MHz in 2 us windows of 3.9664, 3.9636, 3.9617, 3.9594, 3.9570, 3.9553, 3.9540, 3.9533 and 3.9529 MHz, so its last two 4 us windows at 20 us were still 0.04 % apart. The loop's slow tail sets this, and samples and neighbouring states get 28 us. The wake bench ends 3 us after READY, and the settled frequency that the error at READY refers to comes from a locked run of the same code from its stored state.
+- A mismatch sample starts from the typical state of the nominal circuit, with the frequency taken from CLK, because CLK_OUT only repeats CLK after READY (the nominal run checks that). Sample 3 started at 3.971 MHz and fell towards 3.953 MHz in 2 us windows of 3.9664, 3.9636, 3.9617, 3.9594, 3.9570, 3.9553, 3.9540, 3.9533 and 3.9529 MHz, so its last two 4 us windows at 20 us were still 0.04 % apart. The loop's slow tail sets this, and neighbouring states get 28 us. In the first sign-off run from stored states the samples started much further off, because the VCO's own mismatch moves its frequency at the stored VCTRL: sample 1 read 4.180, 4.060, 3.980, 3.961, 3.964, 3.968 and 3.970 MHz in 4 us windows, sample 2 3.848, 3.917, 3.966, 3.980, 3.979, 3.977 and 3.976 MHz, and both needed the longer retry. Samples now run 44 us at once. The wake bench ends 3 us after READY, and the settled frequency that the error at READY refers to comes from a locked run of the same code from its stored state.
 
 Loop speed
 ----------

@@ -80,7 +80,7 @@ The plan was reviewed by reading and arithmetic before design work started, and 
    * - R2
      - The whole sign-off run of the first circuit cost about 800 CPU minutes, and CI took 6,992 of its 7,200 s on eight cores. A two-core machine cannot finish it.
      - high
-     - Whole-loop runs start from stored states of every node at lock (ribflo/presets, written by make presets), with only RST_N low, so the bias start-up branch stays off and a run of a stored condition settles at once (9 us, two 4 us windows). Mismatch samples and neighbouring conditions get 28 us. The commands run trtol 1 with a 2 ns step limit first. The wake bench stops 3 us after READY and takes its settled frequency from a stored-state run. The run still exceeds 240 CPU minutes (signoff/pending, ci-time), mostly because the 20 mismatch samples and the six wake runs need the loop's slow tail and the full acquisition.
+     - Whole-loop runs start from stored states of every node at lock (ribflo/presets, written by make presets), with only RST_N low, so the bias start-up branch stays off and a run of a stored condition settles at once (9 us, two 4 us windows). Neighbouring conditions get 28 us, and mismatch samples 44 us. The commands run trtol 1 with a 2 ns step limit first. The wake bench stops 3 us after READY and takes its settled frequency from a stored-state run. The run still exceeds 240 CPU minutes (signoff/pending, ci-time), mostly because the 20 mismatch samples and the six wake runs need the loop's slow tail and the full acquisition. The locked run, which needs READY, starts from the short preset.
      - The CI run, with the CPU minutes of each configuration and command bench in the README; tests/test_presets.py for the stored states.
    * - R3
      - supply_change missed at eight of nine points, because the bench stepped VDDA and the loop was still recovering from a 7 % dip 40 us later.

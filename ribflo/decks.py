@@ -99,31 +99,25 @@ class Start:
         self.lines, self.kind, self.stop = lines, kind, stop
 
 
-def reset_nodes(vdd):
-    """The reset-delay chain of the bias at reset: D below the inverter threshold, RST_N low."""
-    return {"xdut.xbias.d": RESET_FRACTION * vdd, "xdut.xbias.db": vdd, "xdut.rst_n": 0.0}
-
-
 def start_for(run, temp, vdd, code, capacitance=capacitance, ready=False):
     """The initial conditions of a locked run and the stop that they need.
 
-    With ready, the sequencer is reset through D as in the short preset, so that it counts to
-    READY. That turns the bias start-up branch on for about 1 us, and the loop rings back from it.
+    A run that needs READY starts from the short preset. From a stored state with the delay chain
+    reset, the sequencer did not reach READY within 37 us.
     """
-    reset = reset_nodes(vdd) if ready else None
-    found = presets.find(run["corner"], temp, vdd, code, run["netlist"], made=generating())
+    found = None if ready else presets.find(run["corner"], temp, vdd, code, run["netlist"], made=generating())
     if found is None:
         values = preset(run["corner"], temp, vdd)
         return Start(preset_lines(values, vdd), "table", settle_time(run["corner"]) + PRESET_EXTRA)
     values, exact, (found_temp, found_vdd, found_code) = found
     if exact:
-        return Start(presets.ic_lines(values, reset), "exact", EXACT_STOP)
+        return Start(presets.ic_lines(values), "exact", EXACT_STOP)
     shift = VCTRL_PER_KELVIN * (temp - found_temp) + VCTRL_PER_VOLT[run["corner"]] * (vdd - found_vdd)
     if found_code != code:
         shift += math.log(capacitance(found_code) / capacitance(code)) / KV_PER_VOLT[run["corner"]]
     values["xdut.vctrl"] = values["xdut.vctrl"] + shift
     values["xdut.vn"] = values["xdut.vn"] * (temp + 273.15) / (found_temp + 273.15)
-    return Start(presets.ic_lines(values, reset), "near", NEAR_STOP)
+    return Start(presets.ic_lines(values), "near", NEAR_STOP)
 
 
 # STORED STATES

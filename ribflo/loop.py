@@ -13,10 +13,11 @@ MID_CODE = 64
 WINDOW = 4e-6
 SERIES = 4e-6           # windows of the printed settling series
 
-# The locked run ends one window after READY, which the sequencer asserts 122 CLK cycles after
-# RST_N. A mismatch sample starts from the typical state of the nominal circuit and gets the
+# The locked run ends two windows after READY, which the sequencer asserts 122 CLK cycles after
+# RST_N (31.7 us at typical), because CLK_OUT leaves out one pulse at 34 us (signoff/pending). A mismatch sample starts from the typical state of the nominal circuit and gets the
 # stop of a neighbouring state. The undershoot after a trim step creeps back for about 30 us.
-LOCKED_STOP = 37e-6
+LOCKED_STOP = 41e-6
+SAMPLE_STOP = 44e-6     # a sample's VCO starts up to 5 % off, and the loop rings back for about 40 us
 STEP_AFTER = 38e-6
 RETRY_EXTRA = 24e-6     # one longer run where the windows still disagree
 
@@ -97,7 +98,7 @@ def locked(run):
     title = "RIBFLO locked at the mid code"
     if os.environ.get("SIGNOFF_SEED"):
         freq, _, _ = settled_clock(run["folder"] / "locked", title, run, run["temp"], run["vdd"],
-                                   MID_CODE, stop=decks.NEAR_STOP, series="window")
+                                   MID_CODE, stop=SAMPLE_STOP, series="window")
         return {"freq_mhz": freq / 1e6}
     freq, done, stop = settled_clock(run["folder"] / "locked", title, run, run["temp"], run["vdd"],
                                      MID_CODE, saves="v(clk_out) v(xdut.clk) v(ready) i(vdda) v(vdda)",

@@ -137,14 +137,11 @@ def test_exact_start_is_short(tmp_path, monkeypatch):
     assert start.kind == "exact" and start.stop == decks.EXACT_STOP
 
 
-def test_ready_start_resets_the_delay_chain(tmp_path, monkeypatch):
+def test_ready_start_takes_the_short_preset(tmp_path, monkeypatch):
     path = netlist(tmp_path)
-    folder = table(tmp_path, presets.fingerprint(path),
-                   {"27_1.2_64": {"xdut.vctrl": 0.40, "xdut.xbias.d": 1.2, "xdut.xbias.db": 0.0, "xdut.rst_n": 1.2}})
+    folder = table(tmp_path, presets.fingerprint(path), {"27_1.2_64": {"xdut.vctrl": 0.40, "xdut.rst_n": 1.2}})
     monkeypatch.setattr(presets, "FOLDER", folder)
     run = {"corner": "typical", "netlist": path}
-    plain = decks.start_for(run, 27, 1.2, 64).lines
-    ready = decks.start_for(run, 27, 1.2, 64, ready=True).lines
-    assert ".ic v(xdut.xbias.d)=1.2" in plain and ".ic v(xdut.rst_n)=0" in plain
-    assert f".ic v(xdut.xbias.d)={decks.RESET_FRACTION * 1.2:.6g}" in ready
-    assert ".ic v(xdut.xbias.db)=1.2" in ready and ".ic v(xdut.rst_n)=0" in ready
+    assert decks.start_for(run, 27, 1.2, 64).kind == "exact"
+    start = decks.start_for(run, 27, 1.2, 64, ready=True)
+    assert start.kind == "table" and f".ic v(xdut.xbias.d)={decks.RESET_FRACTION * 1.2:.4f}" in start.lines

@@ -20,35 +20,37 @@ VDDA -> [ribflo_bias] -IREF-> [ribflo_refnet] -VP,VN-> [ribflo_ota] -VCTRL-> [ri
 
 ## Results
 
-The OTA and the reference network are drawn (Magic Tcl scripts under layout/) and pass DRC and LVS. Every whole-loop bench now simulates both extracted (capacitance only), with the other four blocks as schematics. The lock model and its block testbenches are built, and their figures come from run M alone. Rows that are not met stand in signoff/pending with their reason.
+The OTA and the reference network are drawn (Magic Tcl scripts under layout/) and pass DRC and LVS. Every whole-loop bench simulates both extracted (capacitance only), with the other four blocks as schematics, and starts from stored lock states (ribflo/presets). The lock model and its block testbenches are built. Rows that are not met stand in signoff/pending with their reason.
 
-The runs named below are these.
+No whole sign-off run of the final commit has reached its end. The runs named below are these.
 
 | Run | What was run | Circuit |
 |---|---|---|
-| G | `.ci/run` on commit 9610bf2 in a clean clone with an empty HOME. Both drawn configurations ended (ribflo_ota SIGNOFF PASS, ribflo_refnet SIGNOFF OPEN). The models configuration was stopped after 57 minutes, when it had finished the locked run at typical, one mismatch sample, the supply bench at all nine points and the trim bench at fast_hot up to its hot point, because its end would have fallen after the time available. Its trim bench failed at typical and fast_hot on the settling check. The final commit has longer first trim runs, new presets and a longer step run for that, which no whole run has tried yet. | extracted OTA and reference network |
-| V | `signoff sim signoff/ribflo.toml BENCH --corner C` for trim at typical and fast_hot and step at the three corners, on the bench code before the last change of the step length. The step run at slow_cold stopped on a rounding fault of the end check (its waveform ended at 84 us, which read as before a window end of 84 us); the figure below is the same waveform measured with the mended check. Trim at slow_cold and wake at typical and fast_hot had not finished when this table was written | extracted OTA and reference network |
-| S | the same benches of the final commit's bench code on the earlier circuit (first OTA, schematic reference network): wake and supply at slow_cold, powerup at slow_cold, powerdown at typical | schematic |
-| E | the whole run of the previous landing (commit e832284) | schematic, first circuit |
-| M | the model's block testbenches and the model, by a driver that sets the sign-off variables to the headers and netlists of run V at each corner, without the command's three whole-loop runs; one whole-loop run at slow_cold, 27 C and code 28 from the model's preset, whose sequencer was not built (CLK, which feeds the output gate, was measured); the locked bench and the model's block testbenches on a copy with tests/faults/rhigh_short.patch applied | extracted OTA and reference network |
-| Q | `signoff sim signoff/ribflo.toml sequencer` and `signoff sim signoff/ribflo.toml flow`, once each, and the sequencer bench on a copy with tests/faults/seq_early_ready.patch applied | sequencer RTL and its routed netlist |
+| H | `.ci/run` on commit af52066 in a clean clone with an empty HOME, stopped after 42 minutes. Build, pytest (131 passed, 1 xfailed), ribflo_ota SIGNOFF PASS and ribflo_refnet SIGNOFF OPEN (refnet_trim_step) ended. In the models configuration the supply bench had ended at all nine points and the trim bench at typical and fast_hot up to the trimmed point at 27 C. The locked bench had failed (READY never came from the stored state, design notes), five mismatch samples were still running, and step, wake, powerdown, powerup, model and the faults had not started | extracted OTA and reference network |
+| C | `signoff sim` of single benches on commits c925c5d and af52066 while designing: step at typical, powerdown at fast_hot, powerup at slow_cold, the model at slow_cold up to its transistor runs at -20 and 27 C, and the locked bench at typical, once with a 37 us stop (CLK_OUT left out one pulse at 34 us, so the check failed) and once with the final 41 us stop | extracted OTA and reference network |
+| G | `.ci/run` on commit 9610bf2, stopped after 57 minutes (the previous design state of the benches) | extracted OTA and reference network |
+| V | `signoff sim` of trim and step on the bench code of commit deb071a | extracted OTA and reference network |
+| S | benches of commit deb071a on the earlier circuit (first OTA, schematic reference network) | schematic |
+| E | the whole run of the landing before the drawn blocks (commit e832284) | schematic, first circuit |
+| M | the model's block testbenches and the model at the three corners, by a driver on the headers and netlists of run V, without the command's whole-loop runs; one whole-loop run at slow_cold, 27 C and code 28; the locked bench on a copy with tests/faults/rhigh_short.patch applied | extracted OTA and reference network |
+| Q | `signoff sim` of the sequencer bench and of the flow, and the sequencer bench on a copy with tests/faults/seq_early_ready.patch applied | sequencer RTL and its routed netlist |
 
 | Row (limit) | Figure | Corner | Status | Run |
 |---|---|---|---|---|
-| frequency_typical (3.88 to 4.12 MHz) | 3.9677 MHz (3.9560 MHz on the schematic before the layouts) | typical | met | G |
-| active_power (at most 14 uW) | 7.35 uW, CLK_OUT running into 50 fF, extracted core | typical | met | G |
-| supply_change (at most 0.4 %) | 0.131, 0.156, 0.179 % (typical at -20, 27, 80 C); 0.169, 0.191, 0.234 % (slow_cold); 0.102, 0.110, 0.135 % (fast_hot) | every point | met | G |
-| mismatch_sigma (at most 0.8 %) | 0.30 % over 20 samples on the first circuit; one sample of 20 ran on this circuit (3.9694 MHz) | typical | not re-run on this circuit | E, G |
-| frequency_trimmed (at most 0.5 %) | 0.399 % (code 61), 0.167 % (code 108); slow_cold had not finished | typical, fast_hot | met | V, G |
-| drift (at most 0.5 %) | 0.141 % (typical, code 61), 0.223 % (fast_hot, code 108); slow_cold had not finished (0.281 % on the first circuit, run E) | typical, fast_hot | met | V |
-| ready_time (at most 100 us) | 56.9 us (mid code), 52.8 us (trimmed code 20) at slow_cold with N_READY = 120; typical and fast_hot not finished in run V | slow_cold | met | S |
-| ready_accuracy (at most 0.5 %) | 0.0008 % (mid code) and 0.18 % (code 20) at slow_cold | slow_cold | met | S |
-| powerdown_current (at most 50 nA) | 4.43 nA at 80 C on the first circuit; the drawn OTA adds about 7 nA at fast_hot (OTA block bench, 11.1 against 3.8 nA) | typical | not re-run on this circuit | S |
-| loop_stability (at most 25 %) | 1.08 % at slow_cold (3.4021 to 3.2766 MHz). At typical and fast_hot the windows 26 us after the step were still 0.034 % and 0.025 % apart, with an undershoot of about 6 % and 9 % read off the waveforms, and the final commit waits 16 us longer there, which was not run | slow_cold; typical, fast_hot | met at slow_cold; expected at typical and fast_hot, not run | V |
-| bias_startup (at most 20 us) | 15.34 us | slow_cold | met | S |
-| refnet_trim_step (at most 1.0 %, drawn reference network) | 2.49, 2.53, 2.55 % | typical, slow_cold, fast_hot | missed, pending | G |
-| ota_gain (at least 66 dB, drawn OTA) | 88.6, 90.1, 79.9 dB at the VCTRL of 4 MHz | typical, slow_cold, fast_hot | met | G |
-| model_agreement (at most 0.2 %) | 0.093 % (typical, 80 C), 0.092 % (fast_hot, -20 C) against the trim bench's runs; 0.18 % at slow_cold, 27 C, code 28, the only slow_cold point at the trimmed code; not yet run by the model command | typical, fast_hot, slow_cold at 27 C | pending | M, V |
+| frequency_typical (3.88 to 4.12 MHz) | 3.9677 MHz, CLK_OUT checked against CLK from 37 to 41 us | typical | met | C |
+| active_power (at most 14 uW) | 7.29 uW over 37 to 41 us, CLK_OUT running into 50 fF, extracted core | typical | met | C |
+| supply_change (at most 0.4 %) | 0.132, 0.149, 0.175 % (typical at -20, 27, 80 C); 0.140, 0.190, 0.232 % (slow_cold); 0.096, 0.110, 0.135 % (fast_hot) | every point | met | H |
+| mismatch_sigma (at most 0.8 %) | not re-run to its end on this circuit (0.30 % over 20 samples on the first circuit) | typical | not re-run | E |
+| frequency_trimmed (at most 0.5 %) | 0.395 % (code 61), 0.176 % (code 108); slow_cold not finished | typical, fast_hot | met | H |
+| drift (at most 0.5 %) | 0.141 % (typical, code 61), 0.223 % (fast_hot, code 108) in run V; slow_cold not finished | typical, fast_hot | met | V |
+| ready_time (at most 100 us) | 56.9 us (mid code), 52.8 us (trimmed code 20) at slow_cold, N_READY = 120 | slow_cold | met on the earlier circuit | S |
+| ready_accuracy (at most 0.5 %) | 0.0008 % (mid code) and 0.18 % (code 20) at slow_cold | slow_cold | met on the earlier circuit | S |
+| powerdown_current (at most 50 nA) | 20.4 nA at fast_hot, 80 C, extracted core | fast_hot | met | C |
+| loop_stability (at most 25 %) | 5.67 % at typical (3.9677 to 3.8255 MHz); 1.08 % at slow_cold in run V | typical, slow_cold | met | C, V |
+| bias_startup (at most 20 us) | 15.33 us | slow_cold | met | C |
+| refnet_trim_step (at most 1.0 %, drawn reference network) | 2.49, 2.53, 2.55 % | typical, slow_cold, fast_hot | missed, pending | H |
+| ota_gain (at least 66 dB, drawn OTA) | 88.6, 90.1, 79.9 dB at the VCTRL of 4 MHz | typical, slow_cold, fast_hot | met | H, G |
+| model_agreement (at most 0.2 %) | 0.093 % (typical, 80 C) and 0.092 % (fast_hot, -20 C) against earlier trim runs (run M); at slow_cold, code 28, the model reads 3.9929 and 4.0009 MHz at -20 and 27 C against 3.9985 and 4.0080 MHz on the transistors (0.14 and 0.18 %), and 80 C had not settled | every corner | met where measured; the model command has not run to its end | M, C |
 | drift_model (stretch, at most 0.25 %) | 0.161 % (typical), 0.201 % (slow_cold), 0.275 % (fast_hot), model | every corner | measured | M |
 | jitter_model (stretch, at most 100 ppm) | 35, 42, 29 ppm (typical, slow_cold, fast_hot), Allan deviation over 1 ms, estimate from .noise | every corner | measured | M |
 | sequencer_bench (no failure) | 0 failures in 1,573 checks | Icarus, no corner | met | Q |
@@ -56,27 +58,31 @@ The runs named below are these.
 | sequencer_violations (none) | 0 routing and 0 antenna violations | | met | Q |
 | sequencer_leakage (stretch) | 17.31 nW from the library | typical Liberty | measured | Q |
 
-The rows of the final commit were not all run on it: the whole models configuration has not run to its end on the drawn circuit in one run. The planted fault trim_msbs_swapped fails frequency_typical (run E). The planted model fault rhigh_short (the rhigh segment drawn and netlisted 7.52 um long instead of 75.2 um) raises the locked frequency at typical to 4.2324 MHz, so frequency_typical fails (run M, extracted reference network). The planted layout fault refnet_layout_slip (bit-2 plates on the bit-3 net) is caught by LVS in run G. The planted case ota_inputs_crossed is not caught and is listed in signoff/pending. The planted logic fault seq_early_ready (the count compared one cycle early) gives 10 failures on the sequencer bench, against none without it (run Q).
+Every figure above is from a simulation of the extracted OTA and reference network unless the run says otherwise. The planted fault trim_msbs_swapped fails frequency_typical (run E). The planted model fault rhigh_short (the rhigh segment drawn and netlisted 7.52 um long instead of 75.2 um) raises the locked frequency at typical to 4.2324 MHz, so frequency_typical fails (run M). The planted layout fault refnet_layout_slip is caught by LVS in runs G and H. The planted logic fault seq_early_ready gives 10 failures on the sequencer bench (run Q). The planted case ota_inputs_crossed is listed in signoff/pending.
 
-Areas of the drawn blocks (run G): ribflo_ota 13,662 um2 with 1,357 fF of wiring, ribflo_refnet 148,160 um2. Pictures are in doc/plots (`make layout-plots`).
+Areas of the drawn blocks (run H): ribflo_ota 13,662 um2, ribflo_refnet 148,160 um2. Pictures are in doc/plots (`make layout-plots`).
 
 ### Simulation time
 
-Each ngspice run uses one thread. `make signoff` times each configuration with GNU time and `tools/cpu_table.py` adds each command bench's own ngspice CPU time (its `cpu_minutes` figure). The figures below are CPU minutes from run G, where ten or more ngspice runs shared eight logical cores, so each is higher than on a free core.
+Each ngspice run uses one thread. `make signoff` times each configuration with GNU time and `tools/cpu_table.py` adds each command bench's own ngspice CPU time (its `cpu_minutes` figure). The figures below were measured with ten or more ngspice runs sharing eight logical cores, so each is higher than on a free core.
 
-| Bench | Simulated time of one run | CPU minutes |
-|---|---|---|
-| locked, typical (each mismatch sample the same) | 37 us | 13.0 (sample 1: 13.8) |
-| supply, each of nine points (two runs side by side) | 2 x 34 us (46 us at slow_cold) | 24 to 33, 251 for nine |
-| trim, per corner | 34 us from the table preset, then 26 us per point (46 and 38 us at slow_cold) | not finished in run G |
-| step | 76 us (100 us at slow_cold) | 21.6 (typical) and 28.3 (fast_hot) for 60 us in run V |
-| wake | 2 x 70 us (2 x 100 us at slow_cold) | 42.4 at slow_cold (run S) |
-| ribflo_ota configuration (DRC, LVS, extraction, gain at three corners) | | 0.5 |
-| ribflo_refnet configuration (with its layout fault) | | 6.5 |
-| sequencer (Icarus testbench) | 391 us | under 0.1 |
-| flow (sequencer through the stock OpenROAD flow, one thread, run Q) | | 1.7, in 1.7 minutes of wall time |
+| Bench | Simulated time of one run | CPU minutes | Run |
+|---|---|---|---|
+| locked, typical | 41 us from the short preset | 12.2 | C |
+| locked, each of 20 mismatch samples | 44 us from the typical stored state | not measured at 44 us; samples 1 and 2 took 28 us and a 52 us retry | H |
+| supply, each point (two runs side by side) | 2 x 9 us from stored states | 4.7 to 5.3 (typical, fast_hot); 22.6 to 38.5 at slow_cold, whose 1.3 V and 80 C states were missing in run H | H |
+| trim, per corner | 9 us per stored point, 28 us from a neighbouring state | not finished in run H | H |
+| step | 9 us, then 38 us after the step | 12.7 (typical) | C |
+| wake, per code | acquisition from power-down to 3 us after READY (about 55 us), and a 9 us stored-state run | not measured | |
+| powerdown | 38 us deck | 7.6 (fast_hot, with the extraction of both blocks) | C |
+| powerup | 34 us deck | 9.5 (slow_cold, with the extraction of both blocks) | C |
+| model, per corner | block testbenches, then three stored-state runs | 5.5 to 5.6 for the block testbenches | C |
+| ribflo_ota configuration | | 0.5 | G |
+| ribflo_refnet configuration (with its layout fault) | | 6.5 | G |
+| sequencer (Icarus testbench) | 391 us | under 0.1 | Q |
+| flow (stock OpenROAD flow, one thread) | | 1.7 | Q |
 
-At these rates the whole models configuration costs about 1,100 CPU minutes under full load, far above the 240 that a two-core machine allows, and about 100 to 115 minutes of wall time on eight cores. That estimate rests on the partial run G and on the previous landing's 6,992 s for 1.5 times the simulated time with a lighter circuit. The extracted blocks and the gain-boosted OTA cost about 25 % more per simulated microsecond than the schematics. The shortfall stands in signoff/pending (ci-time).
+From these figures the whole sign-off run of the final commit is estimated at about 450 to 550 CPU minutes, of which the 20 mismatch samples take about 200 and the six wake runs about 100. That is far above the 240 CPU minutes that a two-core machine allows, and about 70 to 90 minutes of wall time on eight cores. The shortfall stands in signoff/pending (ci-time).
 
 ## Use
 
