@@ -277,8 +277,7 @@ def main():
         print(f"jitter_ppm = {jitter:.3f}")
         print(f"cpu_minutes = {spice.cpu_minutes():.2f}")
     except MeasureError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
+        return decks.fail(error)
     return 0
 
 
