@@ -5,7 +5,7 @@ import os
 import sys
 from pathlib import Path
 
-from . import presets
+from . import presets, spice
 from .freq import MeasureError
 from .trim_table import FIXED_FF, WEIGHTS_FF
 
@@ -212,6 +212,16 @@ reset
 .endc
 .end
 """
+
+
+def command(bench):
+    """Runs a bench command on this run's settings, then prints its CPU minutes; returns the exit status."""
+    try:
+        bench(context())
+        print(f"cpu_minutes = {spice.cpu_minutes():.2f}")
+    except MeasureError as error:
+        return fail(error)
+    return 0
 
 
 def fail(error):

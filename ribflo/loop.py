@@ -162,16 +162,13 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=sorted(BENCHES))
     args = parser.parse_args(argv)
-    try:
-        run = decks.context()
+
+    def bench(run):
         if args.bench == "supply":
             run.update(decks.supply_range())
         for name, value in BENCHES[args.bench](run).items():
             print(f"{name} = {value:.6f}")
-        print(f"cpu_minutes = {spice.cpu_minutes():.2f}")
-    except MeasureError as error:
-        return decks.fail(error)
-    return 0
+    return decks.command(bench)
 
 
 if __name__ == "__main__":

@@ -247,38 +247,37 @@ def print_lock(temp, lock, freq):
     print(f"freq_model_mhz_{tag} = {freq / 1e6:.6f}")
 
 
+def compare(run):
+    """Block benches, model, one-point trim and the transistor runs it is held to."""
+    parameters = block_parameters(run)
+    trim = one_point_trim(run, parameters)
+    print(f"freq_model_mid_mhz = {trim['mid'] / 1e6:.6f}")
+    print(f"code_from_weights = {trim['first']}")
+    for code, freq in trim["candidates"].items():
+        print(f"freq_model_code{code}_mhz = {freq / 1e6:.6f}")
+    code = trim["code"]
+    print(f"code = {code}")
+
+    locks = trimmed_locks(run, parameters, trim)
+    model = {}
+    for temp, lock in locks.items():
+        model[temp] = locked_frequency(lock)
+        print_lock(temp, lock, model[temp])
+    drift = measure.drift_pct(model, REFERENCE_TEMP)
+    jitter = jitter_ppm(run, parameters, code)
+    print(f"blocks_cpu_minutes = {spice.cpu_minutes():.2f}")
+
+    transistor = parallel([(temp, lambda temp=temp: transistor_frequency(run, temp, code))
+                           for temp in locks])
+    for temp in locks:
+        print(f"freq_transistor_mhz_{'m' if temp < 0 else ''}{abs(temp)} = {transistor[temp] / 1e6:.6f}")
+    print(f"error_pct = {worst_error_pct(model, transistor):.4f}")
+    print(f"drift_pct = {drift:.4f}")
+    print(f"jitter_ppm = {jitter:.3f}")
+
+
 def main():
-    try:
-        run = decks.context()
-        parameters = block_parameters(run)
-        trim = one_point_trim(run, parameters)
-        print(f"freq_model_mid_mhz = {trim['mid'] / 1e6:.6f}")
-        print(f"code_from_weights = {trim['first']}")
-        for code, freq in trim["candidates"].items():
-            print(f"freq_model_code{code}_mhz = {freq / 1e6:.6f}")
-        code = trim["code"]
-        print(f"code = {code}")
-
-        locks = trimmed_locks(run, parameters, trim)
-        model = {}
-        for temp, lock in locks.items():
-            model[temp] = locked_frequency(lock)
-            print_lock(temp, lock, model[temp])
-        drift = measure.drift_pct(model, REFERENCE_TEMP)
-        jitter = jitter_ppm(run, parameters, code)
-        print(f"blocks_cpu_minutes = {spice.cpu_minutes():.2f}")
-
-        transistor = parallel([(temp, lambda temp=temp: transistor_frequency(run, temp, code))
-                               for temp in locks])
-        for temp in locks:
-            print(f"freq_transistor_mhz_{'m' if temp < 0 else ''}{abs(temp)} = {transistor[temp] / 1e6:.6f}")
-        print(f"error_pct = {worst_error_pct(model, transistor):.4f}")
-        print(f"drift_pct = {drift:.4f}")
-        print(f"jitter_ppm = {jitter:.3f}")
-        print(f"cpu_minutes = {spice.cpu_minutes():.2f}")
-    except MeasureError as error:
-        return decks.fail(error)
-    return 0
+    return decks.command(compare)
 
 
 if __name__ == "__main__":

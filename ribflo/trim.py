@@ -3,7 +3,7 @@
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
-from . import decks, loop, measure, spice
+from . import decks, loop, measure
 from .freq import MeasureError
 from .trim_table import WEIGHTS_FF
 
@@ -35,37 +35,36 @@ def trim_point(folder, run, temp, code):
     return freq
 
 
+def trim(run):
+    """Mid-code point, code choice, trimmed point and its drift."""
+    folder = run["folder"]
+    freq_mid = trim_point(folder / "mid_27", run, 27, MID_CODE)
+    print(f"freq_mid_mhz = {freq_mid / 1e6:.6f}")
+    code = choose_code(freq_mid)
+    freq = {27: trim_point(folder / f"code{code}_27", run, 27, code)}
+
+    # one neighbour, where the first choice lands more than half a step away
+    step_pct = 100 * min(WEIGHTS_FF) / capacitance(code)
+    if abs(freq[27] / TARGET - 1) * 100 > step_pct / 2:
+        other = code + 1 if freq[27] > TARGET else code - 1
+        if 0 <= other <= 127:
+            other_freq = trim_point(folder / f"code{other}_27", run, 27, other)
+            if abs(other_freq - TARGET) < abs(freq[27] - TARGET):
+                code, freq[27] = other, other_freq
+    print(f"code = {code}")
+    print(f"freq_trimmed_mhz = {freq[27] / 1e6:.6f}")
+    print(f"error_pct = {abs(freq[27] / TARGET - 1) * 100:.4f}")
+
+    with ThreadPoolExecutor(max_workers=len(TEMPS)) as pool:
+        found = pool.map(lambda temp: trim_point(folder / f"code{code}_{temp}", run, temp, code), TEMPS)
+        for temp, value in zip(TEMPS, found):
+            freq[temp] = value
+            print(f"freq_{'cold' if temp < 27 else 'hot'}_mhz = {freq[temp] / 1e6:.6f}")
+    print(f"drift_pct = {measure.drift_pct(freq):.4f}")
+
+
 def main():
-    try:
-        run = decks.context()
-        folder = run["folder"]
-        freq_mid = trim_point(folder / "mid_27", run, 27, MID_CODE)
-        print(f"freq_mid_mhz = {freq_mid / 1e6:.6f}")
-        code = choose_code(freq_mid)
-        freq = {27: trim_point(folder / f"code{code}_27", run, 27, code)}
-
-        # one neighbour, where the first choice lands more than half a step away
-        step_pct = 100 * min(WEIGHTS_FF) / capacitance(code)
-        if abs(freq[27] / TARGET - 1) * 100 > step_pct / 2:
-            other = code + 1 if freq[27] > TARGET else code - 1
-            if 0 <= other <= 127:
-                other_freq = trim_point(folder / f"code{other}_27", run, 27, other)
-                if abs(other_freq - TARGET) < abs(freq[27] - TARGET):
-                    code, freq[27] = other, other_freq
-        print(f"code = {code}")
-        print(f"freq_trimmed_mhz = {freq[27] / 1e6:.6f}")
-        print(f"error_pct = {abs(freq[27] / TARGET - 1) * 100:.4f}")
-
-        with ThreadPoolExecutor(max_workers=len(TEMPS)) as pool:
-            found = pool.map(lambda temp: trim_point(folder / f"code{code}_{temp}", run, temp, code), TEMPS)
-            for temp, value in zip(TEMPS, found):
-                freq[temp] = value
-                print(f"freq_{'cold' if temp < 27 else 'hot'}_mhz = {freq[temp] / 1e6:.6f}")
-        print(f"drift_pct = {measure.drift_pct(freq):.4f}")
-        print(f"cpu_minutes = {spice.cpu_minutes():.2f}")
-    except MeasureError as error:
-        return decks.fail(error)
-    return 0
+    return decks.command(trim)
 
 
 if __name__ == "__main__":
