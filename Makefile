@@ -8,7 +8,7 @@ LAYOUTS  :=
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all setup netlist rtl locked test signoff pending crossings cpu layout-plots clean sequencer flow model presets
+.PHONY: all setup netlist rtl locked test signoff pending crossings cpu layout-plots clean sequencer flow model presets presets-samples
 
 all: netlist rtl
 
@@ -82,6 +82,10 @@ crossings: all
 # Warm starts of the whole-loop benches (ribflo/presets), from settled runs at every corner
 presets: all $(LAYOUTS)
 	tools/make_presets
+
+# The same for each mismatch sample of the locked bench, under its seed
+presets-samples: all $(LAYOUTS)
+	tools/make_presets locked:typical
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending

@@ -85,8 +85,25 @@ def preset_lines(values, vdd):
 # A state of a neighbouring code, temperature or supply has its VCTRL moved by K_V/f and the
 # slopes above, and the loop gets longer to settle from it. Without a stored state for this
 # netlist the short preset above is used, which kicks the bias start-up branch (RESET_FRACTION).
-EXACT_STOP = 9e-6
+# From its own state the loop holds lock from the first microsecond: in two exact starts at
+# typical (codes 64 and 61, 9 us each), successive 2 us windows from 1 us on moved by at most
+# 0.003 %, and the 3 to 5 us window lay within 0.002 % of the 5 to 9 us one. So an exact start ends
+# at 5 us with 2 us windows, and every other start keeps 4 us windows.
+EXACT_STOP = 5e-6
+EXACT_WINDOW = 2e-6
+WINDOW = 4e-6
 NEAR_STOP = 28e-6
+
+# A mismatch sample is a circuit of its own, so its states are stored under its seed. Until its own
+# state is stored, it starts from the nominal state of its condition, which its VCO mismatch puts
+# up to 5 % off lock; the loop then rings back for about 40 us.
+SAMPLE_STOP = 44e-6
+
+
+def table_name(run):
+    """The stored-state table of a run: its corner's, or its mismatch sample's."""
+    seed = run.get("seed")
+    return f"{run['corner']}_seed{seed}" if seed else run["corner"]
 
 
 def capacitance(code):
@@ -95,8 +112,8 @@ def capacitance(code):
 
 
 class Start:
-    def __init__(self, lines, kind, stop):
-        self.lines, self.kind, self.stop = lines, kind, stop
+    def __init__(self, lines, kind, stop, window=WINDOW):
+        self.lines, self.kind, self.stop, self.window = lines, kind, stop, window
 
 
 def start_for(run, temp, vdd, code, capacitance=capacitance, ready=False):
@@ -105,18 +122,24 @@ def start_for(run, temp, vdd, code, capacitance=capacitance, ready=False):
     A run that needs READY starts from the short preset. From a stored state with the delay chain
     reset, the sequencer did not reach READY within 37 us.
     """
-    found = None if ready else presets.find(run["corner"], temp, vdd, code, run["netlist"], made=generating())
+    found, nominal = None, False
+    if not ready:
+        found = presets.find(table_name(run), temp, vdd, code, run["netlist"], made=generating())
+        if found is None and run.get("seed"):
+            found, nominal = presets.find(run["corner"], temp, vdd, code, run["netlist"], made=generating()), True
     if found is None:
         values = preset(run["corner"], temp, vdd)
         return Start(preset_lines(values, vdd), "table", settle_time(run["corner"]) + PRESET_EXTRA)
     values, exact, (found_temp, found_vdd, found_code) = found
-    if exact:
-        return Start(presets.ic_lines(values), "exact", EXACT_STOP)
+    if exact and not nominal:
+        return Start(presets.ic_lines(values), "exact", EXACT_STOP, EXACT_WINDOW)
     shift = VCTRL_PER_KELVIN * (temp - found_temp) + VCTRL_PER_VOLT[run["corner"]] * (vdd - found_vdd)
     if found_code != code:
         shift += math.log(capacitance(found_code) / capacitance(code)) / KV_PER_VOLT[run["corner"]]
     values["xdut.vctrl"] = values["xdut.vctrl"] + shift
     values["xdut.vn"] = values["xdut.vn"] * (temp + 273.15) / (found_temp + 273.15)
+    if nominal:
+        return Start(presets.ic_lines(values), "nominal", SAMPLE_STOP)
     return Start(presets.ic_lines(values), "near", NEAR_STOP)
 
 
@@ -146,7 +169,7 @@ def keep_state(done, run, temp, vdd, code):
     raw = Path(done) / "end.raw"
     if out is None:
         return
-    presets.save_snapshot(out, run["corner"], temp, vdd, code, run["netlist"], presets.read_raw_end(raw))
+    presets.save_snapshot(out, table_name(run), temp, vdd, code, run["netlist"], presets.read_raw_end(raw))
     raw.unlink()
 
 
@@ -159,7 +182,8 @@ def context():
                 "folder": Path(os.environ["SIGNOFF_DIR"]),
                 "corner": os.environ["SIGNOFF_CORNER"],
                 "temp": float(os.environ["SIGNOFF_TEMP"]),
-                "vdd": float(os.environ["SIGNOFF_VDD"])}
+                "vdd": float(os.environ["SIGNOFF_VDD"]),
+                "seed": os.environ.get("SIGNOFF_SEED") or None}
     except KeyError as missing:
         raise MeasureError(f"{missing} is not set")
     except ValueError as error:

@@ -1,7 +1,6 @@
 """Whole-loop benches of RIBFLO from the locked presets: locked frequency and power, supply change, trim step."""
 
 import argparse
-import os
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
@@ -10,14 +9,14 @@ from .freq import (MeasureError, load_wrdata, mid_swing, rising_edges, settled_f
                    window_frequency, window_series)
 
 MID_CODE = 64
-WINDOW = 4e-6
+WINDOW = decks.WINDOW
 SERIES = 4e-6           # windows of the printed settling series
 
 # The locked run ends two windows after READY, which the sequencer asserts 122 CLK cycles after
-# RST_N (31.7 us at typical), because CLK_OUT leaves out one pulse at 34 us (signoff/pending). A mismatch sample starts from the typical state of the nominal circuit and gets the
-# stop of a neighbouring state. The undershoot after a trim step creeps back for about 30 us.
+# RST_N (31.7 us at typical), because CLK_OUT leaves out one pulse at 34 us (signoff/pending). A
+# mismatch sample starts from its own stored state, or else from the nominal one (decks.SAMPLE_STOP).
+# The undershoot after a trim step creeps back for about 30 us.
 LOCKED_STOP = 41e-6
-SAMPLE_STOP = 44e-6     # a sample's VCO starts up to 5 % off, and the loop rings back for about 40 us
 STEP_AFTER = 38e-6
 RETRY_EXTRA = 24e-6     # one longer run where the windows still disagree
 
@@ -56,7 +55,7 @@ def settled_clock(folder, title, run, temp, vdd, code, saves="v(xdut.clk)", extr
         if series and not decks.generating():
             print_series(series, time, value, level, stop)
         try:
-            freq = settled_frequency(time, value, level, stop, WINDOW)
+            freq = settled_frequency(time, value, level, stop, start.window)
         except MeasureError as error:
             if attempt or "not settled" not in str(error):
                 raise
@@ -96,9 +95,9 @@ def power_figure(folder):
 def locked(run):
     """The nominal run measures CLK_OUT after READY and the power; a mismatch sample, CLK alone."""
     title = "RIBFLO locked at the mid code"
-    if os.environ.get("SIGNOFF_SEED"):
+    if run.get("seed"):
         freq, _, _ = settled_clock(run["folder"] / "locked", title, run, run["temp"], run["vdd"],
-                                   MID_CODE, stop=SAMPLE_STOP, series="window")
+                                   MID_CODE, series="window")
         return {"freq_mhz": freq / 1e6}
     freq, done, stop = settled_clock(run["folder"] / "locked", title, run, run["temp"], run["vdd"],
                                      MID_CODE, saves="v(clk_out) v(xdut.clk) v(ready) i(vdda) v(vdda)",
@@ -126,10 +125,10 @@ def supply(run):
 STEP_LINES = "wrdata clk.txt v(xdut.clk)"
 
 
-def step_figures(path, step_time, stop, window=WINDOW):
+def step_figures(path, step_time, stop, window=WINDOW, before_window=WINDOW):
     time, value, level = clock(path)
     edges = rising_edges(time, value, level)
-    before = settled_frequency(time, value, level, step_time, window)
+    before = settled_frequency(time, value, level, step_time, before_window)
     final = settled_frequency(time, value, level, stop, window)
     return {"freq_before_mhz": before / 1e6, "freq_after_mhz": final / 1e6,
             "overshoot_pct": measure.overshoot_pct(edges, step_time, before, final)}
@@ -146,7 +145,7 @@ def step(run):
                         "RIBFLO answer to a trim step of eight codes", run, body, code=MID_CODE, start=start,
                         params={"step_bit3": 1, "tstep": f"{step_time * 1e6:g}u"})
         try:
-            return step_figures(done / "clk.txt", step_time, stop)
+            return step_figures(done / "clk.txt", step_time, stop, before_window=start.window)
         except MeasureError as error:
             if attempt or "not settled" not in str(error):
                 raise

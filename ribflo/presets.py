@@ -169,17 +169,31 @@ def merge(found, folder=FOLDER):
     for corner_folder in sorted(Path(found).iterdir()):
         if not corner_folder.is_dir():
             continue
+        snapshots = sorted(corner_folder.glob("*.txt"), key=lambda found: found.stat().st_mtime)
+        if not snapshots:
+            continue
+        # The newest snapshot names the netlist; older ones of another netlist are left out.
+        marks = {snapshot: snapshot_mark(snapshot) for snapshot in snapshots}
+        newest = marks[snapshots[-1]]
         path = Path(folder) / f"{corner_folder.name}.csv"
-        mark, table = read_table(path) if path.exists() else (None, {})
-        for snapshot in sorted(corner_folder.glob("*.txt")):
+        mark, table = read_table(path) if path.exists() else (newest, {})
+        if mark != newest:
+            table = {}
+        for snapshot in snapshots:
+            if marks[snapshot] != newest:
+                print(f"note: {snapshot} was taken on another netlist, so it is left out", file=sys.stderr)
+                continue
             lines = snapshot.read_text().splitlines()
-            snapshot_mark = lines[0].split()[2]
-            if mark not in (None, snapshot_mark):
-                table = {}
-            mark = snapshot_mark
             table[snapshot.stem] = {line.split()[0]: float(line.split()[1]) for line in lines[1:]}
-        write_table(path, mark, table)
+        write_table(path, newest, table)
         print(f"{path}: {len(table)} conditions")
+
+
+def snapshot_mark(path):
+    lines = Path(path).read_text().splitlines()
+    if not lines or not lines[0].startswith("# netlist ") or len(lines[0].split()) != 3:
+        raise MeasureError(f"{path} does not start with its netlist line")
+    return lines[0].split()[2]
 
 
 def save_snapshot(folder, corner, temp, vdd, code, netlist, values):

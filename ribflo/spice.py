@@ -48,14 +48,30 @@ def run(folder, deck):
         result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
                                 stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
     text = (folder / "run.log").read_text(errors="replace")
-    if "Timestep too small" in text:
-        raise Stalled(f"ngspice stopped converging in {folder / 'run.log'}")
+    check_log(text, folder / "run.log")
     if result.returncode != 0:
         raise MeasureError(f"ngspice failed in {folder} (exit {result.returncode})")
-    for marker in ("Error:", "error:", "doAnalyses:", "mismatched XSPICE"):
-        if marker in text:
-            raise MeasureError(f"ngspice reported '{marker}' in {folder / 'run.log'}")
     return text
+
+
+def check_log(text, path):
+    """Raises where an ngspice log shows a stall or an error.
+
+    A 'stop when' condition pauses the transient, and ngspice then prints 'doAnalyses:' with the
+    message of the last Newton failure that a smaller step had already passed, followed by 'tran
+    simulation interrupted'. That pause is the one 'doAnalyses:' line that is not an error.
+    """
+    if "Timestep too small" in text:
+        raise Stalled(f"ngspice stopped converging in {path}")
+    lines = [line.strip() for line in text.splitlines() if line.strip()]
+    for number, line in enumerate(lines):
+        if "doAnalyses:" in line:
+            paused = number + 1 < len(lines) and lines[number + 1] == "tran simulation interrupted"
+            if not paused:
+                raise MeasureError(f"ngspice reported 'doAnalyses:' in {path}")
+    for marker in ("Error:", "error:", "mismatched XSPICE"):
+        if marker in text:
+            raise MeasureError(f"ngspice reported '{marker}' in {path}")
 
 
 def run_stepped(folder, make_deck, attempts=ATTEMPTS):

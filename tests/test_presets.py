@@ -1,4 +1,5 @@
 import math
+import os
 import struct
 
 import pytest
@@ -145,3 +146,57 @@ def test_ready_start_takes_the_short_preset(tmp_path, monkeypatch):
     assert decks.start_for(run, 27, 1.2, 64).kind == "exact"
     start = decks.start_for(run, 27, 1.2, 64, ready=True)
     assert start.kind == "table" and f".ic v(xdut.xbias.d)={decks.RESET_FRACTION * 1.2:.4f}" in start.lines
+
+
+def sample_run(tmp_path, monkeypatch, tables):
+    path = netlist(tmp_path)
+    mark = presets.fingerprint(path)
+    folder = tmp_path / "stored"
+    folder.mkdir()
+    for name, columns in tables.items():
+        presets.write_table(folder / f"{name}.csv", mark, columns)
+    monkeypatch.setattr(presets, "FOLDER", folder)
+    return {"corner": "typical", "netlist": path, "seed": "3"}
+
+
+def test_sample_starts_from_its_own_state(tmp_path, monkeypatch):
+    run = sample_run(tmp_path, monkeypatch, {"typical": {"27_1.2_64": {"xdut.vctrl": 0.40, "xdut.vn": 0.28}},
+                                             "typical_seed3": {"27_1.2_64": {"xdut.vctrl": 0.45}}})
+    start = decks.start_for(run, 27, 1.2, 64)
+    assert start.kind == "exact" and start.stop == decks.EXACT_STOP
+    assert vctrl(start) == pytest.approx(0.45)
+
+
+def test_sample_without_its_state_starts_from_the_nominal_one_and_runs_long(tmp_path, monkeypatch):
+    run = sample_run(tmp_path, monkeypatch, {"typical": {"27_1.2_64": {"xdut.vctrl": 0.40, "xdut.vn": 0.28}},
+                                             "typical_seed5": {"27_1.2_64": {"xdut.vctrl": 0.45}}})
+    start = decks.start_for(run, 27, 1.2, 64)
+    assert start.kind == "nominal" and start.stop == decks.SAMPLE_STOP
+    assert vctrl(start) == pytest.approx(0.40)
+
+
+def test_nominal_run_ignores_sample_states(tmp_path, monkeypatch):
+    run = sample_run(tmp_path, monkeypatch, {"typical_seed3": {"27_1.2_64": {"xdut.vctrl": 0.45}}})
+    run["seed"] = None
+    assert decks.start_for(run, 27, 1.2, 64).kind == "table"
+
+
+def test_merge_keeps_the_newest_netlist_only(tmp_path):
+    found = tmp_path / "found"
+    (found / "typical").mkdir(parents=True)
+    old = found / "typical" / "27_1.1_64.txt"
+    old.write_text("# netlist aaaa\nxdut.vn 0.25\n")
+    os.utime(old, (1000, 1000))
+    (found / "typical" / "27_1.3_64.txt").write_text("# netlist bbbb\nxdut.vn 0.30\n")
+    stored = tmp_path / "stored"
+    stored.mkdir()
+    presets.merge(found, stored)
+    mark, merged = presets.read_table(stored / "typical.csv")
+    assert mark == "bbbb" and merged == {"27_1.3_64": {"xdut.vn": 0.30}}
+
+
+def test_merge_of_a_snapshot_without_its_netlist_line_fails(tmp_path):
+    (tmp_path / "found" / "typical").mkdir(parents=True)
+    (tmp_path / "found" / "typical" / "27_1.2_64.txt").write_text("xdut.vn 0.25\n")
+    with pytest.raises(MeasureError, match="netlist line"):
+        presets.merge(tmp_path / "found", tmp_path)
