@@ -61,6 +61,9 @@ Sign-off time and presets
 - ngspice time-step settings were compared on 6 and 10 us runs from the same state. With the co-simulator (trtol 1), a 2 ns step limit gives window frequencies within 0.005 % of a 1 ns limit for about 25 % less CPU time, and 3 ns stalled once. With trtol 3 or 7 (``set xtrtol``) and 4 to 6 ns, runs were up to 2.5 times cheaper but the CLK period scattered by 0.5 to 1.2 ns from cycle to cycle and the window frequencies by 0.1 %, and two runs stalled. The commands use trtol 1 and a 2 ns limit first, then 1 ns, then reltol 1e-4.
 - ngspice spends about 90 % of a whole-loop run in device evaluation, about 10 us for each of the 370 PSP devices at each Newton iteration. The extracted blocks hold 244 of them, the reference network's static trim switches most. Merging parallel fingers would remove only 20 %, and copies made with m= would share one mismatch draw, so the netlist is simulated as extracted.
 - A mismatch sample starts from the typical state of the nominal circuit, with the frequency taken from CLK, because CLK_OUT only repeats CLK after READY (the nominal run checks that). Sample 3 started at 3.971 MHz and fell towards 3.953 MHz in 2 us windows of 3.9664, 3.9636, 3.9617, 3.9594, 3.9570, 3.9553, 3.9540, 3.9533 and 3.9529 MHz, so its last two 4 us windows at 20 us were still 0.04 % apart. The loop's slow tail sets this, and neighbouring states get 28 us. In the first sign-off run from stored states the samples started much further off, because the VCO's own mismatch moves its frequency at the stored VCTRL: sample 1 read 4.180, 4.060, 3.980, 3.961, 3.964, 3.968 and 3.970 MHz in 4 us windows, sample 2 3.848, 3.917, 3.966, 3.980, 3.979, 3.977 and 3.976 MHz, and both needed the longer retry. Samples now run 44 us at once. The wake bench ends 3 us after READY, and the settled frequency that the error at READY refers to comes from a locked run of the same code from its stored state.
+- The CI run of commit d07fd47 failed in the wake bench at typical with "ngspice reported 'doAnalyses:'". The wake run pauses at READY with ``stop when`` and then resumes for 3 us. At the pause ngspice prints 'doAnalyses:' with the message of the last Newton failure that a shorter step had already passed ("Too many iterations without convergence"), followed by "tran simulation interrupted". The run itself was sound. The log check now passes a 'doAnalyses:' line only where the next line says that the transient was interrupted, and keeps every other one as an error.
+- The same run took 652 CPU minutes, 240 of them in the locked bench, almost all in its 20 mismatch samples of 44 us. A sample is a circuit of its own, fixed by its seed, so its settled state can be stored like any other condition. ``make presets-samples`` runs the samples once from the nominal state, with 9 us more, and stores each end state under its seed (ribflo/presets/typical_seedN.csv). A sample with its own state runs as an exact start, and one without falls back to the nominal state and 44 us.
+- Two exact starts at typical (codes 64 and 61, 9 us each) held lock from the first microsecond. Successive 2 us windows from 1 us on moved by at most 0.003 %, and the 3 to 5 us window lay within 0.002 % of the 5 to 9 us one. Exact starts now end at 5 us with 2 us windows, which takes 45 % off every supply, trim, model and wake reference run and off the settled part of the step run.
 
 Loop speed
 ----------
@@ -267,6 +270,8 @@ Figures of run M, which ran the block testbenches and the model on the header an
      - 29 ppm
 
 At the trimmed code the model reads 4.0101, 4.0143 and 4.0078 MHz at -20, 27 and 80 C (typical, code 61) against 4.0103, 4.0160 and 4.0116 MHz from the trim bench (run V), and 3.9963, 3.9953 and 3.9844 MHz (fast_hot, code 108) against 3.9927, 3.9933 and 3.9844 MHz. The worst difference is 0.093 % (typical, 80 C). At slow_cold the model reads low: 0.23 % at the mid code, and 0.18 % at code 28 and 27 C, where one whole-loop run from the model's preset (run M) gave 4.0081 MHz against the model's 4.0009 MHz. Neither -20 nor 80 C has been run there. The charge sharing of e is taken as instant, while at ss and 1.1 V the switch time constant is several nanoseconds, which would lower e there. That has not been measured.
+
+The finite switch time was then measured. The switched-capacitance testbench was run with a 0.05 ns step limit, and the current into the held VN was read at each phase edge. Its first moment after the phase crossed VDDA/2 was 2.36 ns at slow_cold and 80 C, -0.21 ns at slow_cold and -20 C, 1.97 ns at typical and 80 C and -0.90 ns at typical and -20 C, and the decay of its tail gave R_on C_S of 3.65, 2.53, 2.53 and 1.79 ns. To first order the switch lowers e by C_S (t_mean + R_on C_S) / ((C_VN + C_S) T_half), which would raise the model by 0.25, 0.10, 0.22 and 0.04 % at those four points. The model's error does not follow that pattern (at slow_cold it reads low by 0.15 to 0.21 % at every temperature, and at typical by 0.005 % at -20 C and 0.095 % at 80 C), so the term was not added. The cause of the slow_cold error is still open (signoff/pending). The current pulses were read with a 0.05 ns step because their first moment moved by 0.5 ns between the bench's own 1 ns step and a 0.2 ns step.
 
 The model's drift is 0.02 to 0.05 percentage points above the trim bench's at typical and fast_hot (0.161 % against 0.141 %, 0.275 % against 0.223 %). The block testbenches of one corner take 3.8 to 4.9 CPU minutes (run M).
 
