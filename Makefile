@@ -7,8 +7,9 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 LAYOUTS  :=
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
+RUN      ?= build/signoff/ribflo/spec
 
-.PHONY: all setup netlist rtl locked test signoff pending crossings cpu layout-plots clean sequencer flow model presets presets-samples
+.PHONY: all setup netlist rtl locked test signoff pending crossings cpu layout-plots plots clean sequencer flow model presets presets-samples
 
 all: netlist rtl
 
@@ -74,6 +75,10 @@ layout-plots: $(LAYOUTS)
 	for gds in $(LAYOUTS); do \
 	  klayout -zz -r tools/layout_plot.py -rd gds=$$gds -rd png=doc/plots/$$(basename $$gds .gds)_layout.png; \
 	done
+
+# DATASHEET CURVES FROM A WHOLE RUN
+plots:
+	python3 tools/plots.py $(RUN)
 
 # RANGE CROSSINGS, OUTSIDE CI
 crossings: all

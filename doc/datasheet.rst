@@ -3,7 +3,7 @@ RIBFLO datasheet
 
 RIBFLO is a 4 MHz wake-up timer macro on IHP SG13G2 (sg13_lv devices, 1.1 to 1.3 V, -20 to 80 C). A frequency-locked loop sets the VCO so that two antiphase switched capacitors match a 300 kOhm rppd and rhigh resistor. A 7-bit static trim of the capacitors is set once at 27 C. After power-down is released, the output stays low until a fixed count of VCO cycles has passed, and then runs with whole pulses only.
 
-The OTA and the reference network are drawn, and the whole-macro figures of the README come from the sign-off benches with both extracted (capacitance only) and the other blocks as schematics. The block figures below come from the block benches under ``benches/blocks`` on the schematics, at the corner given. Nothing here comes from the model, which is not built yet.
+The OTA and the reference network are drawn, and the whole-macro figures of the README come from the sign-off benches with both extracted (capacitance only) and the other blocks as schematics. The block figures below come from the block benches under ``benches/blocks`` on the schematics, at the corner given.
 
 Ports
 -----
@@ -35,6 +35,40 @@ Ports
    * - READY
      - output
      - asserted 120 VCO cycles after RST_N rises inside the macro
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Min
+     - Typical
+     - Max
+     - Unit
+   * - Supply, VDDA and VDDD
+     - 1.1
+     - 1.2
+     - 1.3
+     - V
+   * - Temperature
+     - -20
+     - 27
+     - 80
+     - C
+   * - Load on CLK_OUT
+     -
+     - 50
+     -
+     - fF
+   * - Temperature of the one-point trim
+     -
+     - 27
+     -
+     - C
+
+The trim pins are static. The code is chosen once, at the trim temperature, and is held over the whole range of temperature and supply.
 
 Operation
 ---------
@@ -85,14 +119,30 @@ Results of the whole macro
 
 The results of the whole macro, with the runs that made them, are the table in the README.
 
-Plots
------
+Curves
+------
 
-The plots in ``doc/plots`` are made by ``tools/plots.py`` from the waveforms of run E of the README (the whole sign-off run of commit e832284, schematic): the locked run at typical from its preset, and the wake-up at the mid code at three corners.
+Each curve below is drawn by ``tools/plots.py`` (``make plots``) from the waveforms and printed figures of a whole sign-off run, the one named in the README. The curves come from the whole-loop benches, with the OTA and the reference network extracted and the other blocks as schematics, except for the model lines in the model plot. The corners are slow_cold (ss, wcs resistors and capacitors, 1.1 V, -20 C), typical (tt, 1.2 V, 27 C) and fast_hot (ff, bcs resistors and capacitors, 1.3 V, 80 C). The trim, model and wake-up benches run at the corner's own supply, and the supply bench runs at 1.1 and 1.3 V at -20, 27 and 80 C with the process of each corner.
 
-.. image:: plots/locked_settling.png
+The temperature plot shows the untrimmed frequency at code 64 on the left, as the mean of the supply bench's points at 1.1 and 1.3 V, and the frequency at each corner's trimmed code on the right, from the trim bench. The shaded band on the left is the specification's frequency_typical window, which holds at typical alone and is drawn at the other corners for reference. The band on the right is 4 MHz within 0.5 %, the frequency_trimmed limit at 27 C.
+
+.. image:: plots/freq_temperature.png
+
+The supply plot shows the locked frequency at code 64 at 1.1 and 1.3 V, at each corner and temperature.
+
+.. image:: plots/freq_supply.png
+
+The wake-up plot shows the frequency, averaged over eight cycles, after power-down is released at 2 us at code 64, with a dot where READY rises.
 
 .. image:: plots/wake.png
+
+The model plot compares the lock model with the whole-loop transistor runs at the code that the model chooses for each corner, and gives their difference against the specification's model_agreement limit on the right.
+
+.. image:: plots/model.png
+
+The settling plot shows the locked run at typical from its preset.
+
+.. image:: plots/locked_settling.png
 
 The layout pictures are made by ``tools/layout_plot.py`` (``make layout-plots``) from the GDS that ``make layout-ota`` and ``make layout-refnet`` write.
 
