@@ -8,7 +8,7 @@ LAYOUTS  :=
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-.PHONY: all setup netlist rtl locked test signoff pending crossings cpu layout-plots clean sequencer flow model presets presets-samples
+.PHONY: all setup netlist rtl locked test signoff pending crossings cpu layout-plots clean sequencer flow model presets presets-samples phase-margin
 
 all: netlist rtl
 
@@ -43,6 +43,14 @@ flow:
 # MAIN FIGURES
 locked: all $(LAYOUTS)
 	signoff sim $(CONFIG) locked --corner typical --samples 0
+
+# LOOP PHASE MARGIN, OUTSIDE CI
+# Corners run one after another, since each keeps two ngspice runs going.
+phase-margin: all $(LAYOUTS)
+	signoff extract $(CONFIG) --to build/margin/cells
+	@status=0; for corner in slow_cold typical fast_hot; do \
+	  echo "$$corner:"; python3 -m ribflo.margin --corner $$corner || status=1; \
+	done; exit $$status
 
 # LOCK MODEL, ONE CORNER
 model: all $(LAYOUTS)

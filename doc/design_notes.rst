@@ -271,3 +271,78 @@ At the trimmed code the model reads 4.0101, 4.0143 and 4.0078 MHz at -20, 27 and
 The model's drift is 0.02 to 0.05 percentage points above the trim bench's at typical and fast_hot (0.161 % against 0.141 %, 0.275 % against 0.223 %). The block testbenches of one corner take 3.8 to 4.9 CPU minutes (run M).
 
 The planted model fault rhigh_short enters the rhigh segment as 7.52 um instead of 75.2 um. The patch must change the layout script as well as the schematic, because the whole-loop benches simulate the extracted reference network and a schematic change alone never reaches them. With it (run M, before C_VN was taken with PH1 high) the extracted R at typical falls from 299.61 to 280.90 kOhm and rises by 1.5 % from -20 to 80 C, the model's mid-code frequency is 4.2292 MHz against 4.2324 MHz from the locked bench, so frequency_typical fails, and the model's drift after the trim grows from 0.194 to 0.942 %.
+
+
+Loop phase margin
+-----------------
+
+The phase-margin command (``python3 -m ribflo.margin``) builds the loop gain from block testbenches at the corner of its run and evaluates it at the trimmed lock, f = 4 MHz. It reads the sign-off settings from the environment, as the model command does. ``make phase-margin`` extracts the OTA and the reference network, writes a header and a netlist for each corner under build/margin and runs the command at slow_cold, typical and fast_hot.
+
+VN drives the OTA's INP pin in the macro, so the OTA integrates VN - VP into VCTRL, and a rise of f lowers VN. The command reads the pin order from the macro netlist and fails where the feedback would be positive. Around the loop
+
+    L(s) = A(s) K_V 2 C_S V_N / (s C_VN + 2 C_S f) exp(-s T / 2),   T = 1/f
+
+where A(s) is the OTA's open-loop gain into C_F and the VCO input. The last factor stands for the switched pair, which samples VN about half a period late. At lock the pair draws I_N at V_N = V_P, so 2 C_S f is taken as I_N / V_P. That holds at every code and folds the charge-sharing term e into C_S. The phase margin is 180 degrees plus the phase of L where |L| falls through 1, which must happen exactly once in the sweep.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Testbench
+   * - V_P, I_N
+     - the lock model's reference network sweep
+   * - K_V
+     - the lock model's VCO bench for the VCTRL of 4 MHz, then a second VCO run at that level and 30 mV either side for the slope
+   * - C_VN
+     - the lock model's AC current into VN at the mid code, less C_S of the mid code from a switched-capacitor run of that code alone
+   * - A(s)
+     - OTA AC analysis from 1 mHz to 100 MHz at 20 points a decade, with INP driven, INN at V_P through R, OUT loaded by the VCO input and held at the VCTRL of 4 MHz by a choke to INN
+
+Figures of run P (``make phase-margin``, extracted OTA and reference network):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - slow_cold
+     - typical
+     - fast_hot
+   * - OTA gain at 1 mHz
+     - 89.77 dB
+     - 88.12 dB
+     - 80.28 dB
+   * - K_V at 4 MHz
+     - 7.583 MHz/V
+     - 8.394 MHz/V
+     - 7.812 MHz/V
+   * - C_VN
+     - 6.356 pF
+     - 5.908 pF
+     - 5.471 pF
+   * - VN pole, 2 C_S f / (2 pi C_VN)
+     - 75.1 kHz
+     - 89.9 kHz
+     - 108.9 kHz
+   * - crossover
+     - 18.44 kHz
+     - 33.52 kHz
+     - 53.22 kHz
+   * - phase of the delay at the crossover
+     - -0.83 deg
+     - -1.51 deg
+     - -2.40 deg
+   * - phase margin
+     - 73.6 deg
+     - 65.0 deg
+     - 57.1 deg
+   * - CPU minutes
+     - 2.13
+     - 2.08
+     - 2.22
+
+We read these points from them:
+
+- The crossover lies above the architecture note's 1.26e5 rad/s (20 kHz) at typical and fast_hot. Since IOTA was doubled (Whole loop above) the OTA's gm/C_F is 3.8e5 per second at typical, where the note assumed 2e5, and C_VN is 5.5 to 6.4 pF where it assumed 10 pF. The VN pole therefore sits at 75 to 109 kHz. fast_hot keeps the least margin, 57.1 degrees against the note's floor of 55.
+- At the crossover the OTA lags by 91.7, 93.0 and 94.4 degrees, so its second poles take 2 to 4 degrees there, and the delay takes another 1 to 2.4.
+- A second-order loop with 65 and 74 degrees of margin would overshoot by about 5 % and 0.2 %. The trim-step bench reads 5.67 % at typical and 1.08 % at slow_cold. A trim step enters at VN and not at the reference, so its overshoot need not follow the reference-step figure closely.
+- Charge sharing is a discrete process. Taken half-period by half-period, with C_S from the lock equation, it puts the VN pole at 2 f ln(1 + C_S / C_VN), which is 71.0, 84.1 and 100.5 kHz. The margins then fall by 0.7, 1.1 and 1.4 degrees.

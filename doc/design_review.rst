@@ -90,7 +90,7 @@ The plan was reviewed by reading and arithmetic before design work started, and 
    * - R4
      - loop_stability gave no figure at slow_cold, where the overdamped approach was still 0.030 % from settled 40 us after the step.
      - medium
-     - Doubling IOTA raised the crossover but overshot 17 % at fast_hot and moved the locked frequency by 4 %, so it was taken back (design notes, Loop speed). The step bench now waits for the preset to settle and gives the corner's own settling time after the step (38 us at slow_cold). No block bench shows the phase margin yet.
+     - Doubling IOTA raised the crossover but overshot 17 % at fast_hot and moved the locked frequency by 4 %, so it was taken back (design notes, Loop speed). The step bench now waits for the preset to settle and gives the corner's own settling time after the step (38 us at slow_cold). From block benches the phase margin is 73.6, 65.0 and 57.1 degrees at slow_cold, typical and fast_hot (design notes, Loop phase margin), outside CI.
      - Bench step at every corner.
    * - R5
      - The trim table was typed in from a schematic bench at typical.

@@ -165,9 +165,9 @@ def mirror_output(reference, volts):
 
 
 # VCO, FREQUENCY AGAINST VCTRL
-def vco_deck(run, temp):
+def vco_deck(run, temp, levels=VCO_LEVELS):
     steps = []
-    for k, level in enumerate(VCO_LEVELS):
+    for k, level in enumerate(levels):
         begin = k * VCO_DWELL
         steps += [f"{begin + 1e-9 if k else 0:.9g} {level}", f"{begin + VCO_DWELL:.9g} {level}"]
     vdd = run["vdd"]
@@ -184,26 +184,26 @@ xoutbuf vdda 0 clk ready rst_n clk_out ribflo_outbuf
 
 .control
 save v(clk)
-tran 0.5n {len(VCO_LEVELS) * VCO_DWELL * 1e6:g}u
+tran 0.5n {len(levels) * VCO_DWELL * 1e6:g}u
 wrdata clk.txt v(clk)
 .endc
 .end
 """)
 
 
-def vco_figures(folder, vdd):
+def vco_figures(folder, vdd, levels=VCO_LEVELS):
     """Frequency at each VCTRL level, over the last 60 % of its dwell."""
     time, value = load_wrdata(Path(folder) / "clk.txt")
     edges = rising_edges(time, value, vdd / 2)
     freqs = []
-    for k in range(len(VCO_LEVELS)):
+    for k in range(len(levels)):
         inside = edges[(edges >= (k + 0.4) * VCO_DWELL) & (edges <= (k + 1) * VCO_DWELL)]
         if len(inside) < 3:
-            raise MeasureError(f"the VCO gives {len(inside)} edges at VCTRL = {VCO_LEVELS[k]} V in {folder}")
+            raise MeasureError(f"the VCO gives {len(inside)} edges at VCTRL = {levels[k]} V in {folder}")
         freqs.append((len(inside) - 1) / (inside[-1] - inside[0]))
     if not all(b > a for a, b in zip(freqs, freqs[1:])):
         raise MeasureError(f"VCO frequency does not rise with VCTRL in {folder}: {freqs}")
-    return {"levels": VCO_LEVELS, "freqs": tuple(freqs)}
+    return {"levels": tuple(levels), "freqs": tuple(freqs)}
 
 
 def control_voltage(vco, freq):

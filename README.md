@@ -34,6 +34,7 @@ No whole sign-off run of the final commit has reached its end. The runs named be
 | E | the whole run of the landing before the drawn blocks (commit e832284) | schematic, first circuit |
 | M | the model's block testbenches and the model at the three corners, by a driver on the headers and netlists of run V, without the command's whole-loop runs; one whole-loop run at slow_cold, 27 C and code 28; the locked bench on a copy with tests/faults/rhigh_short.patch applied | extracted OTA and reference network |
 | Q | `signoff sim` of the sequencer bench and of the flow, and the sequencer bench on a copy with tests/faults/seq_early_ready.patch applied | sequencer RTL and its routed netlist |
+| P | `make phase-margin`, the block testbenches of the loop's phase margin at the three corners (design notes, Loop phase margin) | extracted OTA and reference network |
 
 | Row (limit) | Figure | Corner | Status | Run |
 |---|---|---|---|---|
@@ -77,6 +78,7 @@ Each ngspice run uses one thread. `make signoff` times each configuration with G
 | powerdown | 38 us deck | 7.6 (fast_hot, with the extraction of both blocks) | C |
 | powerup | 34 us deck | 9.5 (slow_cold, with the extraction of both blocks) | C |
 | model, per corner | block testbenches, then three stored-state runs | 5.5 to 5.6 for the block testbenches | C |
+| phase margin, per corner | six block testbenches, two at a time | 2.08 to 2.22 | P |
 | ribflo_ota configuration | | 0.5 | G |
 | ribflo_refnet configuration (with its layout fault) | | 6.5 | G |
 | sequencer (Icarus testbench) | 391 us | under 0.1 | Q |
@@ -97,7 +99,7 @@ Two commands do all set-up on a fresh machine (Python packages from PyPI, make, 
 
 The whole-loop benches start from the stored lock states in ribflo/presets (one table per corner, every node's voltage for each temperature, supply and code, with a hash of the netlist's device lines). `make presets` writes them from settled runs of the supply and trim benches at the three corners, one run of 18 to 55 us for each condition. A table taken on another netlist is not used, and the benches then start from the short preset and run longer.
 
-Block benches run with `make bench-NAME CORNER=typical` (bias, ota, refnet, vco, phases, outbuf) and write to build/blocks/NAME/CORNER. Outside CI, `make crossings` runs them and the whole loop at the crossings of the ranges, `make trim-table` writes ribflo/trim_table.py from the extracted reference network at typical, and `make layout-plots` draws the layout pictures in doc/plots. `make sequencer` runs the sequencer's testbench in build/seq, and `make flow` takes the sequencer through the stock OpenROAD flow in build/flow and prints its slack, violations and leakage.
+Block benches run with `make bench-NAME CORNER=typical` (bias, ota, refnet, vco, phases, outbuf) and write to build/blocks/NAME/CORNER. Outside CI, `make crossings` runs them and the whole loop at the crossings of the ranges, `make phase-margin` prints the loop's crossover and phase margin at the three corners (73.6, 65.0 and 57.1 degrees at slow_cold, typical and fast_hot in run P), `make trim-table` writes ribflo/trim_table.py from the extracted reference network at typical, and `make layout-plots` draws the layout pictures in doc/plots. `make sequencer` runs the sequencer's testbench in build/seq, and `make flow` takes the sequencer through the stock OpenROAD flow in build/flow and prints its slack, violations and leakage.
 
 ## Layout of the project
 
