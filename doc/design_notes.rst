@@ -57,10 +57,11 @@ Sign-off time and presets
 - N_READY went from 160 to 120. In the slowest wake (slow_cold, trimmed to code 20, first loop) RST_N rose at 16 us, the OTA slewed VCTRL at 16 mV/us to 0.60 V, and the frequency was within 0.5 % from 47.5 us and within 0.25 % from 48.5 us on. About 92 cycles had passed by then.
 - A preset run still started 1 to 1.5 % away from lock, whatever VCTRL it was given. Two things kick the loop at t = 0. The operating point holds VN and VCTRL, so the gain-boosted OTA sits saturated against its held output and recovers in the first microseconds. And the reset-delay node D, started at 0.4 VDDA to reset the sequencer, turns the bias start-up branch on again until D has charged, which moves IREF and VP. The ringing that follows has a period near 20 us and sets every preset bench's length.
 - The loop now starts from stored states (ribflo/presets, written by ``make presets``). A settled run keeps every node over its last 9 us, and the last point's voltage of each subcircuit node (not the devices' internal nodes) is stored for its corner, temperature, supply and code, with a hash of the netlist's device lines. A run of the same condition gets ``.ic`` on all of them. Only RST_N starts low: the inverter that drives it lifts it within nanoseconds, the co-simulated sequencer and the output gate see a reset at t = 0, and D keeps its locked value, so the start-up branch stays off. On a fast_hot trim point the 2 us windows of such a run read 3.9942, 3.9937, 3.9933, 3.9928 and 3.9929 MHz, against 3.9957, 3.9989, 3.9947, 3.9929 and 3.9901 MHz from the same state with D at 0.4 VDDA, and the cycle-to-cycle scatter of the period fell from 0.23 to 0.04 ns. A run from the state of a neighbouring code, temperature or supply gets its VCTRL moved by K_V/f and by the slopes of the short preset, and 28 us. A table that was taken on another netlist is not used, and the short preset stands in, with its longer runs.
-- The first sign-off run from stored states gave no CLK_OUT in the locked bench, with CLK settled at 3.9677 MHz. The sequencer never counted: its RST_N pulse was about 1 ns long with no CLK edge inside it, its state stayed unknown and READY stayed low. A stored state with the delay chain at reset (D at 0.4 VDDA) did no better: CLK_OUT rose once at 5.6 us and READY was still low at 37 us, which was not analysed further. The locked run, which needs READY for CLK_OUT and the power, therefore starts from the short preset, as in run G. In that run READY came at 31.7 us, and CLK_OUT then left out one pulse at about 34 us (a 504 ns gap between rising edges, every other period 252 ns), so its 33 to 37 us window read 3.703 MHz against 3.968 MHz on CLK. The 41 us run of the same deck left out the same pulse (at 33.95 us) and read 3.9677 MHz on both outputs from 37 us on. The cause was not found. The locked run now ends at 41 us and checks CLK_OUT from 37 us on, and the gap stays open in signoff/pending. The other stored-state runs measure CLK alone, and READY stays low in them.
+- The first sign-off run from stored states gave no CLK_OUT in the locked bench, with CLK settled at 3.9677 MHz. The sequencer never counted: its RST_N pulse was about 1 ns long with no CLK edge inside it, its state stayed unknown and READY stayed low. A stored state with the delay chain at reset (D at 0.4 VDDA) did no better: CLK_OUT rose once at 5.6 us and READY was still low at 37 us, which was not analysed further. The locked run, which needs READY for CLK_OUT and the power, therefore starts from the short preset, as in run G. In that run READY came at 31.7 us, and CLK_OUT then left out one pulse at about 34 us (a 504 ns gap between rising edges, every other period 252 ns), so its 33 to 37 us window read 3.703 MHz against 3.968 MHz on CLK. The 41 us run of the same deck left out the same pulse (at 33.95 us) and read 3.9677 MHz on both outputs from 37 us on. The locked run then ended at 41 us and checked CLK_OUT from 37 us on, until the cause was found (below). The other stored-state runs measure CLK alone, and READY stays low in them.
 - ngspice time-step settings were compared on 6 and 10 us runs from the same state. With the co-simulator (trtol 1), a 2 ns step limit gives window frequencies within 0.005 % of a 1 ns limit for about 25 % less CPU time, and 3 ns stalled once. With trtol 3 or 7 (``set xtrtol``) and 4 to 6 ns, runs were up to 2.5 times cheaper but the CLK period scattered by 0.5 to 1.2 ns from cycle to cycle and the window frequencies by 0.1 %, and two runs stalled. The commands use trtol 1 and a 2 ns limit first, then 1 ns, then reltol 1e-4.
 - ngspice spends about 90 % of a whole-loop run in device evaluation, about 10 us for each of the 370 PSP devices at each Newton iteration. The extracted blocks hold 244 of them, the reference network's static trim switches most. Merging parallel fingers would remove only 20 %, and copies made with m= would share one mismatch draw, so the netlist is simulated as extracted.
 - A mismatch sample starts from the typical state of the nominal circuit, with the frequency taken from CLK, because CLK_OUT only repeats CLK after READY (the nominal run checks that). Sample 3 started at 3.971 MHz and fell towards 3.953 MHz in 2 us windows of 3.9664, 3.9636, 3.9617, 3.9594, 3.9570, 3.9553, 3.9540, 3.9533 and 3.9529 MHz, so its last two 4 us windows at 20 us were still 0.04 % apart. The loop's slow tail sets this, and neighbouring states get 28 us. In the first sign-off run from stored states the samples started much further off, because the VCO's own mismatch moves its frequency at the stored VCTRL: sample 1 read 4.180, 4.060, 3.980, 3.961, 3.964, 3.968 and 3.970 MHz in 4 us windows, sample 2 3.848, 3.917, 3.966, 3.980, 3.979, 3.977 and 3.976 MHz, and both needed the longer retry. Samples now run 44 us at once. The wake bench ends 3 us after READY, and the settled frequency that the error at READY refers to comes from a locked run of the same code from its stored state.
+- The pulse that CLK_OUT left out at 33.95 us was traced with the output gate's inner nodes saved from 30 to 35 us. At the CLK edge of 34.204 us ngspice took one 0.29 ns step in which CLKN fell all the way, and the solution of that step had the output latch flipped (Q from 1.21 to 0.38 V, QB from 0 to 1.02 V). The latch then held the wrong state until CLK fell. At every other edge Q dipped only to 0.95 V, following the gate's local supply. The same deck with a 1 ns step limit passed that edge with Q at 0.95 V and left out no pulse from READY (31.43 us) to 35 us, so the missing pulse was a product of the 2 ns limit, not of the gate. The locked run, which checks CLK_OUT, now runs at 1 ns from the start and ends at 37 us, one window after READY.
 - The CI run of commit d07fd47 failed in the wake bench at typical with "ngspice reported 'doAnalyses:'". The wake run pauses at READY with ``stop when`` and then resumes for 3 us. At the pause ngspice prints 'doAnalyses:' with the message of the last Newton failure that a shorter step had already passed ("Too many iterations without convergence"), followed by "tran simulation interrupted". The run itself was sound. The log check now passes a 'doAnalyses:' line only where the next line says that the transient was interrupted, and keeps every other one as an error.
 - The same run took 652 CPU minutes, 240 of them in the locked bench, almost all in its 20 mismatch samples of 44 us. A sample is a circuit of its own, fixed by its seed, so its settled state can be stored like any other condition. ``make presets-samples`` runs the samples once from the nominal state, with 9 us more, and stores each end state under its seed (ribflo/presets/typical_seedN.csv). A sample with its own state runs as an exact start, and one without falls back to the nominal state and 44 us.
 - Two exact starts at typical (codes 64 and 61, 9 us each) held lock from the first microsecond. Successive 2 us windows from 1 us on moved by at most 0.003 %, and the 3 to 5 us window lay within 0.002 % of the 5 to 9 us one. Exact starts now end at 5 us with 2 us windows, which takes 45 % off every supply, trim, model and wake reference run and off the settled part of the step run.

@@ -12,11 +12,12 @@ MID_CODE = 64
 WINDOW = decks.WINDOW
 SERIES = 4e-6           # windows of the printed settling series
 
-# The locked run ends two windows after READY, which the sequencer asserts 122 CLK cycles after
-# RST_N (31.7 us at typical), because CLK_OUT leaves out one pulse at 34 us (signoff/pending). A
-# mismatch sample starts from its own stored state, or else from the nominal one (decks.SAMPLE_STOP).
-# The undershoot after a trim step creeps back for about 30 us.
-LOCKED_STOP = 41e-6
+# The locked run ends one window after READY, which the sequencer asserts 122 CLK cycles after
+# RST_N (31.4 us at typical). It runs at a 1 ns step limit from the start, because at 2 ns one
+# step through a CLK edge flipped the output latch and CLK_OUT left out a pulse. A mismatch sample
+# starts from its own stored state, or else from the nominal one (decks.SAMPLE_STOP). The
+# undershoot after a trim step creeps back for about 30 us.
+LOCKED_STOP = 37e-6
 STEP_AFTER = 38e-6
 RETRY_EXTRA = 24e-6     # one longer run where the windows still disagree
 
@@ -31,15 +32,15 @@ def print_series(name, time, value, level, stop):
         print(f"{name}_{k:02d}_mhz = {freq / 1e6:.6f}")
 
 
-def run_deck(folder, title, run, body, **deck_args):
+def run_deck(folder, title, run, body, attempts=spice.ATTEMPTS, **deck_args):
     """Runs one deck, retried at other time steps where ngspice stalls, and returns its folder."""
     return spice.run_stepped(folder, lambda step, limit, careful: decks.macro_deck(
         title, run, body=body.replace("STEP", step).replace("TMAX", limit), careful=careful,
-        **deck_args))
+        **deck_args), attempts)
 
 
 def settled_clock(folder, title, run, temp, vdd, code, saves="v(xdut.clk)", extra="", stop=0.0,
-                  series=None, ready=False):
+                  series=None, ready=False, attempts=spice.ATTEMPTS):
     """Settled CLK frequency of a locked run from its warm start, and the folder of the run.
 
     Where the two last windows still disagree, the run is repeated once, longer.
@@ -49,8 +50,8 @@ def settled_clock(folder, title, run, temp, vdd, code, saves="v(xdut.clk)", extr
     for attempt in range(2):
         lines = extra(stop) if callable(extra) else extra
         body = "\n".join([f"save {saves}", decks.tran_lines(stop), "wrdata clk.txt v(xdut.clk)", lines])
-        done = run_deck(folder / ("run" if attempt == 0 else "longer"), title, run, body, code=code,
-                        temp=temp, vdd=vdd, start=start)
+        done = run_deck(folder / ("run" if attempt == 0 else "longer"), title, run, body, attempts,
+                        code=code, temp=temp, vdd=vdd, start=start)
         time, value, level = clock(done / "clk.txt")
         if series and not decks.generating():
             print_series(series, time, value, level, stop)
@@ -101,7 +102,8 @@ def locked(run):
         return {"freq_mhz": freq / 1e6}
     freq, done, stop = settled_clock(run["folder"] / "locked", title, run, run["temp"], run["vdd"],
                                      MID_CODE, saves="v(clk_out) v(xdut.clk) v(ready) i(vdda) v(vdda)",
-                                     extra=power_lines, stop=LOCKED_STOP, series="window", ready=True)
+                                     extra=power_lines, stop=LOCKED_STOP, series="window", ready=True,
+                                     attempts=spice.START_ATTEMPTS)
     return {"freq_mhz": output_check(done, freq, stop) / 1e6, "power_uw": power_figure(done)}
 
 

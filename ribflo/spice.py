@@ -24,7 +24,8 @@ def spiceinit():
 ATTEMPTS = (("1n", "2n", False), ("1n", "1n", False), ("1n", "1n", True), ("0.7n", "0.7n", True))
 
 # A wake-up from power-down slews every node, and both loose runs of a typical wake stalled at the
-# 2 ns limit (25 and 45 us), so wake runs start at 1 ns.
+# 2 ns limit (25 and 45 us), so wake runs start at 1 ns. So does the locked run that checks CLK_OUT
+# (design notes, Sign-off time and presets).
 START_ATTEMPTS = ATTEMPTS[1:]
 
 
