@@ -9,7 +9,7 @@ MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 RUN      ?= build/signoff/ribflo/spec
 
-.PHONY: all setup netlist rtl locked test signoff pending crossings cpu layout-plots plots clean sequencer flow model presets presets-samples phase-margin
+.PHONY: all setup netlist rtl locked test signoff pending crossings cpu layout-plots plots clean sequencer flow model presets presets-samples phase-margin model-sweep
 
 all: netlist rtl
 
@@ -56,6 +56,19 @@ phase-margin: all $(LAYOUTS)
 # LOCK MODEL, ONE CORNER
 model: all $(LAYOUTS)
 	signoff sim $(CONFIG) model --corner $(CORNER)
+
+# LOCK MODEL AGAINST SUPPLY, OFFSET AND R, OUTSIDE CI
+# Corners run one after another, since each keeps two ngspice runs going. The output of every
+# corner is kept in build/sweep.
+SWEEP_CORNERS ?= typical slow_cold fast_hot
+
+model-sweep: all $(LAYOUTS)
+	signoff extract $(CONFIG) --to build/sweep/cells
+	@status=0; for corner in $(SWEEP_CORNERS); do \
+	  echo "$$corner:"; python3 -m ribflo.sweep --corner $$corner > build/sweep/$$corner.log 2>&1 || status=1; \
+	  cat build/sweep/$$corner.log; \
+	done; \
+	python3 -m ribflo.sweep --summary $(patsubst %,build/sweep/%.log,$(SWEEP_CORNERS)) || status=1; exit $$status
 
 # BLOCK BENCHES
 bench-%: netlist

@@ -197,7 +197,10 @@ def supply_range():
         value = os.environ.get(f"SIGNOFF_{name.upper()}", os.environ.get(f"SIGNOFF_{name}"))
         if value is None:
             raise MeasureError(f"SIGNOFF_{name.upper()} is not set")
-        found[name] = float(value)
+        try:
+            found[name] = float(value)
+        except ValueError:
+            raise MeasureError(f"SIGNOFF_{name.upper()} is not a number: {value}")
     return found
 
 

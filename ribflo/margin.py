@@ -259,19 +259,22 @@ def corner_netlist(table, root, extracted):
     return "\n".join(parts)
 
 
-def prepare(corner_name, root):
-    """Header, netlist and settings of one corner, written under build/margin as signoff sim would pass them."""
+def prepare(corner_name, root, runs=OWN_RUNS):
+    """Header, netlist and settings of one corner, written under runs as signoff sim would pass them.
+
+    The drawn cells are read from runs/cells, where signoff extract has put them.
+    """
     table = configuration(root, CONFIG)
     corners = {corner["name"]: corner for corner in table.get("corner", [])}
     if corner_name not in corners:
         raise MeasureError(f"no corner {corner_name} in {CONFIG}; there are {', '.join(corners)}")
     corner = corners[corner_name]
     # Emptied first, so that a run that fails leaves no old results behind.
-    folder = Path(root) / OWN_RUNS / corner_name
+    folder = Path(root) / runs / corner_name
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
     (folder / "header.spice").write_text(corner_header(corner, os.environ.get("PDK_ROOT", "/opt/pdk")))
-    (folder / "cells.spice").write_text(corner_netlist(table, root, Path(root) / OWN_RUNS / "cells"))
+    (folder / "cells.spice").write_text(corner_netlist(table, root, Path(root) / runs / "cells"))
     os.environ.update({"SIGNOFF_HEADER": str(folder / "header.spice"),
                        "SIGNOFF_NETLIST": str(folder / "cells.spice"),
                        "SIGNOFF_DIR": str(folder),
@@ -279,6 +282,7 @@ def prepare(corner_name, root):
                        "SIGNOFF_PROCESS": corner["process"],
                        "SIGNOFF_TEMP": str(corner["temp"]),
                        "SIGNOFF_VDD": str(corner["vdd"])})
+    os.environ.update({f"SIGNOFF_{name.upper()}": str(value) for name, value in corner.get("params", {}).items()})
 
 
 def main(argv=None):

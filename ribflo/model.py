@@ -114,9 +114,8 @@ def bench(run, name, deck, read):
     return read(folder)
 
 
-def block_parameters(run):
+def block_parameters(run, temps=blocks.TEMPS):
     """Every block figure the lock needs, at each temperature, and the code choice at 27 C."""
-    temps = blocks.TEMPS
     vdd = run["vdd"]
     first = parallel(
         [(f"reference_{t}", lambda t=t: bench(run, f"reference_{t}", blocks.reference_deck(run, t),
@@ -150,6 +149,12 @@ def lock_at(parameters, temp, c_s, t_gap):
                 c_s=c_s, c_vn=parameters["c_vn"][temp], t_gap=t_gap)
 
 
+def mid_lock(parameters):
+    """The lock at the mid code and 27 C, with the switched weights' own C_S and gap."""
+    weights = parameters["weights"]
+    return lock_at(parameters, REFERENCE_TEMP, weights["capacitance"][MID_CODE], weights["t_gap"])
+
+
 def switched_at(run, temp, hold, codes, name):
     return bench(run, name, blocks.switched_deck(run, temp, hold, codes),
                  lambda folder: blocks.switched_figures(folder, hold, run["vdd"], codes))
@@ -161,7 +166,7 @@ def one_point_trim(run, parameters):
     measured = weights["capacitance"]
     fixed = measured[0]
     pins = tuple(measured[1 << bit] - fixed for bit in range(7))
-    mid = locked_frequency(lock_at(parameters, REFERENCE_TEMP, measured[MID_CODE], weights["t_gap"]))
+    mid = locked_frequency(mid_lock(parameters))
 
     estimate = {code: locked_frequency(lock_at(parameters, REFERENCE_TEMP, capacitance(fixed, pins, code),
                                                weights["t_gap"])) for code in range(128)}
