@@ -274,6 +274,8 @@ At the trimmed code the model reads 4.0101, 4.0143 and 4.0078 MHz at -20, 27 and
 
 The finite switch time was then measured. The switched-capacitance testbench was run with a 0.05 ns step limit, and the current into the held VN was read at each phase edge. Its first moment after the phase crossed VDDA/2 was 2.36 ns at slow_cold and 80 C, -0.21 ns at slow_cold and -20 C, 1.97 ns at typical and 80 C and -0.90 ns at typical and -20 C, and the decay of its tail gave R_on C_S of 3.65, 2.53, 2.53 and 1.79 ns. To first order the switch lowers e by C_S (t_mean + R_on C_S) / ((C_VN + C_S) T_half), which would raise the model by 0.25, 0.10, 0.22 and 0.04 % at those four points. The model's error does not follow that pattern (at slow_cold it reads low by 0.15 to 0.21 % at every temperature, and at typical by 0.005 % at -20 C and 0.095 % at 80 C), so the term was not added. The cause of the slow_cold error is still open (signoff/pending). The current pulses were read with a 0.05 ns step because their first moment moved by 0.5 ns between the bench's own 1 ns step and a 0.2 ns step.
 
+The model's supply sweep (``make model-sweep``, run Y) takes the block testbenches at 27 C at 1.1 and 1.3 V and reads the model at code 64. It gives a change of 0.0149, 0.0175 and 0.0067 % at typical, slow_cold and fast_hot, against 0.149, 0.190 and 0.110 % from the whole-loop supply bench, so the model holds only a tenth of the supply dependence. The largest term in it is the shorter phase gap at 1.3 V (about 1.7 against 1.25 ns at typical), which raises e and lowers f by 0.02 to 0.03 %. V_P rises by about 11 % but enters only through V_OS/V_P. The rest of the bench figure is not in the block testbenches or in the equation. Switch charge injection onto VN, which the switched-capacitance testbench does not see because it holds VN with a source, has not been tested. The same command gives the model's slope against OTA offset (-0.357, -0.392 and -0.332 %/mV, which is -1/V_P at each corner) and against R (-1.003 %/%).
+
 The model's drift is 0.02 to 0.05 percentage points above the trim bench's at typical and fast_hot (0.161 % against 0.141 %, 0.275 % against 0.223 %). The block testbenches of one corner take 3.8 to 4.9 CPU minutes (run M).
 
 The planted model fault rhigh_short enters the rhigh segment as 7.52 um instead of 75.2 um. The patch must change the layout script as well as the schematic, because the whole-loop benches simulate the extracted reference network and a schematic change alone never reaches them. With it (run M, before C_VN was taken with PH1 high) the extracted R at typical falls from 299.61 to 280.90 kOhm and rises by 1.5 % from -20 to 80 C, the model's mid-code frequency is 4.2292 MHz against 4.2324 MHz from the locked bench, so frequency_typical fails, and the model's drift after the trim grows from 0.194 to 0.942 %.
