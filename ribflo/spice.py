@@ -55,19 +55,23 @@ def run(folder, deck):
     return text
 
 
+PAUSED = ("tran simulation interrupted", "simulation interrupted")
+
+
 def check_log(text, path):
     """Raises where an ngspice log shows a stall or an error.
 
     A 'stop when' condition pauses the transient, and ngspice then prints 'doAnalyses:' with the
-    message of the last Newton failure that a smaller step had already passed, followed by 'tran
-    simulation interrupted'. That pause is the one 'doAnalyses:' line that is not an error.
+    message of the last Newton failure that a smaller step had already passed, or 'pause
+    requested' after a resume, followed by '(tran) simulation interrupted'. That pause is the one
+    'doAnalyses:' line that is not an error.
     """
     if "Timestep too small" in text:
         raise Stalled(f"ngspice stopped converging in {path}")
     lines = [line.strip() for line in text.splitlines() if line.strip()]
     for number, line in enumerate(lines):
         if "doAnalyses:" in line:
-            paused = number + 1 < len(lines) and lines[number + 1] == "tran simulation interrupted"
+            paused = number + 1 < len(lines) and lines[number + 1] in PAUSED
             if not paused:
                 raise MeasureError(f"ngspice reported 'doAnalyses:' in {path}")
     for marker in ("Error:", "error:", "mismatched XSPICE"):

@@ -36,3 +36,8 @@ def test_a_stall_after_the_pause_is_a_stall():
 def test_other_errors_fail():
     with pytest.raises(MeasureError, match="Error:"):
         spice.check_log("Error: no such vector v(xdut.clk)\n", "run.log")
+
+
+def test_a_pause_after_a_resume_is_not_an_error():
+    spice.check_log(PAUSE + "\ndoAnalyses: pause requested\n\nsimulation interrupted\nNote: Simulation executed\n",
+                    "run.log")
