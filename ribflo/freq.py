@@ -14,6 +14,17 @@ class MeasureError(Exception):
     pass
 
 
+def finite(word, where):
+    """The number that a field holds, or MeasureError naming where it was read."""
+    try:
+        value = float(word)
+    except ValueError:
+        raise MeasureError(f"{where}: {word!r} is not a number")
+    if not math.isfinite(value):
+        raise MeasureError(f"{where}: {word} is not finite")
+    return value
+
+
 def load_wrdata(path, column=1):
     """Time and one signal from an ngspice wrdata file (pairs of columns)."""
     try:

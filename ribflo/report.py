@@ -1,10 +1,9 @@
 """Figures that the bench commands print to their logs, read back for the datasheet."""
 
-import math
 import re
 from pathlib import Path
 
-from .freq import MeasureError
+from .freq import MeasureError, finite
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(.*?)\s*$")
 
@@ -28,12 +27,7 @@ def figures(path, names):
         if not match:
             continue
         name, word = match.groups()
-        try:
-            value = float(word)
-        except ValueError:
-            raise MeasureError(f"{path}, line {number}: '{word}' is not a number ({name})")
-        if not math.isfinite(value):
-            raise MeasureError(f"{path}, line {number}: {name} is {word}")
+        value = finite(word, f"{path}, line {number} ({name})")
         if name in names:
             if name in found and found[name] != value:
                 raise MeasureError(f"{path} gives {name} twice, {found[name]:g} and {value:g}")

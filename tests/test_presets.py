@@ -159,20 +159,16 @@ def sample_run(tmp_path, monkeypatch, tables):
     return {"corner": "typical", "netlist": path, "seed": "3"}
 
 
-def test_sample_starts_from_its_own_state(tmp_path, monkeypatch):
+@pytest.mark.parametrize("stored_seed,kind,stop,wanted", [
+    ("3", "exact", decks.EXACT_STOP, 0.45),         # its own state
+    ("5", "nominal", decks.SAMPLE_STOP, 0.40),      # another sample's only, so the nominal one
+])
+def test_sample_start(tmp_path, monkeypatch, stored_seed, kind, stop, wanted):
     run = sample_run(tmp_path, monkeypatch, {"typical": {"27_1.2_64": {"xdut.vctrl": 0.40, "xdut.vn": 0.28}},
-                                             "typical_seed3": {"27_1.2_64": {"xdut.vctrl": 0.45}}})
+                                             f"typical_seed{stored_seed}": {"27_1.2_64": {"xdut.vctrl": 0.45}}})
     start = decks.start_for(run, 27, 1.2, 64)
-    assert start.kind == "exact" and start.stop == decks.EXACT_STOP
-    assert vctrl(start) == pytest.approx(0.45)
-
-
-def test_sample_without_its_state_starts_from_the_nominal_one_and_runs_long(tmp_path, monkeypatch):
-    run = sample_run(tmp_path, monkeypatch, {"typical": {"27_1.2_64": {"xdut.vctrl": 0.40, "xdut.vn": 0.28}},
-                                             "typical_seed5": {"27_1.2_64": {"xdut.vctrl": 0.45}}})
-    start = decks.start_for(run, 27, 1.2, 64)
-    assert start.kind == "nominal" and start.stop == decks.SAMPLE_STOP
-    assert vctrl(start) == pytest.approx(0.40)
+    assert start.kind == kind and start.stop == stop
+    assert vctrl(start) == pytest.approx(wanted)
 
 
 def test_nominal_run_ignores_sample_states(tmp_path, monkeypatch):
