@@ -63,8 +63,9 @@ Sign-off time and presets
 - A mismatch sample starts from the typical state of the nominal circuit, with the frequency taken from CLK, because CLK_OUT only repeats CLK after READY (the nominal run checks that). Sample 3 started at 3.971 MHz and fell towards 3.953 MHz in 2 us windows of 3.9664, 3.9636, 3.9617, 3.9594, 3.9570, 3.9553, 3.9540, 3.9533 and 3.9529 MHz, so its last two 4 us windows at 20 us were still 0.04 % apart. The loop's slow tail sets this, and neighbouring states get 28 us. In the first sign-off run from stored states the samples started much further off, because the VCO's own mismatch moves its frequency at the stored VCTRL: sample 1 read 4.180, 4.060, 3.980, 3.961, 3.964, 3.968 and 3.970 MHz in 4 us windows, sample 2 3.848, 3.917, 3.966, 3.980, 3.979, 3.977 and 3.976 MHz, and both needed the longer retry. Samples now run 44 us at once. The wake bench ends 3 us after READY, and the settled frequency that the error at READY refers to comes from a locked run of the same code from its stored state.
 - The pulse that CLK_OUT left out at 33.95 us was traced with the output gate's inner nodes saved from 30 to 35 us. At the CLK edge of 34.204 us ngspice took one 0.29 ns step in which CLKN fell all the way, and the solution of that step had the output latch flipped (Q from 1.21 to 0.38 V, QB from 0 to 1.02 V). The latch then held the wrong state until CLK fell. At every other edge Q dipped only to 0.95 V, following the gate's local supply. The same deck with a 1 ns step limit passed that edge with Q at 0.95 V and left out no pulse from READY (31.43 us) to 35 us, so the missing pulse was a product of the 2 ns limit, not of the gate. The locked run, which checks CLK_OUT, now runs at 1 ns from the start and ends at 37 us, one window after READY.
 - The CI run of commit d07fd47 failed in the wake bench at typical with "ngspice reported 'doAnalyses:'". The wake run pauses at READY with ``stop when`` and then resumes for 3 us. At the pause ngspice prints 'doAnalyses:' with the message of the last Newton failure that a shorter step had already passed ("Too many iterations without convergence"), followed by "tran simulation interrupted". The run itself was sound. The log check now passes a 'doAnalyses:' line only where the next line says that the transient was interrupted, and keeps every other one as an error.
-- The same run took 652 CPU minutes, 240 of them in the locked bench, almost all in its 20 mismatch samples of 44 us. A sample is a circuit of its own, fixed by its seed, so its settled state can be stored like any other condition. ``make presets-samples`` runs the samples once from the nominal state, with 9 us more, and stores each end state under its seed (ribflo/presets/typical_seedN.csv). A sample with its own state runs as an exact start, and one without falls back to the nominal state and 44 us.
+- The same run took 652 CPU minutes, 240 of them in the locked bench, almost all in its 20 mismatch samples of 44 us. A sample is a circuit of its own, fixed by its seed, so its settled state can be stored like any other condition. ``make presets-samples`` runs the samples once from the nominal state, with 9 us more, and stores each end state under its seed (ribflo/presets/typical_seedN.csv). A sample with its own state runs as an exact start, and one without falls back to the nominal state and 44 us. In run K the 20 samples from their own states took 1.18 to 1.39 CPU minutes each (11 to 25 before) and read 3.9530 to 3.9768 MHz, a sigma of 0.187 % of the mean, against 3.9529 to 3.9769 MHz and 0.188 % from the 53 us runs that stored the states.
 - Two exact starts at typical (codes 64 and 61, 9 us each) held lock from the first microsecond. Successive 2 us windows from 1 us on moved by at most 0.003 %, and the 3 to 5 us window lay within 0.002 % of the 5 to 9 us one. Exact starts now end at 5 us with 2 us windows, which takes 45 % off every supply, trim, model and wake reference run and off the settled part of the step run.
+- Run F, the CI run of commit 62bcfc7 with these changes, took 382 CPU minutes and 3,856 s. The locked bench fell from 240 to 43.5 CPU minutes, supply from 46.3 to 25.4, trim from 57.7 to 26.7 and model from 51.3 to 28.6. The wake bench took 131 CPU minutes, 59 of them at slow_cold, where the trimmed code 25 had no stored state and its reference run needed 28 us and a 24 us retry. The states of the two wake codes of run F (25 at slow_cold and -20 C, 107 at fast_hot and 80 C) are stored since.
 
 Loop speed
 ----------

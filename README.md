@@ -20,71 +20,67 @@ VDDA -> [ribflo_bias] -IREF-> [ribflo_refnet] -VP,VN-> [ribflo_ota] -VCTRL-> [ri
 
 ## Results
 
-The OTA and the reference network are drawn (Magic Tcl scripts under layout/) and pass DRC and LVS. Every whole-loop bench simulates both extracted (capacitance only), with the other four blocks as schematics, and starts from stored lock states (ribflo/presets). The lock model and its block testbenches are built. Rows that are not met stand in signoff/pending with their reason.
+The OTA and the reference network are drawn (Magic Tcl scripts under layout/) and pass DRC and LVS. Every whole-loop bench simulates both extracted (capacitance only), with the other four blocks as schematics, and starts from stored lock states (ribflo/presets). Rows that are not met stand in signoff/pending with their reason.
 
-No whole sign-off run of the final commit has reached its end. The runs named below are these.
+The figures below come from run F, the whole `.ci/run` of commit 62bcfc7 in a clean clone with an empty HOME. It ended green in 3,856 s: ribflo_ota SIGNOFF PASS, ribflo_refnet SIGNOFF OPEN (refnet_trim_step) and ribflo SIGNOFF OPEN (model_agreement), each open item listed. The commits after it add the stored states of the two wake codes that ran from a neighbouring state, the datasheet curves, a shared number reader and documents.
 
 | Run | What was run | Circuit |
 |---|---|---|
-| H | `.ci/run` on commit af52066 in a clean clone with an empty HOME, stopped after 42 minutes. Build, pytest (131 passed, 1 xfailed), ribflo_ota SIGNOFF PASS and ribflo_refnet SIGNOFF OPEN (refnet_trim_step) ended. In the models configuration the supply bench had ended at all nine points and the trim bench at typical and fast_hot up to the trimmed point at 27 C. The locked bench had failed (READY never came from the stored state, design notes), five mismatch samples were still running, and step, wake, powerdown, powerup, model and the faults had not started | extracted OTA and reference network |
-| C | `signoff sim` of single benches on commits c925c5d and af52066 while designing: step at typical, powerdown at fast_hot, powerup at slow_cold, the model at slow_cold up to its transistor runs at -20 and 27 C, and the locked bench at typical, once with a 37 us stop (CLK_OUT left out one pulse at 34 us, so the check failed) and once with the final 41 us stop | extracted OTA and reference network |
-| G | `.ci/run` on commit 9610bf2, stopped after 57 minutes (the previous design state of the benches) | extracted OTA and reference network |
-| V | `signoff sim` of trim and step on the bench code of commit deb071a | extracted OTA and reference network |
-| S | benches of commit deb071a on the earlier circuit (first OTA, schematic reference network) | schematic |
-| E | the whole run of the landing before the drawn blocks (commit e832284) | schematic, first circuit |
-| M | the model's block testbenches and the model at the three corners, by a driver on the headers and netlists of run V, without the command's whole-loop runs; one whole-loop run at slow_cold, 27 C and code 28; the locked bench on a copy with tests/faults/rhigh_short.patch applied | extracted OTA and reference network |
-| Q | `signoff sim` of the sequencer bench and of the flow, and the sequencer bench on a copy with tests/faults/seq_early_ready.patch applied | sequencer RTL and its routed netlist |
+| F | `.ci/run` on commit 62bcfc7, clean clone, empty HOME: build, pytest (222 passed, 1 xfailed), every configuration in signoff/ | extracted OTA and reference network |
+| K | `signoff sim` while designing (commits 50911f2 to 62bcfc7): locked at typical with its 20 samples from their own stored states, wake at typical, `make presets-samples` and the trim bench at typical under `make presets`, and the locked bench at typical on a copy with tests/faults/ota_inputs_crossed.patch applied | extracted OTA and reference network |
+| D | diagnostic decks: the locked deck at typical with the output gate's inner nodes saved (2 ns and 1 ns step limits, reltol 1e-3 and 1e-4), and the switched-capacitance testbench with a 0.05 ns step at slow_cold and typical, -20 and 80 C | extracted OTA and reference network |
 | P | `make phase-margin`, the block testbenches of the loop's phase margin at the three corners (design notes, Loop phase margin) | extracted OTA and reference network |
+| Y | `make model-sweep`, the lock model against supply, OTA offset and R at 27 C at the three corners | extracted OTA and reference network |
+| H, C, G, V, S, E, M, Q | earlier runs named in the design notes: H, C and G on the drawn blocks before the stored sample states, V on the bench code of commit deb071a, S and E on the first circuit (schematic), M the first model runs, Q the sequencer bench and flow | as named |
 
-| Row (limit) | Figure | Corner | Status | Run |
-|---|---|---|---|---|
-| frequency_typical (3.88 to 4.12 MHz) | 3.9677 MHz, CLK_OUT checked against CLK from 37 to 41 us | typical | met | C |
-| active_power (at most 14 uW) | 7.29 uW over 37 to 41 us, CLK_OUT running into 50 fF, extracted core | typical | met | C |
-| supply_change (at most 0.4 %) | 0.132, 0.149, 0.175 % (typical at -20, 27, 80 C); 0.140, 0.190, 0.232 % (slow_cold); 0.096, 0.110, 0.135 % (fast_hot) | every point | met | H |
-| mismatch_sigma (at most 0.8 %) | not re-run to its end on this circuit (0.30 % over 20 samples on the first circuit) | typical | not re-run | E |
-| frequency_trimmed (at most 0.5 %) | 0.395 % (code 61), 0.176 % (code 108); slow_cold not finished | typical, fast_hot | met | H |
-| drift (at most 0.5 %) | 0.141 % (typical, code 61), 0.223 % (fast_hot, code 108) in run V; slow_cold not finished | typical, fast_hot | met | V |
-| ready_time (at most 100 us) | 56.9 us (mid code), 52.8 us (trimmed code 20) at slow_cold, N_READY = 120 | slow_cold | met on the earlier circuit | S |
-| ready_accuracy (at most 0.5 %) | 0.0008 % (mid code) and 0.18 % (code 20) at slow_cold | slow_cold | met on the earlier circuit | S |
-| powerdown_current (at most 50 nA) | 20.4 nA at fast_hot, 80 C, extracted core | fast_hot | met | C |
-| loop_stability (at most 25 %) | 5.67 % at typical (3.9677 to 3.8255 MHz); 1.08 % at slow_cold in run V | typical, slow_cold | met | C, V |
-| bias_startup (at most 20 us) | 15.33 us | slow_cold | met | C |
-| refnet_trim_step (at most 1.0 %, drawn reference network) | 2.49, 2.53, 2.55 % | typical, slow_cold, fast_hot | missed, pending | H |
-| ota_gain (at least 66 dB, drawn OTA) | 88.6, 90.1, 79.9 dB at the VCTRL of 4 MHz | typical, slow_cold, fast_hot | met | H, G |
-| model_agreement (at most 0.2 %) | 0.093 % (typical, 80 C) and 0.092 % (fast_hot, -20 C) against earlier trim runs (run M); at slow_cold, code 28, the model reads 3.9929 and 4.0009 MHz at -20 and 27 C against 3.9985 and 4.0080 MHz on the transistors (0.14 and 0.18 %), and 80 C had not settled | every corner | met where measured; the model command has not run to its end | M, C |
-| drift_model (stretch, at most 0.25 %) | 0.161 % (typical), 0.201 % (slow_cold), 0.275 % (fast_hot), model | every corner | measured | M |
-| jitter_model (stretch, at most 100 ppm) | 35, 42, 29 ppm (typical, slow_cold, fast_hot), Allan deviation over 1 ms, estimate from .noise | every corner | measured | M |
-| sequencer_bench (no failure) | 0 failures in 1,573 checks | Icarus, no corner | met | Q |
-| sequencer_slack (at least 0 ns) | 0.123 ns, hold at fast (setup 15.23 ns at slow and 15.68 ns at fast, hold 0.292 ns at slow), 20 ns clock with a 5 % derate | slow and fast Liberty | met | Q |
-| sequencer_violations (none) | 0 routing and 0 antenna violations | | met | Q |
-| sequencer_leakage (stretch) | 17.31 nW from the library | typical Liberty | measured | Q |
+| Row (limit) | Figure | Corner | Status |
+|---|---|---|---|
+| frequency_typical (3.88 to 4.12 MHz) | 3.9677 MHz, CLK_OUT checked against CLK from 33 to 37 us | typical | met |
+| active_power (at most 14 uW) | 7.347 uW over 33 to 37 us, CLK_OUT running into 50 fF | typical | met |
+| supply_change (at most 0.4 %) | 0.131, 0.148, 0.175 % (typical at -20, 27, 80 C); 0.163, 0.194, 0.241 % (slow_cold); 0.098, 0.108, 0.138 % (fast_hot) | every point | met |
+| mismatch_sigma (at most 0.8 %) | 0.187 % of the mean over 20 samples (3.9530 to 3.9768 MHz) | typical | met |
+| frequency_trimmed (at most 0.5 %) | 0.394 % (typical, code 61), 0.203 % (slow_cold, code 28), 0.176 % (fast_hot, code 108) | every corner | met |
+| drift (at most 0.5 %) | 0.140 % (typical), 0.242 % (slow_cold), 0.220 % (fast_hot) | every corner | met |
+| ready_time (at most 100 us) | 40.8 us (typical), 57.5 us (slow_cold), 34.3 us (fast_hot), the worse of the mid and trimmed codes | every corner | met |
+| ready_accuracy (at most 0.5 %) | 0.097 % (typical, code 61), 0.409 % (slow_cold, code 25), 0.057 % (fast_hot, mid code) | every corner | met |
+| powerdown_current (at most 50 nA, 80 C) | 7.16 nA (typical), 3.11 nA (slow_cold), 20.4 nA (fast_hot) | every corner | met |
+| loop_stability (at most 25 %) | 5.72 % (typical), 1.11 % (slow_cold), 10.99 % (fast_hot) | every corner | met |
+| bias_startup (at most 20 us) | 7.00 us (typical), 15.33 us (slow_cold), 1.06 us (fast_hot) | every corner | met |
+| refnet_trim_step (at most 1.0 %, drawn reference network) | 2.49 to 2.55 % | every corner | missed, pending |
+| ota_gain (at least 66 dB, drawn OTA) | 88.6 (typical), 90.1 (slow_cold), 79.9 dB (fast_hot) at the VCTRL of 4 MHz | every corner | met |
+| model_agreement (at most 0.2 %) | 0.088 % (typical), 0.241 % (slow_cold), 0.102 % (fast_hot), model against the whole-loop runs of the same command | every corner | missed at slow_cold, pending |
+| drift_model (stretch, at most 0.25 %) | 0.161 % (typical), 0.201 % (slow_cold), 0.275 % (fast_hot), model | every corner | missed at fast_hot (stretch) |
+| jitter_model (stretch, at most 100 ppm) | 35.0, 42.3, 29.5 ppm (typical, slow_cold, fast_hot), Allan deviation over 1 ms, an estimate from .noise | every corner | met (stretch) |
+| sequencer_bench (no failure) | 0 failures | Icarus, no corner | met |
+| sequencer_slack (at least 0 ns) | 0.123 ns, hold at fast, 5 % derate | slow and fast Liberty | met |
+| sequencer_violations (none) | 0 routing and 0 antenna violations | | met |
+| sequencer_leakage (stretch) | 17.31 nW from the library | typical Liberty | measured |
 
-Every figure above is from a simulation of the extracted OTA and reference network unless the run says otherwise. The planted fault trim_msbs_swapped fails frequency_typical (run E). The planted model fault rhigh_short (the rhigh segment drawn and netlisted 7.52 um long instead of 75.2 um) raises the locked frequency at typical to 4.2324 MHz, so frequency_typical fails (run M). The planted layout fault refnet_layout_slip is caught by LVS in runs G and H. The planted logic fault seq_early_ready gives 10 failures on the sequencer bench (run Q). The planted case ota_inputs_crossed is listed in signoff/pending.
+Every whole-macro figure above is from a simulation of the extracted OTA and reference network with the other blocks as schematics, except the model rows (the lock model from block testbenches of the same netlist). The planted faults are caught in run F: trim_msbs_swapped and rhigh_short by frequency_typical, seq_early_ready by sequencer_bench, and refnet_layout_slip by LVS in the ribflo_refnet configuration. The planted case ota_inputs_crossed is caught by frequency_typical in run K (1.912 MHz) and is listed in signoff/pending because of its CPU time. Outside CI, the loop's phase margin is 73.6, 65.0 and 57.1 degrees at slow_cold, typical and fast_hot (run P), and the model's supply change is about a tenth of the supply bench's (run Y, signoff/pending).
 
-Areas of the drawn blocks (run H): ribflo_ota 13,662 um2, ribflo_refnet 148,160 um2. Pictures are in doc/plots (`make layout-plots`).
+Areas of the drawn blocks (run F): ribflo_ota 13,662 um2, ribflo_refnet 148,160 um2. Pictures are in doc/plots (`make layout-plots`), and the datasheet's curves come from run F (`make plots`).
 
 ### Simulation time
 
-Each ngspice run uses one thread. `make signoff` times each configuration with GNU time and `tools/cpu_table.py` adds each command bench's own ngspice CPU time (its `cpu_minutes` figure). The figures below were measured with ten or more ngspice runs sharing eight logical cores, so each is higher than on a free core.
+Each ngspice run uses one thread. `make signoff` times each configuration with GNU time, and `tools/cpu_table.py` adds each command bench's own ngspice CPU time (its `cpu_minutes` figure). The figures are from run F on eight logical cores, where up to about ten ngspice runs shared them, so each is higher than on a free core.
 
-| Bench | Simulated time of one run | CPU minutes | Run |
-|---|---|---|---|
-| locked, typical | 41 us from the short preset | 12.2 | C |
-| locked, each of 20 mismatch samples | 44 us from the typical stored state | not measured at 44 us; samples 1 and 2 took 28 us and a 52 us retry | H |
-| supply, each point (two runs side by side) | 2 x 9 us from stored states | 4.7 to 5.3 (typical, fast_hot); 22.6 to 38.5 at slow_cold, whose 1.3 V and 80 C states were missing in run H | H |
-| trim, per corner | 9 us per stored point, 28 us from a neighbouring state | not finished in run H | H |
-| step | 9 us, then 38 us after the step | 12.7 (typical) | C |
-| wake, per code | acquisition from power-down to 3 us after READY (about 55 us), and a 9 us stored-state run | not measured | |
-| powerdown | 38 us deck | 7.6 (fast_hot, with the extraction of both blocks) | C |
-| powerup | 34 us deck | 9.5 (slow_cold, with the extraction of both blocks) | C |
-| model, per corner | block testbenches, then three stored-state runs | 5.5 to 5.6 for the block testbenches | C |
-| phase margin, per corner | six block testbenches, two at a time | 2.08 to 2.22 | P |
-| ribflo_ota configuration | | 0.5 | G |
-| ribflo_refnet configuration (with its layout fault) | | 6.5 | G |
-| sequencer (Icarus testbench) | 391 us | under 0.1 | Q |
-| flow (stock OpenROAD flow, one thread) | | 1.7 | Q |
+| Bench or configuration | Simulated time of one run | CPU minutes, run F |
+|---|---|---|
+| locked, nominal at typical | 37 us from the short preset, 1 ns step limit | 13.1 |
+| locked, each of 20 mismatch samples | 5 us from the sample's own stored state | 1.3 to 1.7; 43.5 for the bench with its samples |
+| supply, each point (two runs side by side) | 2 x 5 us from stored states | 2.5 to 3.2; 25.4 for nine points |
+| trim, per corner | 5 us per stored point, 28 us from a neighbouring state | 5.7 (fast_hot), 7.4 (typical), 13.6 (slow_cold); 26.7 in all |
+| step, per corner | 5 us, then 38 us after the step | 11.0 to 13.8; 37.0 in all |
+| wake, per corner | two acquisitions from power-down to 3 us after READY (about 36 to 62 us), and two stored-state runs | 34.1 (typical), 38.0 (fast_hot), 59.3 (slow_cold); 131.4 in all |
+| model, per corner | block testbenches, then three stored-state runs | 9.2 to 9.8; 28.6 in all |
+| flow (stock OpenROAD flow, one thread) | | 2.2 |
+| powerdown, powerup, extraction, the three faults and the rest of the ribflo configuration | | 81.3 |
+| ribflo configuration | | 376.1 |
+| ribflo_ota configuration | | 0.5 |
+| ribflo_refnet configuration (with its layout fault) | | 5.7 |
+| all configurations | | 382.3 |
 
-From these figures the whole sign-off run of the final commit is estimated at about 450 to 550 CPU minutes, of which the 20 mismatch samples take about 200 and the six wake runs about 100. That is far above the 240 CPU minutes that a two-core machine allows, and about 70 to 90 minutes of wall time on eight cores. The shortfall stands in signoff/pending (ci-time).
+Run F took 382 CPU minutes against the 240 that a two-core machine allows inside CI's 7,200 s (signoff/pending, ci-time), down from 652 in the CI run of commit d07fd47. The wake bench is now the largest part. In run F the trimmed codes of the wake bench at slow_cold and fast_hot (25 and 107) had no stored state and ran from a neighbouring one (28 us and a 24 us retry), and their states are stored since.
 
 ## Use
 
