@@ -75,7 +75,7 @@ Operation
 
 After PD falls, the bias starts and releases its internal reset RST_N after a delay (7.0 us at typical, 15.3 us at slow_cold and 1.1 us at fast_hot after a 10 us supply ramp, bias block bench). The VCO starts at its offset frequency (1.5 to 2.3 MHz over the corners, VCO block bench), and the loop pulls it up to lock. The sequencer counts 120 VCO cycles from the release of RST_N and then asserts READY, and the output gate passes CLK from its next rising edge.
 
-The trim code is chosen at 27 C from one measurement at code 64. On the schematic the reference network bench at typical gave TRIM0 to TRIM6 weights of 1.697, 3.410, 6.868, 13.746, 27.491, 55.020 and 110.050 fF on 298.35 fF at code 0, with a largest step of 0.58 % and every code monotonic at the three corners. The drawn array steps by up to 2.55 % between adjacent codes and is not monotonic at TRIM1 (run F, signoff/pending), because the wiring on the bit nodes does not scale with each bit's units.
+The trim code is chosen at 27 C from one measurement at code 64. On the schematic the reference network bench at typical gave TRIM0 to TRIM6 weights of 1.697, 3.410, 6.868, 13.746, 27.491, 55.020 and 110.050 fF on 298.35 fF at code 0, with a largest step of 0.58 % and every code monotonic at the three corners. The drawn array steps by up to 2.55 % between adjacent codes and is not monotonic at TRIM1 (run L, signoff/pending), because the wiring on the bit nodes does not scale with each bit's units.
 
 Blocks
 ------
@@ -117,7 +117,7 @@ The block currents are from each block bench at typical, and the power-down curr
 Results of the whole macro
 --------------------------
 
-The figures below are the worst case over the three corners from run F of the README (the CI run of commit 62bcfc7). Extracted core means the whole macro with the OTA and the reference network extracted (capacitance only) and the other blocks as schematics.
+The figures below are the worst case over the three corners from run L of the README (the CI run of commit 1c7e243). Extracted core means the whole macro with the OTA and the reference network extracted (capacitance only) and the other blocks as schematics.
 
 .. list-table::
    :header-rows: 1
@@ -163,7 +163,7 @@ The figures below are the worst case over the three corners from run F of the RE
      - slow_cold
      - extracted core
    * - Frequency error at READY
-     - 0.409 %
+     - 0.410 %
      - at most 0.5 %
      - slow_cold, code 25
      - extracted core
@@ -218,7 +218,7 @@ Every corner's figure is in the README's results table, and the rows that are mi
 Curves
 ------
 
-Each curve below is drawn by ``tools/plots.py`` (``make plots``) from the waveforms and printed figures of a whole sign-off run, run F of the README. The curves come from the whole-loop benches, with the OTA and the reference network extracted and the other blocks as schematics, except for the model lines in the model plot. The corners are slow_cold (ss, wcs resistors and capacitors, 1.1 V, -20 C), typical (tt, 1.2 V, 27 C) and fast_hot (ff, bcs resistors and capacitors, 1.3 V, 80 C). The trim, model and wake-up benches run at the corner's own supply, and the supply bench runs at 1.1 and 1.3 V at -20, 27 and 80 C with the process of each corner.
+Each curve below is drawn by ``tools/plots.py`` (``make plots``) from the waveforms and printed figures of a whole sign-off run, run L of the README. The curves come from the whole-loop benches, with the OTA and the reference network extracted and the other blocks as schematics, except for the model lines in the model plot. The corners are slow_cold (ss, wcs resistors and capacitors, 1.1 V, -20 C), typical (tt, 1.2 V, 27 C) and fast_hot (ff, bcs resistors and capacitors, 1.3 V, 80 C). The trim, model and wake-up benches run at the corner's own supply, and the supply bench runs at 1.1 and 1.3 V at -20, 27 and 80 C with the process of each corner.
 
 The temperature plot shows the untrimmed frequency at code 64 on the left, as the mean of the supply bench's points at 1.1 and 1.3 V, and the frequency at each corner's trimmed code on the right, from the trim bench. The shaded band on the left is the specification's frequency_typical window, which holds at typical alone and is drawn at the other corners for reference. The band on the right is 4 MHz within 0.5 %, the frequency_trimmed limit at 27 C.
 

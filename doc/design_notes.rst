@@ -65,7 +65,7 @@ Sign-off time and presets
 - The CI run of commit d07fd47 failed in the wake bench at typical with "ngspice reported 'doAnalyses:'". The wake run pauses at READY with ``stop when`` and then resumes for 3 us. At the pause ngspice prints 'doAnalyses:' with the message of the last Newton failure that a shorter step had already passed ("Too many iterations without convergence"), followed by "tran simulation interrupted". The run itself was sound. The log check now passes a 'doAnalyses:' line only where the next line says that the transient was interrupted, and keeps every other one as an error.
 - The same run took 652 CPU minutes, 240 of them in the locked bench, almost all in its 20 mismatch samples of 44 us. A sample is a circuit of its own, fixed by its seed, so its settled state can be stored like any other condition. ``make presets-samples`` runs the samples once from the nominal state, with 9 us more, and stores each end state under its seed (ribflo/presets/typical_seedN.csv). A sample with its own state runs as an exact start, and one without falls back to the nominal state and 44 us. In run K the 20 samples from their own states took 1.18 to 1.39 CPU minutes each (11 to 25 before) and read 3.9530 to 3.9768 MHz, a sigma of 0.187 % of the mean, against 3.9529 to 3.9769 MHz and 0.188 % from the 53 us runs that stored the states.
 - Two exact starts at typical (codes 64 and 61, 9 us each) held lock from the first microsecond. Successive 2 us windows from 1 us on moved by at most 0.003 %, and the 3 to 5 us window lay within 0.002 % of the 5 to 9 us one. Exact starts now end at 5 us with 2 us windows, which takes 45 % off every supply, trim, model and wake reference run and off the settled part of the step run.
-- Run F, the CI run of commit 62bcfc7 with these changes, took 382 CPU minutes and 3,856 s. The locked bench fell from 240 to 43.5 CPU minutes, supply from 46.3 to 25.4, trim from 57.7 to 26.7 and model from 51.3 to 28.6. The wake bench took 131 CPU minutes, 59 of them at slow_cold, where the trimmed code 25 had no stored state and its reference run needed 28 us and a 24 us retry. The states of the two wake codes of run F (25 at slow_cold and -20 C, 107 at fast_hot and 80 C) are stored since.
+- Run F, the CI run of commit 62bcfc7 with these changes, took 382 CPU minutes and 3,856 s. The locked bench fell from 240 to 43.5 CPU minutes, supply from 46.3 to 25.4, trim from 57.7 to 26.7 and model from 51.3 to 28.6. The wake bench took 131 CPU minutes, 59 of them at slow_cold, where the trimmed code 25 had no stored state and its reference run needed 28 us and a 24 us retry. The states of the two wake codes of run F (25 at slow_cold and -20 C, 107 at fast_hot and 80 C) are stored since. Run L, the CI run of commit 1c7e243 with them, took 303 CPU minutes and 3,110 s, with 92 in the wake bench.
 
 Loop speed
 ----------

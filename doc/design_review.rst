@@ -80,7 +80,7 @@ The plan was reviewed by reading and arithmetic before design work started, and 
    * - R2
      - The whole sign-off run of the first circuit cost about 800 CPU minutes, and CI took 6,992 of its 7,200 s on eight cores. A two-core machine cannot finish it.
      - high
-     - Whole-loop runs start from stored states of every node at lock (ribflo/presets, written by make presets), with only RST_N low, so the bias start-up branch stays off and a run of a stored condition settles at once (5 us, two 2 us windows). Neighbouring conditions get 28 us. Each mismatch sample has its own stored state under its seed (make presets-samples), and 44 us from the nominal state where it has none. A 'doAnalyses:' line at a stop-when pause is no longer taken for an ngspice error (it failed the wake bench of one CI run). The commands run trtol 1 with a 2 ns step limit first. The wake bench stops 3 us after READY and takes its settled frequency from a stored-state run. Run F took 382 CPU minutes (652 in the CI run of commit d07fd47), still above 240 (signoff/pending, ci-time). The locked run, which needs READY, starts from the short preset.
+     - Whole-loop runs start from stored states of every node at lock (ribflo/presets, written by make presets), with only RST_N low, so the bias start-up branch stays off and a run of a stored condition settles at once (5 us, two 2 us windows). Neighbouring conditions get 28 us. Each mismatch sample has its own stored state under its seed (make presets-samples), and 44 us from the nominal state where it has none. A 'doAnalyses:' line at a stop-when pause is no longer taken for an ngspice error (it failed the wake bench of one CI run). The commands run trtol 1 with a 2 ns step limit first. The wake bench stops 3 us after READY and takes its settled frequency from a stored-state run. Run L took 303 CPU minutes (652 in the CI run of commit d07fd47), still above 240 (signoff/pending, ci-time). The locked run, which needs READY, starts from the short preset.
      - The CI run, with the CPU minutes of each configuration and command bench in the README; tests/test_presets.py for the stored states.
    * - R3
      - supply_change missed at eight of nine points, because the bench stepped VDDA and the loop was still recovering from a 7 % dip 40 us later.

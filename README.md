@@ -22,11 +22,12 @@ VDDA -> [ribflo_bias] -IREF-> [ribflo_refnet] -VP,VN-> [ribflo_ota] -VCTRL-> [ri
 
 The OTA and the reference network are drawn (Magic Tcl scripts under layout/) and pass DRC and LVS. Every whole-loop bench simulates both extracted (capacitance only), with the other four blocks as schematics, and starts from stored lock states (ribflo/presets). Rows that are not met stand in signoff/pending with their reason.
 
-The figures below come from run F, the whole `.ci/run` of commit 62bcfc7 in a clean clone with an empty HOME. It ended green in 3,856 s: ribflo_ota SIGNOFF PASS, ribflo_refnet SIGNOFF OPEN (refnet_trim_step) and ribflo SIGNOFF OPEN (model_agreement), each open item listed. The commits after it add the stored states of the two wake codes that ran from a neighbouring state, the datasheet curves, a shared number reader and documents.
+The figures below come from run L, the whole `.ci/run` of commit 1c7e243 in a clean clone with an empty HOME. It ended green in 3,110 s: ribflo_ota SIGNOFF PASS, ribflo_refnet SIGNOFF OPEN (refnet_trim_step) and ribflo SIGNOFF OPEN (model_agreement), each open item listed. Run F, the same on commit 62bcfc7 before the stored states of the two wake codes, gave the same figures except ready_accuracy at slow_cold (0.409 %) in 3,856 s. The commit after run L changes documents only.
 
 | Run | What was run | Circuit |
 |---|---|---|
-| F | `.ci/run` on commit 62bcfc7, clean clone, empty HOME: build, pytest (222 passed, 1 xfailed), every configuration in signoff/ | extracted OTA and reference network |
+| L | `.ci/run` on commit 1c7e243, clean clone, empty HOME: build, pytest (222 passed, 1 xfailed), every configuration in signoff/ | extracted OTA and reference network |
+| F | the same on commit 62bcfc7 | extracted OTA and reference network |
 | K | `signoff sim` while designing (commits 50911f2 to 62bcfc7): locked at typical with its 20 samples from their own stored states, wake at typical, `make presets-samples` and the trim bench at typical under `make presets`, and the locked bench at typical on a copy with tests/faults/ota_inputs_crossed.patch applied | extracted OTA and reference network |
 | D | diagnostic decks: the locked deck at typical with the output gate's inner nodes saved (2 ns and 1 ns step limits, reltol 1e-3 and 1e-4), and the switched-capacitance testbench with a 0.05 ns step at slow_cold and typical, -20 and 80 C | extracted OTA and reference network |
 | P | `make phase-margin`, the block testbenches of the loop's phase margin at the three corners (design notes, Loop phase margin) | extracted OTA and reference network |
@@ -42,7 +43,7 @@ The figures below come from run F, the whole `.ci/run` of commit 62bcfc7 in a cl
 | frequency_trimmed (at most 0.5 %) | 0.394 % (typical, code 61), 0.203 % (slow_cold, code 28), 0.176 % (fast_hot, code 108) | every corner | met |
 | drift (at most 0.5 %) | 0.140 % (typical), 0.242 % (slow_cold), 0.220 % (fast_hot) | every corner | met |
 | ready_time (at most 100 us) | 40.8 us (typical), 57.5 us (slow_cold), 34.3 us (fast_hot), the worse of the mid and trimmed codes | every corner | met |
-| ready_accuracy (at most 0.5 %) | 0.097 % (typical, code 61), 0.409 % (slow_cold, code 25), 0.057 % (fast_hot, mid code) | every corner | met |
+| ready_accuracy (at most 0.5 %) | 0.097 % (typical, code 61), 0.410 % (slow_cold, code 25), 0.057 % (fast_hot, mid code) | every corner | met |
 | powerdown_current (at most 50 nA, 80 C) | 7.16 nA (typical), 3.11 nA (slow_cold), 20.4 nA (fast_hot) | every corner | met |
 | loop_stability (at most 25 %) | 5.72 % (typical), 1.11 % (slow_cold), 10.99 % (fast_hot) | every corner | met |
 | bias_startup (at most 20 us) | 7.00 us (typical), 15.33 us (slow_cold), 1.06 us (fast_hot) | every corner | met |
@@ -56,31 +57,31 @@ The figures below come from run F, the whole `.ci/run` of commit 62bcfc7 in a cl
 | sequencer_violations (none) | 0 routing and 0 antenna violations | | met |
 | sequencer_leakage (stretch) | 17.31 nW from the library | typical Liberty | measured |
 
-Every whole-macro figure above is from a simulation of the extracted OTA and reference network with the other blocks as schematics, except the model rows (the lock model from block testbenches of the same netlist). The planted faults are caught in run F: trim_msbs_swapped and rhigh_short by frequency_typical, seq_early_ready by sequencer_bench, and refnet_layout_slip by LVS in the ribflo_refnet configuration. The planted case ota_inputs_crossed is caught by frequency_typical in run K (1.912 MHz) and is listed in signoff/pending because of its CPU time. Outside CI, the loop's phase margin is 73.6, 65.0 and 57.1 degrees at slow_cold, typical and fast_hot (run P), and the model's supply change is about a tenth of the supply bench's (run Y, signoff/pending).
+Every whole-macro figure above is from a simulation of the extracted OTA and reference network with the other blocks as schematics, except the model rows (the lock model from block testbenches of the same netlist). The planted faults are caught in run L: trim_msbs_swapped and rhigh_short by frequency_typical, seq_early_ready by sequencer_bench, and refnet_layout_slip by LVS in the ribflo_refnet configuration. The planted case ota_inputs_crossed is caught by frequency_typical in run K (1.912 MHz) and is listed in signoff/pending because of its CPU time. Outside CI, the loop's phase margin is 73.6, 65.0 and 57.1 degrees at slow_cold, typical and fast_hot (run P), and the model's supply change is about a tenth of the supply bench's (run Y, signoff/pending).
 
-Areas of the drawn blocks (run F): ribflo_ota 13,662 um2, ribflo_refnet 148,160 um2. Pictures are in doc/plots (`make layout-plots`), and the datasheet's curves come from run F (`make plots`).
+Areas of the drawn blocks (run L): ribflo_ota 13,662 um2, ribflo_refnet 148,160 um2. Pictures are in doc/plots (`make layout-plots`), and the datasheet's curves come from run L (`make plots`).
 
 ### Simulation time
 
-Each ngspice run uses one thread. `make signoff` times each configuration with GNU time, and `tools/cpu_table.py` adds each command bench's own ngspice CPU time (its `cpu_minutes` figure). The figures are from run F on eight logical cores, where up to about ten ngspice runs shared them, so each is higher than on a free core.
+Each ngspice run uses one thread. `make signoff` times each configuration with GNU time, and `tools/cpu_table.py` adds each command bench's own ngspice CPU time (its `cpu_minutes` figure). The figures are from run L on eight logical cores, where up to about ten ngspice runs shared them, so each is higher than on a free core.
 
-| Bench or configuration | Simulated time of one run | CPU minutes, run F |
+| Bench or configuration | Simulated time of one run | CPU minutes, run L |
 |---|---|---|
-| locked, nominal at typical | 37 us from the short preset, 1 ns step limit | 13.1 |
-| locked, each of 20 mismatch samples | 5 us from the sample's own stored state | 1.3 to 1.7; 43.5 for the bench with its samples |
-| supply, each point (two runs side by side) | 2 x 5 us from stored states | 2.5 to 3.2; 25.4 for nine points |
-| trim, per corner | 5 us per stored point, 28 us from a neighbouring state | 5.7 (fast_hot), 7.4 (typical), 13.6 (slow_cold); 26.7 in all |
-| step, per corner | 5 us, then 38 us after the step | 11.0 to 13.8; 37.0 in all |
-| wake, per corner | two acquisitions from power-down to 3 us after READY (about 36 to 62 us), and two stored-state runs | 34.1 (typical), 38.0 (fast_hot), 59.3 (slow_cold); 131.4 in all |
-| model, per corner | block testbenches, then three stored-state runs | 9.2 to 9.8; 28.6 in all |
-| flow (stock OpenROAD flow, one thread) | | 2.2 |
-| powerdown, powerup, extraction, the three faults and the rest of the ribflo configuration | | 81.3 |
-| ribflo configuration | | 376.1 |
+| locked, nominal at typical | 37 us from the short preset, 1 ns step limit | 10.7 |
+| locked, each of 20 mismatch samples | 5 us from the sample's own stored state | 1.1 to 1.2; 33.7 for the bench with its samples |
+| supply, each point (two runs side by side) | 2 x 5 us from stored states | 2.1 to 2.6; 21.1 for nine points |
+| trim, per corner | 5 us per stored point, 28 us from a neighbouring state | 4.8 (fast_hot), 5.9 (typical), 11.0 (slow_cold); 21.6 in all |
+| step, per corner | 5 us, then 38 us after the step | 10.4 to 11.8; 33.8 in all |
+| wake, per corner | two acquisitions from power-down to 3 us after READY (about 36 to 62 us), and two stored-state runs | 30.6 (typical), 27.6 (fast_hot), 34.1 (slow_cold); 92.3 in all |
+| model, per corner | block testbenches, then three stored-state runs | 7.0 to 7.4; 21.7 in all |
+| flow (stock OpenROAD flow, one thread) | | 1.7 |
+| powerdown, powerup, extraction, the three faults and the rest of the ribflo configuration | | 70.3 |
+| ribflo configuration | | 296.2 |
 | ribflo_ota configuration | | 0.5 |
-| ribflo_refnet configuration (with its layout fault) | | 5.7 |
-| all configurations | | 382.3 |
+| ribflo_refnet configuration (with its layout fault) | | 5.8 |
+| all configurations | | 302.5 |
 
-Run F took 382 CPU minutes against the 240 that a two-core machine allows inside CI's 7,200 s (signoff/pending, ci-time), down from 652 in the CI run of commit d07fd47. The wake bench is now the largest part. In run F the trimmed codes of the wake bench at slow_cold and fast_hot (25 and 107) had no stored state and ran from a neighbouring one (28 us and a 24 us retry), and their states are stored since.
+Run L took 303 CPU minutes against the 240 that a two-core machine allows inside CI's 7,200 s (signoff/pending, ci-time), down from 652 in the CI run of commit d07fd47 and 382 in run F, where the wake bench's trimmed codes at slow_cold and fast_hot (25 and 107) had no stored state yet. The wake bench, with its four acquisitions from power-down at a 1 ns step limit, is the largest part.
 
 ## Use
 
