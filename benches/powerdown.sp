@@ -8,8 +8,10 @@
 * transient: it stops at the chosen CLK instants and raises PD through vpd_hold.
 .control
 save v(xdut.clk) v(clk_out) v(ready) i(vdda) v(vdda)
+* Most of the run is spent in power-down, where a 5 ns step limit reads the same current as 1 ns
+* (7.15832 against 7.15839 nA at typical) in less than half the CPU time.
 stop when time > 3u
-tran 1n 38u
+tran 1n 38u 0 5n
 
 * ENTRY WHILE CLK IS HIGH
 let vhigh = v(vdda)[length(v(vdda)) - 1]

@@ -1,4 +1,4 @@
-"""Wake-up of RIBFLO from power-down, at the mid code and at the code that trims the part to 4 MHz."""
+"""Wake-up of RIBFLO from power-down, at the code that trims the part to 4 MHz."""
 
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -9,7 +9,6 @@ from .freq import MeasureError, load_wrdata, mid_swing, rising_edges
 RELEASE = 2e-6
 LIMIT = 100e-6        # the specification's ready time
 AFTER_READY = 3e-6    # room for the cycles that give the frequency at ready
-SAME_CODE = 2         # a trimmed code this close to the mid code is not run again
 
 # The run stops 3 us after READY rises. The settled frequency that the error at ready refers to
 # comes from a locked run of the same code from its stored state, which settles in far less
@@ -38,11 +37,6 @@ def figures(path, settled):
             "vn_peak_v": float(vn[time > RELEASE].max())}
 
 
-def worst(runs):
-    """The largest ready time and ready error over the runs."""
-    return {name: max(run[name] for run in runs) for name in ("ready_us", "ready_error_pct")}
-
-
 def wake_run(folder, code, run):
     """The waveform of a wake-up from power-down at one code."""
     def deck(step, limit, careful):
@@ -61,28 +55,20 @@ def settled(folder, code, run):
     return freq
 
 
+# The part wakes with its trim pins set, so the acquisition runs at the code that a stored-state run
+# of the mid code chooses. Over the corners these codes reach from 25 to 107.
 def main():
     try:
         run = decks.context()
         folder = run["folder"]
-        with ThreadPoolExecutor(max_workers=3) as pool:
-            mid_wave = pool.submit(wake_run, folder / "mid", trim.MID_CODE, run)
-            mid_settled = settled(folder / "settled_mid", trim.MID_CODE, run)
-            code = trim.choose_code(mid_settled)
-            codes = {"mid": (mid_wave, mid_settled)}
-            if abs(code - trim.MID_CODE) > SAME_CODE:
-                wave = pool.submit(wake_run, folder / f"code{code}", code, run)
-                codes["trimmed"] = (wave, settled(folder / f"settled_code{code}", code, run))
-            else:
-                print(f"note: the trimmed code {code} is within {SAME_CODE} of the mid code, "
-                      "so the mid-code run stands for it", file=sys.stderr)
-            runs = {label: figures(wave.result(), freq) for label, (wave, freq) in codes.items()}
+        code = trim.choose_code(settled(folder / "settled_mid", trim.MID_CODE, run))
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            wave = pool.submit(wake_run, folder / "trimmed", code, run)
+            freq = settled(folder / f"settled_code{code}", code, run)
+            found = figures(wave.result(), freq)
 
-        for label, found in runs.items():
-            for name, value in found.items():
-                print(f"{label}_{name} = {value:.4f}")
         print(f"code = {code}")
-        for name, value in worst(list(runs.values())).items():
+        for name, value in found.items():
             print(f"{name} = {value:.4f}")
         print(f"cpu_minutes = {spice.cpu_minutes():.2f}")
     except (MeasureError, KeyError, ValueError) as error:

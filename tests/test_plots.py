@@ -39,7 +39,7 @@ def synthetic_run(folder):
     run = folder / "spec"
     shutil.copytree(RUN, run)
     for corner, ready_us in READY_US.items():
-        wake_file(run / "wake" / corner / "mid" / "step0" / "wake.txt", ready_us)
+        wake_file(run / "wake" / corner / "trimmed" / "step0" / "wake.txt", ready_us)
     clk = run / "locked" / "typical" / "locked" / "run" / "step0" / "clk.txt"
     clk.parent.mkdir(parents=True)
     time = np.arange(0, 10e-6, 1e-9)
@@ -148,7 +148,7 @@ def test_wake_from_the_step_that_converged(tmp_path):
 
 def test_wake_unlike_the_printed_ready_time_fails(tmp_path):
     run = synthetic_run(tmp_path)
-    wake_file(run / "wake" / "fast_hot" / "mid" / "step0" / "wake.txt", 18.0)
+    wake_file(run / "wake" / "fast_hot" / "trimmed" / "step0" / "wake.txt", 18.0)
     with pytest.raises(MeasureError, match="printed"):
         plots.wake_curves(run)
 
@@ -163,7 +163,7 @@ def test_script_writes_every_picture(tmp_path):
 
 @pytest.mark.parametrize("missing", ["supply/fast_hot_temp_80/command.log", "trim/slow_cold/command.log",
                                      "model/typical/command.log", "wake/typical/command.log",
-                                     "wake/typical/mid/step0/wake.txt", "locked/typical/command.log"])
+                                     "wake/typical/trimmed/step0/wake.txt", "locked/typical/command.log"])
 def test_script_without_a_log_fails_and_draws_nothing(tmp_path, missing):
     run = synthetic_run(tmp_path)
     (run / missing).unlink()

@@ -40,11 +40,3 @@ def test_figures_fail_without_ready(tmp_path):
 def test_figures_fail_on_missing_file(tmp_path):
     with pytest.raises(MeasureError):
         wake.figures(tmp_path / "wake.txt", 4.0e6)
-
-
-@pytest.mark.parametrize("first,second", [((60.0, 0.1), (80.0, 0.3)), ((80.0, 0.3), (60.0, 0.1)),
-                                          ((60.0, 0.3), (80.0, 0.1)), ((80.0, 0.1), (60.0, 0.3))])
-def test_worst_in_either_order(first, second):
-    runs = [{"ready_us": first[0], "ready_error_pct": first[1]},
-            {"ready_us": second[0], "ready_error_pct": second[1]}]
-    assert wake.worst(runs) == {"ready_us": 80.0, "ready_error_pct": 0.3}

@@ -34,7 +34,7 @@ SUPPLY_LOG = "supply/{corner}_temp_{temp}/command.log"
 TRIM_LOG = "trim/{corner}/command.log"
 MODEL_LOG = "model/{corner}/command.log"
 WAKE_LOG = "wake/{corner}/command.log"
-WAKE_RUN = "wake/{corner}/mid"
+WAKE_RUN = "wake/{corner}/trimmed"
 LOCKED_LOG = "locked/typical/command.log"
 LOCKED_RUN = "locked/typical/locked"
 
@@ -108,14 +108,14 @@ def model_points(run):
 
 
 def wake_curves(run):
-    """Frequency trajectory of the mid-code wake-up and the time READY rises, by corner.
+    """Frequency trajectory of the wake-up at the trimmed code and the time READY rises, by corner.
 
     The ready time printed by the bench must match the waveform, which shows that the waveform
     is the one that the bench measured.
     """
     curves = {}
     for corner in CORNERS:
-        printed = figures(run / WAKE_LOG.format(corner=corner), ("mid_ready_us",))["mid_ready_us"]
+        printed = figures(run / WAKE_LOG.format(corner=corner), ("ready_us",))["ready_us"]
         path = last_attempt(run / WAKE_RUN.format(corner=corner), "wake.txt")
         time, ready = load_wrdata(path, 1)
         ready_time = first_rise(time, ready, mid_swing(ready), after=RELEASE) * 1e6
