@@ -305,6 +305,69 @@ def switched_figures(folder, hold, vdd, codes=CODES):
     return {"capacitance": capacitance, "t_gap": float(np.mean(gaps))}
 
 
+# CHARGE SHARING ON VN
+SHARING_SERVO = 200e3   # holds the mean of VN near the locked level, and leaves its ripple free
+SHARING_STOP = 12e-6
+SHARING_WINDOW = 2e-6   # eight whole clock periods
+
+
+def sharing_deck(run, temp, hold, vctrl, code):
+    """VN free to dip as the switched capacitors take their charge, with the OTA on VN and VP.
+
+    VN starts at the locked level, and the servo resistor keeps its mean there within a few mV.
+    """
+    vdd = run["vdd"]
+    period = 1 / CLOCK
+    start = SLOT
+    return (preamble(f"RIBFLO model bench: charge sharing on VN at {temp} C, code {code}", run, temp)
+            + bias(vdd, iref_load=False, iota_load=False) + static_pins(code, vdd) + f"""
+* CLOCK THROUGH TWO KIT INVERTERS
+vclk clk_src 0 pulse(0 {vdd} {start:.9g} 0.5n 0.5n {period / 2 - 0.5e-9:.9g} {period:.9g})
+vdrive drive 0 {vdd}
+xinv1 drive 0 clk_src clk_n drive_inv
+xinv2 drive 0 clk_n clk drive_inv
+cw_clk clk 0 {wire_estimate(run['root'], 'CLK')}
+xphases vdda 0 pd clk ph1 ph1b ph2 ph2b ribflo_phases
+""" + REFNET + f"""
+* THE OTA ON VN AND VP, OUTPUT HELD AT THE LOCKED VCTRL
+xota vdda 0 pd iota vn vp vctrl ribflo_ota
+vctrl vctrl 0 {vctrl:.6f}
+cw_vn vn 0 {wire_estimate(run['root'], 'VN')}
+cw_vp vp 0 {wire_estimate(run['root'], 'VP')}
+
+* SERVO ON VN
+vhold hold 0 {hold:.6f}
+rservo hold vn {SHARING_SERVO:g}
+.ic v(vn)={hold:.6f}
+{DRIVE_INVERTER}
+.control
+save v(vn) v(vp)
+tran 0.5n {SHARING_STOP * 1e6:g}u 0 1n
+meas tran vn_mean avg v(vn) from={(SHARING_STOP - SHARING_WINDOW) * 1e6:g}u to={SHARING_STOP * 1e6:g}u
+meas tran vp_mean avg v(vp) from={(SHARING_STOP - SHARING_WINDOW) * 1e6:g}u to={SHARING_STOP * 1e6:g}u
+echo "vn_mean = $&vn_mean"
+echo "vp_mean = $&vp_mean"
+.endc
+.end
+""")
+
+
+def sharing_figures(folder, reference, hold, c_s):
+    """e as the loop sees it, from I = 2 f C_S VN / (1 - e) at the mean of VN.
+
+    The mean current into the switched capacitors is I_N, scaled by the bias as VP shows it,
+    plus the servo's current.
+    """
+    text = (Path(folder) / "run.log").read_text(errors="replace")
+    values = figures(text, ["vn_mean", "vp_mean"], Path(folder) / "run.log")
+    vn, vp = values["vn_mean"], values["vp_mean"]
+    if min(vn, vp, c_s) <= 0:
+        raise MeasureError(f"VN, VP or C_S is not positive in {folder}: {vn}, {vp}, {c_s}")
+    i_n = mirror_output(reference, vn) * vp / reference["v_p"]
+    taken = i_n + (hold - vn) / SHARING_SERVO
+    return {"e": 1 - 2 * CLOCK * c_s * vn / taken, "vn_mean": vn, "vp_mean": vp}
+
+
 # CAPACITANCE ON VN
 def node_deck(run, temp, hold, vctrl, code=64):
     """Capacitance on VN with PH1 high, that is C_VN with one C_S connected.

@@ -29,13 +29,18 @@ class Lock:
     c_s: float          # switched capacitance at the code, F
     c_vn: float         # everything on VN but C_S, F
     t_gap: float        # both phases low, s
+    sharing: float = 1.0    # e measured with VN free, over the instant-sharing e, at 4 MHz
 
 
-def sharing_error(c_s, c_vn, t_gap, t_half):
-    """e of the charge sharing on VN."""
+def sharing_error(c_s, c_vn, t_gap, t_half, sharing=1.0):
+    """e of the charge sharing on VN, k C_S (1 - t_gap/T_half)^2 / (2 (C_VN + C_S)).
+
+    The switches take a few ns to share the charge, so the charge-sharing bench measures the
+    factor k, which is below 1 where they are slow.
+    """
     if not 0 <= t_gap < t_half:
         raise MeasureError(f"phase gap {t_gap * 1e9:.2f} ns does not fit in a half period of {t_half * 1e9:.1f} ns")
-    return c_s * (1 - t_gap / t_half) ** 2 / (2 * (c_vn + c_s))
+    return sharing * c_s * (1 - t_gap / t_half) ** 2 / (2 * (c_vn + c_s))
 
 
 def offset_factor(lock):
@@ -49,7 +54,7 @@ def locked_frequency(lock, iterations=50):
     ideal = lock.ratio / (2 * lock.c_s * lock.resistance * offset_factor(lock))
     freq = ideal
     for _ in range(iterations):
-        updated = ideal * (1 - sharing_error(lock.c_s, lock.c_vn, lock.t_gap, 1 / (2 * freq)))
+        updated = ideal * (1 - sharing_error(lock.c_s, lock.c_vn, lock.t_gap, 1 / (2 * freq), lock.sharing))
         if abs(updated / freq - 1) < 1e-12:
             return updated
         freq = updated
@@ -135,18 +140,34 @@ def block_parameters(run, temps=blocks.TEMPS):
                                      blocks.switched_deck(run, REFERENCE_TEMP, reference[REFERENCE_TEMP]["v_p"]),
                                      lambda folder: blocks.switched_figures(
                                          folder, reference[REFERENCE_TEMP]["v_p"], vdd)))])
-    return {"reference": reference, "vco": vco, "vctrl": vctrl,
-            "c_vn": {t: second[f"node_{t}"]["c_node"] - second["weights"]["capacitance"][MID_CODE] for t in temps},
-            "offset": {t: second[f"ota_{t}"]["offset"] for t in temps},
-            "weights": second["weights"]}
+    parameters = {"reference": reference, "vco": vco, "vctrl": vctrl,
+                  "c_vn": {t: second[f"node_{t}"]["c_node"] - second["weights"]["capacitance"][MID_CODE] for t in temps},
+                  "offset": {t: second[f"ota_{t}"]["offset"] for t in temps},
+                  "weights": second["weights"]}
+    weights = second["weights"]
+    parameters["sharing_mid"] = sharing_factor(run, parameters, REFERENCE_TEMP, MID_CODE,
+                                               weights["capacitance"][MID_CODE], weights["t_gap"], "sharing_mid")
+    return parameters
 
 
-def lock_at(parameters, temp, c_s, t_gap):
+def sharing_factor(run, parameters, temp, code, c_s, t_gap, name):
+    """k of e at one temperature and code, from the charge-sharing bench at 4 MHz."""
+    reference = parameters["reference"][temp]
+    hold = reference["v_p"]
+    found = bench(run, name, blocks.sharing_deck(run, temp, hold, parameters["vctrl"][temp], code),
+                  lambda folder: blocks.sharing_figures(folder, reference, hold, c_s))
+    instant = sharing_error(c_s, parameters["c_vn"][temp], t_gap, 1 / (2 * blocks.CLOCK))
+    return found["e"] / instant
+
+
+def lock_at(parameters, temp, c_s, t_gap, sharing=None):
+    """The lock at a temperature and C_S; k is the mid code's at 27 C unless given."""
     reference = parameters["reference"][temp]
     offset = parameters["offset"][temp]
     ratio = blocks.mirror_output(reference, reference["v_p"] + offset) / reference["i_p"]
     return Lock(resistance=reference["resistance"], ratio=ratio, v_p=reference["v_p"], offset=offset,
-                c_s=c_s, c_vn=parameters["c_vn"][temp], t_gap=t_gap)
+                c_s=c_s, c_vn=parameters["c_vn"][temp], t_gap=t_gap,
+                sharing=parameters["sharing_mid"] if sharing is None else sharing)
 
 
 def mid_lock(parameters):
@@ -196,14 +217,17 @@ def one_point_trim(run, parameters):
 
 
 def trimmed_locks(run, parameters, trim):
-    """The lock at the chosen code at every temperature, with C_S and t_gap measured there."""
+    """The lock at the chosen code at every temperature, with C_S, t_gap and k measured there."""
+    code = trim["code"]
     others = [t for t in blocks.TEMPS if t != REFERENCE_TEMP]
-    found = parallel([(t, lambda t=t: switched_at(run, t, parameters["reference"][t]["v_p"], (trim["code"],),
+    found = parallel([(t, lambda t=t: switched_at(run, t, parameters["reference"][t]["v_p"], (code,),
                                                   f"switched_code_{t}")) for t in others])
-    locks = {REFERENCE_TEMP: lock_at(parameters, REFERENCE_TEMP, trim["c_s"], trim["t_gap"])}
+    switched = {REFERENCE_TEMP: (trim["c_s"], trim["t_gap"])}
     for t in others:
-        locks[t] = lock_at(parameters, t, found[t]["capacitance"][trim["code"]], found[t]["t_gap"])
-    return dict(sorted(locks.items()))
+        switched[t] = (found[t]["capacitance"][code], found[t]["t_gap"])
+    factors = parallel([(t, lambda t=t: sharing_factor(run, parameters, t, code, *switched[t], f"sharing_code_{t}"))
+                        for t in sorted(switched)])
+    return {t: lock_at(parameters, t, *switched[t], sharing=factors[t]) for t in sorted(switched)}
 
 
 def jitter_ppm(run, parameters, code):
@@ -248,7 +272,8 @@ def print_lock(temp, lock, freq):
     print(f"c_s_ff_{tag} = {lock.c_s * 1e15:.3f}")
     print(f"c_vn_pf_{tag} = {lock.c_vn * 1e12:.4f}")
     print(f"t_gap_ns_{tag} = {lock.t_gap * 1e9:.3f}")
-    print(f"e_pct_{tag} = {sharing_error(lock.c_s, lock.c_vn, lock.t_gap, 1 / (2 * freq)) * 100:.4f}")
+    print(f"sharing_{tag} = {lock.sharing:.4f}")
+    print(f"e_pct_{tag} = {sharing_error(lock.c_s, lock.c_vn, lock.t_gap, 1 / (2 * freq), lock.sharing) * 100:.4f}")
     print(f"freq_model_mhz_{tag} = {freq / 1e6:.6f}")
 
 

@@ -196,3 +196,48 @@ def test_noise_spectrum_rejects_a_negative_density(tmp_path):
     path.write_text("1 1e-7\n10 -1e-7\n100 1e-7\n")
     with pytest.raises(MeasureError):
         blocks.noise_spectrum(path)
+
+
+# CHARGE SHARING
+def sharing_reference():
+    volts = np.linspace(0.15, 0.45, 151)
+    return {"v_p": 0.3, "i_p": 1e-6, "sweep": (volts, np.full_like(volts, 1e-6))}
+
+
+def write_sharing(folder, log):
+    folder.mkdir(exist_ok=True)
+    (folder / "run.log").write_text(log)
+
+
+def test_sharing_by_hand(tmp_path):
+    # I_N is 1 uA and the servo takes 5 nA from VN, so the capacitors take 0.995 uA against
+    # 2 f C_S VN = 0.9632 uA.
+    write_sharing(tmp_path, "vn_mean = 0.301\nvp_mean = 0.3\n")
+    found = blocks.sharing_figures(tmp_path, sharing_reference(), 0.3, 0.4e-12)
+    assert found["e"] == pytest.approx(1 - 0.9632 / 0.995, rel=1e-9)
+
+
+def test_sharing_follows_the_bias_on_vp(tmp_path):
+    # VP 1 % high means 1 % more I_N: 1.01 uA, less 5 nA into the servo.
+    write_sharing(tmp_path, "vn_mean = 0.301\nvp_mean = 0.303\n")
+    found = blocks.sharing_figures(tmp_path, sharing_reference(), 0.3, 0.4e-12)
+    assert found["e"] == pytest.approx(1 - 0.9632 / 1.005, rel=1e-9)
+
+
+@pytest.mark.parametrize("log", ["vn_mean = 0.301\n", "vn_mean = 0.301\nvp_mean = 0.3e\n",
+                                 "vn_mean = -0.301\nvp_mean = 0.3\n", ""])
+def test_sharing_log_that_is_short_or_garbled_fails(tmp_path, log):
+    write_sharing(tmp_path, log)
+    with pytest.raises(MeasureError):
+        blocks.sharing_figures(tmp_path, sharing_reference(), 0.3, 0.4e-12)
+
+
+def test_sharing_log_missing_fails(tmp_path):
+    with pytest.raises((MeasureError, OSError)):
+        blocks.sharing_figures(tmp_path, sharing_reference(), 0.3, 0.4e-12)
+
+
+def test_slower_sharing_raises_the_frequency():
+    slow = model.Lock(**{**LOCK.__dict__, "sharing": 0.9})
+    assert model.locked_frequency(slow) > model.locked_frequency(LOCK)
+    assert model.sharing_error(0.4e-12, 6e-12, 12.5e-9, 125e-9, 0.5) == pytest.approx(0.5 * 0.4 * 0.81 / 12.8, rel=1e-12)

@@ -20,7 +20,7 @@ def parameters(t_gap=2e-9, mirror_slope=0.0):
     reference = {"v_p": 0.3, "resistance": 300e3, "i_p": 1e-6,
                  "sweep": (volts, 1e-6 * (1 + mirror_slope * (volts - 0.3)))}
     return {"reference": {27: reference}, "offset": {27: 0.0}, "c_vn": {27: 6e-12}, "vctrl": {27: 0.43},
-            "weights": {"capacitance": {64: 0.4e-12}, "t_gap": t_gap}}
+            "weights": {"capacitance": {64: 0.4e-12}, "t_gap": t_gap}, "sharing_mid": 1.0}
 
 
 # SUPPLY CHANGE
