@@ -163,6 +163,40 @@ Reference network layout
 
 - The two C_S arrays and their trim bits are drawn as one array of the trim unit (cap_cmim 1.14 by 1.23 um), so the fixed part of each C_S became 46 units. The drawn wiring on S1, S2 and the bit nodes came out near 180 fF on each side, about 45 % of C_S, where the schematic had a 5 fF estimate. The schematic alone now gives 227 fF at code 64, against 406.9 fF extracted (408.4 fF in the first schematic), so every whole-loop bench simulates the extracted network.
 - The bits do not pick up wiring in proportion to their units. The ground and S1 coupling on each bit node does not scale with its unit count, and coupling between the plates of bits 1, 2 and 3 makes C(31) - C(0) about 6 fF less than the sum of the single-bit weights. The largest step between neighbouring codes is 2.49 % at typical (31 to 32), 2.53 % at slow_cold and 2.55 % at fast_hot, against the 1.0 % of refnet_trim_step, and the fitted TRIM1 weight (1.83 fF) is below TRIM0 (2.13 fF). Short channels shared between array and switch rows, wider gaps where the side or the bit changes, Metal5 VSS fences beside every column and longer CB0 and CB1 brought the largest step from 9.9 to 2.49 %. Meeting 1 % needs an array in which every bit node carries the same wiring for each of its units.
+- The second layout meets refnet_trim_step. Its extraction showed two causes of the large steps. Coupling between two bit nodes counts only while exactly one of the two bits is on, so it bends the code curve (2.2 fF between bits 4 and 5 in the S1 channel, 1.4 to 1.6 fF between bits 2 and 3, 0.4 to 1.0 fF from bit 1 to bits 2 to 5). Each bit's own weight, C_MIM + C(B,S) - C(B,VSS), also carried a loss of about 2 fF on bits 1 and 2 whatever their size, while bit 5 came out 2 fF long.
+- We drew Metal3 shield lines between the tracks of different bits in the two channels that the array shares with the switch rows, at a track pitch of 1.6 um instead of 1.0 um. The lines are tied to the channel's own S net. Tied to VSS, they took 2 to 4 fF off the long bit 4 and bit 5 tracks. The side exits of bits 1 and 2 now run up the middle of the wide gap beside their column, because beside the fence they coupled 0.04 fF/um into the bit 3 plate. The largest coupling left is 0.6 to 0.8 fF between the ends of the bit 2 and bit 3 plates, and all others are 0.3 fF or less.
+- Bit 2 has four units and bit 5 has 23, with the spare row of bit 5 drawn as a shorted dummy. CB0 is 3.36 um and CB1 2.96 um long, and the edge columns hold three fixed units, so each fixed part has 42 units and C_S at code 64 stays near 406 fF. Bits 3 to 5 are whole units, so their own weights stay 0.65 to 1.0 fF away from binary.
+- Own weights at typical, as the mean of the single-bit weight and the complement weight, against 1/64 of bit 6 for each binary step:
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Bit
+       - 0
+       - 1
+       - 2
+       - 3
+       - 4
+       - 5
+       - 6
+     * - Own weight (fF)
+       - 1.66
+       - 3.16
+       - 6.20
+       - 11.58
+       - 25.70
+       - 50.05
+       - 98.80
+     * - Binary (fF)
+       - 1.54
+       - 3.09
+       - 6.17
+       - 12.35
+       - 24.70
+       - 49.40
+       - 98.80
+
+- C_S is 307.1, 405.7 and 506.0 fF at codes 0, 64 and 127 at typical. The largest step is 0.64 % at typical (codes 15 to 16), 0.65 % at slow_cold (33 to 34) and 0.73 % at fast_hot (15 to 16), from signoff sim of the refnet bench at the three corners, against 1.0 %. The whole sign-off run of the block passed, with DRC, LVS and the planted layout slip, whose patch was redrawn for the four bit 2 units. The trim table, the presets and the whole-loop benches still come from the first layout and must be made again.
 - Magic's 1.14 um cap_cmim has no Vmim cut, 0.15 um devices with topc 0 break M1.b and V1.b, a via square that rounds to 0.195 um loses its cut, TopVia1 does not stack on Via4, and the ntap and ptap types extract as pnpMPA. The layout script and layout/gds_layers.py work around each.
 
 Range crossings

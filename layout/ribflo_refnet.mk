@@ -4,8 +4,10 @@ LAYOUTS += build/gds/ribflo_refnet.gds
 .PHONY: layout-refnet
 layout-refnet: build/gds/ribflo_refnet.gds
 
+# Magic exits 0 after an error in the script, so the old raw GDS is removed first and such a run
+# stops at gds_layers.py instead of passing the old layout on.
 build/gds/ribflo_refnet.gds: layout/ribflo_refnet.tcl layout/gds_layers.py
-	@rm -rf build/gds/refnet && mkdir -p build/gds/refnet
+	@rm -rf build/gds/refnet build/gds/ribflo_refnet.raw.gds && mkdir -p build/gds/refnet
 	cd build/gds/refnet && OUT=../ribflo_refnet.raw.gds magic -dnull -noconsole -rcfile $(MAGICRC) \
 	  ../../../layout/ribflo_refnet.tcl > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
 	$(PYTHON_EXE) layout/gds_layers.py build/gds/ribflo_refnet.raw.gds $@

@@ -4,7 +4,7 @@ set out [expr {[info exists env(OUT)] ? $env(OUT) : "build/gds/ribflo_refnet.gds
 set ports {VDDA VSS PD IIN TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM5 TRIM6 PH1 PH1B PH2 PH2B VP VN}
 
 set track_pitch 0.5
-set shared_pitch 1.0
+set shared_pitch 1.6             ;# room for a shield line between tracks
 set track_margin 0.8
 set trunk_pitch 0.6
 set row_gap 0.6
@@ -294,9 +294,10 @@ proc draw_row {kind} {
 # top and S2 at the bottom, and every column ends in dummy units whose plates are shorted through
 # TopVia1.
 set mixed_fixed 0
-set edge_fixed 5
-set cb0_length 2.99
-set cb1_length 2.27
+set edge_fixed 3                ;# C_S stays near 407 fF at code 64 with the channel shields
+set cb0_length 3.36             ;# bit 0 at 1/64 of bit 6 with the drawn B0 wiring
+set cb1_length 2.96             ;# bit 1 at 2/64 of bit 6 with the drawn B1 wiring
+set bit5_spare 1                ;# bit 5 came out 2 fF long with 24 units
 set column_pitch 4.4
 set row_pitch 2.7
 set array_x0 3.0
@@ -382,6 +383,7 @@ proc unit_array {} {
     rect m6 $xl [expr {$bus2 - 0.82}] $xr [expr {$bus2 + 0.82}]
     extent [expr {$xl - 1.0}] [expr {$bus2 - 1.0}] [expr {$xr + 1.0}] [expr {$bus1 + 1.0}]
     set rel [expr {$::row_y}]
+    array set fives {1 0 2 0}
 
     # bus landings in the gap nearest the middle that no bit stub uses
     set half [expr {$columns / 2}]
@@ -435,8 +437,20 @@ proc unit_array {} {
         } else {
             rect m6 [expr {$x - 0.82}] $bus2 [expr {$x + 0.82}] $ext_top
         }
-        rect m5 [expr {$x - 1.17}] $ext_bottom [expr {$x + 1.17}] [expr {$y0 + 1.215}]
-        rect m5 [expr {$x - 1.17}] [expr {$top - 1.215}] [expr {$x + 1.17}] $ext_top
+        # The first bit 5 column of each side ends in one more dummy at its far end.
+        set spare 0
+        if {$bit == 5 && [incr fives($s)] == 1} { set spare $::bit5_spare }
+        set low [expr {$s == 1 ? $spare : 0}]
+        set high [expr {$s == 2 ? $spare : 0}]
+        rect m5 [expr {$x - 1.17}] $ext_bottom [expr {$x + 1.17}] [expr {$y0 + $low * $py + 1.215}]
+        rect m5 [expr {$x - 1.17}] [expr {$top - $high * $py - 1.215}] [expr {$x + 1.17}] $ext_top
+        for {set i 1} {$i <= $spare} {incr i} {
+            set yc [expr {$y0 + ($s == 1 ? $i : 13 - $i) * $py}]
+            if {!$::dry} {
+                box [um $x] [um $yc] [um $x] [um $yc]
+                getcell [dict get $unit cell] child 0 0
+            }
+        }
         square via5 $x [expr {$ext_bottom + 0.7}] 0.62
         square via5 $x [expr {$ext_top - 0.7}] 0.62
 
@@ -455,9 +469,11 @@ proc unit_array {} {
                 lappend islands [list VSS $first [expr {$y0 + $count * $py}] far]
             }
             a {
-                for {set r 4} {$r <= 12} {incr r} { lappend units $r }
+                # Bit 2 has four units, because its node loses about 2 fF to ground wiring and
+                # switch junctions whatever its size.
+                for {set r 3} {$r <= 12} {incr r} { lappend units $r }
                 lappend islands [list B3S${s}_B [expr {$y0 + 7 * $py}] $last near]
-                lappend islands [list B2S${s}_B [expr {$y0 + 4 * $py}] [expr {$y0 + 6 * $py}] left]
+                lappend islands [list B2S${s}_B [expr {$y0 + 3 * $py}] [expr {$y0 + 6 * $py}] left]
                 set bottom [expr {$first - 1.215}]
                 lappend islands [list B1S${s}_B $bottom [expr {$bottom + $::cb1_length + 1.2}] right raw]
                 lappend special [list $::cb1_length [expr {$bottom + $::cb1_length / 2.0 + 0.6}]]
@@ -472,8 +488,8 @@ proc unit_array {} {
                 lappend special [list $::cb0_length [expr {$top_edge - $::cb0_length / 2.0 - 0.6}]]
             }
             default {
-                for {set r 1} {$r <= 12} {incr r} { lappend units $r }
-                lappend islands [list B${bit}S${s}_B $first $last near]
+                for {set r [expr {1 + $spare}]} {$r <= 12} {incr r} { lappend units $r }
+                lappend islands [list B${bit}S${s}_B [expr {$y0 + (1 + $spare) * $py}] $last near]
             }
         }
         set mid [expr {($first + $last) / 2.0}]
@@ -512,7 +528,9 @@ proc unit_array {} {
                 left - right {
                     set sign [expr {$exit eq "left" ? -1 : 1}]
                     set xv [expr {$x + $sign * 0.7}]
-                    set xg [expr {$x + $sign * 1.6}]
+                    # Down the middle of the wide gap, because beside the fence the line coupled
+                    # 0.04 fF/um into the bit 3 plate.
+                    set xg [expr {$x + $sign * ($::column_pitch + $::side_gap) / 2.0}]
                     square via4 $xv $yv 0.2
                     rect m4 [expr {$xv - $sign * 0.2}] [expr {$yv - 0.2}] [expr {$xg + $sign * 0.1}] [expr {$yv + 0.2}]
                     term $net $xg [expr {$yv - $rel}] $out m4
@@ -594,12 +612,85 @@ proc assign_tracks {near far} {
     return [list $track $first]
 }
 
+# Trim bit of a plate or stack node
+proc bit_of {net} {
+    if {[regexp {^B(\d)S\d_(B|FM|GM)$} $net -> bit]} { return $bit }
+    return ""
+}
+
+# Shield lines on Metal3 halfway between neighbouring tracks of a shared channel, wherever a bit
+# net runs beside a net of another bit. Coupling between two bit nodes counts only while one of the
+# two bits is on, so it bends the code curve. The lines are tied to the channel's own S net rather
+# than VSS, because a bit gains weight by its capacitance to S and loses it by its capacitance to
+# VSS. With VSS, the long bit 4 and 5 tracks lost 2 to 4 fF. A line covers only the stretch the two
+# tracks share and drops to the S track on Metal2, at an x that no Metal2 terminal uses.
+proc shields {track terms base sign pitch} {
+    set by_track [dict create]
+    dict for {net item} $track {
+        lassign $item k a b
+        dict lappend by_track $k [list $net $a $b]
+    }
+    set tie [expr {[dict exists $track S1] ? "S1" : "S2"}]
+    set tie_k [lindex [dict get $track $tie] 0]
+    dict for {k items} $by_track {
+        if {![dict exists $by_track [expr {$k + 1}]]} continue
+        set spans {}
+        foreach one $items {
+            lassign $one net1 a1 b1
+            foreach two [dict get $by_track [expr {$k + 1}]] {
+                lassign $two net2 a2 b2
+                set bit1 [bit_of $net1]
+                set bit2 [bit_of $net2]
+                if {$bit1 eq $bit2 || "VSS" in [list $net1 $net2] || $tie in [list $net1 $net2]} continue
+                if {![string match *_B $net1] && ![string match *_B $net2]} continue
+                set lo [expr {max($a1, $a2) - 0.3}]
+                set hi [expr {min($b1, $b2) + 0.3}]
+                if {$hi > $lo} { lappend spans [list $lo $hi] }
+            }
+        }
+        set merged {}
+        foreach span [lsort -real -index 0 $spans] {
+            lassign $span lo hi
+            if {[llength $merged] && $lo <= [lindex $merged end 1] + 0.5} {
+                lset merged end 1 [expr {max($hi, [lindex $merged end 1])}]
+            } else {
+                lappend merged [list $lo $hi]
+            }
+        }
+        set ty [snap [expr {$base + $sign * ($k + 0.5) * $pitch}]]
+        set tv [snap [expr {$base + $sign * $tie_k * $pitch}]]
+        foreach span $merged {
+            lassign $span lo hi
+            if {$hi - $lo < 1.0} { set hi [expr {$lo + 1.0}] }
+            set xc ""
+            for {set x [snap [expr {$lo + 0.2}]]} {$x <= $hi + 3.0} {set x [expr {$x + 0.05}]} {
+                set free 1
+                foreach t $terms {
+                    lassign $t tnet tx ty0 tdir layer
+                    if {$layer ne "m2" || abs($tx - $x) >= 0.5} continue
+                    lassign [dict get $track $tnet] tk
+                    set tt [expr {$base + $sign * $tk * $pitch}]
+                    if {max($ty0, $tt) > min($ty, $tv) - 0.4 && min($ty0, $tt) < max($ty, $tv) + 0.4} { set free 0; break }
+                }
+                if {$free} { set xc $x; break }
+            }
+            if {$xc eq ""} { error "no free Metal2 drop for the shield at $ty" }
+            set hi [expr {max($hi, $xc + 0.2)}]
+            rect m3 [expr {$lo - 0.15}] [expr {$ty - 0.1}] [expr {$hi + 0.15}] [expr {$ty + 0.1}]
+            square via2 $xc $ty 0.2
+            rect m2 [expr {$xc - 0.1}] [expr {min($ty, $tv) - 0.15}] [expr {$xc + 0.1}] [expr {max($ty, $tv) + 0.15}]
+            square via2 $xc $tv 0.2
+        }
+    }
+}
+
 proc route {channels} {
     set trunk_y [dict create]
     foreach channel $channels {
-        lassign $channel near far base sign pitch
+        lassign $channel near far base sign pitch shielded
         lassign [assign_tracks $near $far] track
         set terms [concat $near $far]
+        if {$shielded} { shields $track $terms $base $sign $pitch }
         foreach net [dict keys $track] {
             lassign [dict get $track $net] k a b
             set ty [snap [expr {$base + $sign * $k * $pitch}]]
@@ -709,9 +800,9 @@ proc build {} {
         draw_row $kind
         lappend real_terms $row_terms
         lassign $row_box bx0 by0 bx1 by1
-        if {!$joined_below} { lappend bases [list [expr {$by0 - $track_margin}] -1 $track_pitch] }
+        if {!$joined_below} { lappend bases [list [expr {$by0 - $track_margin}] -1 $track_pitch 0] }
         set pitch [expr {[shared $kind] ? $::shared_pitch : $track_pitch}]
-        lappend bases [list [expr {$by1 + $track_margin}] 1 $pitch]
+        lappend bases [list [expr {$by1 + $track_margin}] 1 $pitch [shared $kind]]
         set up [expr {2 * $track_margin + [lindex $heights $channel] * $pitch}]
         incr channel
         set y [expr {$by1 + $up + ([shared $kind] ? 0 : $row_gap)}]
