@@ -67,6 +67,14 @@ Sign-off time and presets
 - Two exact starts at typical (codes 64 and 61, 9 us each) held lock from the first microsecond. Successive 2 us windows from 1 us on moved by at most 0.003 %, and the 3 to 5 us window lay within 0.002 % of the 5 to 9 us one. Exact starts now end at 5 us with 2 us windows, which takes 45 % off every supply, trim, model and wake reference run and off the settled part of the step run.
 - Run F, the CI run of commit 62bcfc7 with these changes, took 382 CPU minutes and 3,856 s. The locked bench fell from 240 to 43.5 CPU minutes, supply from 46.3 to 25.4, trim from 57.7 to 26.7 and model from 51.3 to 28.6. The wake bench took 131 CPU minutes, 59 of them at slow_cold, where the trimmed code 25 had no stored state and its reference run needed 28 us and a 24 us retry. The states of the two wake codes of run F (25 at slow_cold and -20 C, 107 at fast_hot and 80 C) are stored since. Run L, the CI run of commit 1c7e243 with them, took 303 CPU minutes and 3,110 s, with 92 in the wake bench.
 
+- Run L was still over the 240 CPU minutes that a two-core machine allows in CI. Three benches ran longer than their figures need, and were cut in run X (one bench at one corner each, on the circuit of run L):
+
+  - The wake bench acquired twice at each corner, at the mid code and at the trimmed code. The part wakes with its trim pins set, so the bench now acquires only at the code that a stored-state run of the mid code chooses. Over the corners these codes reach from 25 to 107. At slow_cold the bench fell from 34.1 to 14.9 CPU minutes, with the same ready error (0.4103 %) and a ready time of 54.5 us (57.5 us before, which was the mid code's).
+  - The start-up bench ran 34 us at every corner, while RST_N rises 1 to 15 us after the 10 us ramp. It now stops where RST_N crosses half the supply, read after the ramp. At typical that took it from 11.0 to 4.2 CPU minutes with the same start_us (6.9997 us). A 5 ns step limit stopped it with 'Timestep too small' during the ramp, so it keeps 1 ns.
+  - The power-down bench spends 30 of its 38 us in power-down. With a 5 ns step limit it read 7.15832 nA against 7.15839 nA at typical and 80 C, with both entries within 2 ns of the same instants, in 2.8 instead of 6.6 CPU minutes.
+
+- ``make presets`` now also runs the wake bench at each corner, because the codes it wakes at are not the trim bench's (25 at slow_cold and -20 C against 28 at 27 C). Before, those states came from separate locked runs outside the make target.
+
 Loop speed
 ----------
 
@@ -231,6 +239,8 @@ The model command (``python3 -m ribflo.model``) evaluates the lock equation of t
      - bias, phase generator clocked at 4 MHz through kit inverters and the reference network with VN and VP held at V_P; C_S is the clocked current into VN taken against the current into VP
    * - C_VN
      - AC current into VN at 100 kHz with PH1 high and the OTA on VN and VP, less C_S at the same code; this sum is the denominator of e, and with both phases low the floating plates of C_S leave no DC operating point
+   * - k of e
+     - bias, phase generator at 4 MHz, reference network and OTA, with VN free to dip and held only in the mean (charge-sharing testbench, below)
    * - V_OS
      - OTA DC transfer with OUT loaded by the VCO input, taken where OUT crosses the VCTRL of 4 MHz
    * - VCTRL of a frequency
@@ -307,7 +317,11 @@ Figures of run M, which ran the block testbenches and the model on the header an
 
 At the trimmed code the model reads 4.0101, 4.0143 and 4.0078 MHz at -20, 27 and 80 C (typical, code 61) against 4.0103, 4.0160 and 4.0116 MHz from the trim bench (run V), and 3.9963, 3.9953 and 3.9844 MHz (fast_hot, code 108) against 3.9927, 3.9933 and 3.9844 MHz. The worst difference is 0.093 % (typical, 80 C). At slow_cold the model reads low: 0.23 % at the mid code, and 0.18 % at code 28 and 27 C, where one whole-loop run from the model's preset (run M) gave 4.0081 MHz against the model's 4.0009 MHz. Neither -20 nor 80 C has been run there. The charge sharing of e is taken as instant, while at ss and 1.1 V the switch time constant is several nanoseconds, which would lower e there. That has not been measured.
 
-The finite switch time was then measured. The switched-capacitance testbench was run with a 0.05 ns step limit, and the current into the held VN was read at each phase edge. Its first moment after the phase crossed VDDA/2 was 2.36 ns at slow_cold and 80 C, -0.21 ns at slow_cold and -20 C, 1.97 ns at typical and 80 C and -0.90 ns at typical and -20 C, and the decay of its tail gave R_on C_S of 3.65, 2.53, 2.53 and 1.79 ns. To first order the switch lowers e by C_S (t_mean + R_on C_S) / ((C_VN + C_S) T_half), which would raise the model by 0.25, 0.10, 0.22 and 0.04 % at those four points. The model's error does not follow that pattern (at slow_cold it reads low by 0.15 to 0.21 % at every temperature, and at typical by 0.005 % at -20 C and 0.095 % at 80 C), so the term was not added. The cause of the slow_cold error is still open (signoff/pending). The current pulses were read with a 0.05 ns step because their first moment moved by 0.5 ns between the bench's own 1 ns step and a 0.2 ns step.
+The finite switch time was then measured. The switched-capacitance testbench was run with a 0.05 ns step limit, and the current into the held VN was read at each phase edge. Its first moment after the phase crossed VDDA/2 was 2.36 ns at slow_cold and 80 C, -0.21 ns at slow_cold and -20 C, 1.97 ns at typical and 80 C and -0.90 ns at typical and -20 C, and the decay of its tail gave R_on C_S of 3.65, 2.53, 2.53 and 1.79 ns. To first order the switch lowers e by C_S (t_mean + R_on C_S) / ((C_VN + C_S) T_half), which would raise the model by 0.25, 0.10, 0.22 and 0.04 % at those four points. The model's error does not follow that pattern (at slow_cold it reads low by 0.15 to 0.21 % at every temperature, and at typical by 0.005 % at -20 C and 0.095 % at 80 C), so the term was not added. The current pulses were read with a 0.05 ns step because their first moment moved by 0.5 ns between the bench's own 1 ns step and a 0.2 ns step.
+
+The error came from the charge sharing after all, and the third attempt measures it with VN free. The charge-sharing testbench clocks the phase generator at 4 MHz through kit inverters, like the switched-capacitance testbench, with the trim pins at the code, the OTA on VN and VP and its output held at the locked VCTRL. VN is not held by a source but starts at V_P and is held there only in the mean, through 200 kOhm, so it dips and recovers as it does in the loop. After 10 us its mean (VN_mean) and the mean of VP are read over eight clock periods. The switched capacitors then take I = I_N + (V_P - VN_mean)/200 kOhm, where I_N is the mirror's output at VN_mean scaled by VP_mean/V_P, and e follows from I = 2 f C_S VN_mean/(1 - e) with C_S from the switched-capacitance testbench at the same code and temperature. The model keeps the equation and multiplies the instant-sharing e by k, the measured e over the computed one at 4 MHz. k is taken at the mid code at 27 C for the trim choice, and at the chosen code at each temperature for the comparison.
+
+In run N (the model command at slow_cold on the circuit and stored states of run L) k was 0.948, 0.931 and 0.904 at -20, 27 and 80 C, so the switches lose 5 to 10 % of the instant sharing, and more when hot. The model moved up by about 0.2 %, chose code 29, and read 3.9879, 3.9979 and 3.9981 MHz against 3.9875, 3.9976 and 3.9980 MHz from the whole-loop runs, a worst error of 0.011 % (0.241 % before). The same testbench, run alone in run N at typical (27 C, code 61) and at fast_hot (-20 C, code 108), gave k of 0.979 and 1.012, which moves the model from -0.037 to +0.029 % and from +0.102 to +0.053 % against the transistors there.
 
 The model's supply sweep (``make model-sweep``, run Y) takes the block testbenches at 27 C at 1.1 and 1.3 V and reads the model at code 64. It gives a change of 0.0149, 0.0175 and 0.0067 % at typical, slow_cold and fast_hot, against 0.149, 0.190 and 0.110 % from the whole-loop supply bench, so the model holds only a tenth of the supply dependence. The largest term in it is the shorter phase gap at 1.3 V (about 1.7 against 1.25 ns at typical), which raises e and lowers f by 0.02 to 0.03 %. V_P rises by about 11 % but enters only through V_OS/V_P. The rest of the bench figure is not in the block testbenches or in the equation. Switch charge injection onto VN, which the switched-capacitance testbench does not see because it holds VN with a source, has not been tested. The same command gives the model's slope against OTA offset (-0.357, -0.392 and -0.332 %/mV, which is -1/V_P at each corner) and against R (-1.003 %/%).
 

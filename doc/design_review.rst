@@ -75,8 +75,8 @@ The plan was reviewed by reading and arithmetic before design work started, and 
    * - R1
      - READY follows a fixed cycle count, so a part trimmed up from a slow corner counts faster and asserts READY earlier than the wake bench at mid code shows.
      - medium
-     - The case held for the first loop (slow_cold trimmed to code 23: READY at 90.8 us, 0.81 % from settled). The loop is now faster and the bias settles at once, and the wake bench runs both the mid code and the code that trims the corner to 4 MHz, holding the worse of the two to both limits. N_READY = 160 was chosen from the six runs of run W: the slowest case, slow_cold trimmed to code 20, is within 0.5 % of its settled frequency from about 50 us after release, and with N_READY = 160 run E has READY there at 62.7 us with the frequency 0.044 % from settled.
-     - Bench wake at every corner, both codes.
+     - The case held for the first loop (slow_cold trimmed to code 23: READY at 90.8 us, 0.81 % from settled). The loop is now faster and the bias settles at once, and the wake bench acquires at the code that trims the corner to 4 MHz, since the part wakes with its trim pins set (codes 25 to 107 over the corners in run L). N_READY = 160 was chosen from the six runs of run W: the slowest case, slow_cold trimmed to code 20, is within 0.5 % of its settled frequency from about 50 us after release, and with N_READY = 160 run E has READY there at 62.7 us with the frequency 0.044 % from settled.
+     - Bench wake at every corner, at the trimmed code.
    * - R2
      - The whole sign-off run of the first circuit cost about 800 CPU minutes, and CI took 6,992 of its 7,200 s on eight cores. A two-core machine cannot finish it.
      - high
@@ -95,7 +95,7 @@ The plan was reviewed by reading and arithmetic before design work started, and 
    * - R5
      - The trim table was typed in from a schematic bench at typical.
      - medium
-     - ribflo/trim_table.py is written by make trim-table from benches/refnet_step.sp on the extracted reference network at typical. The drawn array is not monotonic (signoff/pending, trim-monotonic and ribflo_refnet:spec:refnet_trim_step).
+     - ribflo/trim_table.py is written by make trim-table from benches/refnet_step.sp on the extracted reference network at typical. The second drawn array meets refnet_trim_step (largest step 0.64 to 0.73 %), but steps down by 0.34 % from code 63 to 64 (signoff/pending, trim-monotonic).
      - make trim-table; tests/test_trim_table.py; bench trim.
    * - R6
      - At fast_hot the trimmed loop locks at VCTRL = 0.29 V, where the OTA gain was 37 dB against the 66 dB of ota_gain.

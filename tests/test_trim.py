@@ -17,8 +17,8 @@ def test_code_moves_the_right_way(freq_mid, direction):
     assert abs(predicted / 4e6 - 1) <= step / 2 + 1e-9
 
 
-# A listed miss (signoff/pending, trim-monotonic): the drawn array gives TRIM1 less weight than TRIM0.
-@pytest.mark.xfail(strict=True, reason="the drawn trim array is not monotonic (TRIM1 below TRIM0)")
+# A listed miss (signoff/pending, trim-monotonic): the drawn array steps down from code 63 to 64.
+@pytest.mark.xfail(strict=True, reason="the drawn trim array is not monotonic (code 64 below code 63)")
 def test_capacitance_is_monotonic():
     values = [trim.capacitance(code) for code in range(128)]
     assert all(later > earlier for earlier, later in zip(values, values[1:]))
