@@ -75,7 +75,7 @@ Operation
 
 After PD falls, the bias starts and releases its internal reset RST_N after a delay (7.0 us at typical, 15.3 us at slow_cold and 1.1 us at fast_hot after a 10 us supply ramp, bias block bench). The VCO starts at its offset frequency (1.5 to 2.3 MHz over the corners, VCO block bench), and the loop pulls it up to lock. The sequencer counts 120 VCO cycles from the release of RST_N and then asserts READY, and the output gate passes CLK from its next rising edge.
 
-The trim code is chosen at 27 C from one measurement at code 64. On the schematic the reference network bench at typical gave TRIM0 to TRIM6 weights of 1.697, 3.410, 6.868, 13.746, 27.491, 55.020 and 110.050 fF on 298.35 fF at code 0, with a largest step of 0.58 % and every code monotonic at the three corners. The drawn array steps by up to 2.55 % between adjacent codes and is not monotonic at TRIM1 (run L, signoff/pending), because the wiring on the bit nodes does not scale with each bit's units.
+The trim code is chosen at 27 C from one measurement at code 64. On the schematic the reference network bench at typical gave TRIM0 to TRIM6 weights of 1.697, 3.410, 6.868, 13.746, 27.491, 55.020 and 110.050 fF on 298.35 fF at code 0, with a largest step of 0.58 % and every code monotonic at the three corners. The drawn array (second layout) steps by at most 0.64, 0.65 and 0.73 % between adjacent codes at typical, slow_cold and fast_hot (run R, extracted), and steps down by 0.34 % from code 63 to 64 at typical (signoff/pending, trim-monotonic).
 
 Blocks
 ------

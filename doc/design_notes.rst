@@ -75,6 +75,8 @@ Sign-off time and presets
 
 - ``make presets`` now also runs the wake bench at each corner, because the codes it wakes at are not the trim bench's (25 at slow_cold and -20 C against 28 at 27 C). Before, those states came from separate locked runs outside the make target.
 
+- A CI run in a clone under a folder named with a capital letter failed in every whole-loop bench with "mismatched XSPICE/co-simulator input counts: 2/0". ngspice lowercases the path in the d_cosim model's sim_args, so Icarus looked for the compiled sequencer under the lowercased folder, did not find it, and the co-simulator had no ports. The log check caught it as an error. Until the decks pass that path in a form that survives, the project must be checked out in a path without capital letters (README, Use). The run was stopped and repeated in a lowercase path (run T).
+
 Loop speed
 ----------
 
@@ -205,6 +207,7 @@ Reference network layout
        - 98.80
 
 - C_S is 307.1, 405.7 and 506.0 fF at codes 0, 64 and 127 at typical. The largest step is 0.64 % at typical (codes 15 to 16), 0.65 % at slow_cold (33 to 34) and 0.73 % at fast_hot (15 to 16), from signoff sim of the refnet bench at the three corners, against 1.0 %. The whole sign-off run of the block passed, with DRC, LVS and the planted layout slip, whose patch was redrawn for the four bit 2 units. The trim table, the presets and the whole-loop benches still come from the first layout and must be made again.
+- With the second array the trim bench at slow_cold in run T measured code 25 first (from the trim table) and then code 26 at 4.0279 MHz, 0.698 % from 4 MHz, and kept it, because it measured only one neighbour of the first choice. The table is fitted at typical, and at slow_cold its first choice was at least two codes off. The trim now measures one code after another towards 4 MHz until the frequency crosses it (at most four), and keeps the nearest (tests/test_trim.py). Run X repeats the trim bench at slow_cold with it.
 - Magic's 1.14 um cap_cmim has no Vmim cut, 0.15 um devices with topc 0 break M1.b and V1.b, a via square that rounds to 0.195 um loses its cut, TopVia1 does not stack on Via4, and the ntap and ptap types extract as pnpMPA. The layout script and layout/gds_layers.py work around each.
 
 Range crossings

@@ -10,6 +10,7 @@ from .trim_table import WEIGHTS_FF
 TARGET = 4e6
 MID_CODE = 64
 TEMPS = (-20, 80)
+WALK_STEPS = 4          # codes measured past the first choice at most
 
 
 
@@ -28,6 +29,31 @@ def choose_code(freq_mid, target=TARGET):
     return min(range(128), key=lambda code: abs(capacitance(code) - wanted))
 
 
+def walk(code, freq, measure, target=TARGET, steps=WALK_STEPS):
+    """Neighbouring codes measured one at a time towards the target, until the frequency crosses it.
+
+    The code nearest the target is kept. The table's first choice can be two codes off at a
+    corner, because the drawn weights do not add up exactly.
+    """
+    found = {code: freq}
+    half_step_pct = 50 * min(WEIGHTS_FF) / capacitance(code)
+    current = code
+    for _ in range(steps):
+        if abs(found[current] / target - 1) * 100 <= half_step_pct:
+            break
+        direction = 1 if found[current] > target else -1
+        other = current + direction
+        if not 0 <= other <= 127:
+            break
+        found[other] = measure(other)
+        crossed = (found[other] > target) != (found[current] > target)
+        current = other
+        if crossed:
+            break
+    best = min(sorted(found), key=lambda c: abs(found[c] - target))
+    return best, found[best]
+
+
 def trim_point(folder, run, temp, code):
     """Settled frequency of one trim point, from the stored state nearest to it."""
     freq, _, _ = loop.settled_clock(folder, f"RIBFLO trim point, code {code} at {temp} C", run, temp,
@@ -43,14 +69,7 @@ def trim(run):
     code = choose_code(freq_mid)
     freq = {27: trim_point(folder / f"code{code}_27", run, 27, code)}
 
-    # one neighbour, where the first choice lands more than half a step away
-    step_pct = 100 * min(WEIGHTS_FF) / capacitance(code)
-    if abs(freq[27] / TARGET - 1) * 100 > step_pct / 2:
-        other = code + 1 if freq[27] > TARGET else code - 1
-        if 0 <= other <= 127:
-            other_freq = trim_point(folder / f"code{other}_27", run, 27, other)
-            if abs(other_freq - TARGET) < abs(freq[27] - TARGET):
-                code, freq[27] = other, other_freq
+    code, freq[27] = walk(code, freq[27], lambda other: trim_point(folder / f"code{other}_27", run, 27, other))
     print(f"code = {code}")
     print(f"freq_trimmed_mhz = {freq[27] / 1e6:.6f}")
     print(f"error_pct = {abs(freq[27] / TARGET - 1) * 100:.4f}")

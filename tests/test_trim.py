@@ -28,3 +28,32 @@ def test_capacitance_is_monotonic():
 def test_out_of_range_fails(freq_mid):
     with pytest.raises(MeasureError, match="no code reaches"):
         trim.choose_code(freq_mid)
+
+
+# WALK TO THE TARGET
+def falling(code):
+    """4.05 MHz at code 25, 12 kHz less for each code above."""
+    return 4.05e6 - 12e3 * (code - 25)
+
+
+def test_walk_reaches_the_crossing_upwards():
+    measured = []
+    code, freq = trim.walk(25, falling(25), lambda c: measured.append(c) or falling(c))
+    assert (code, measured) == (29, [26, 27, 28, 29])
+    assert freq == falling(29)
+
+
+def test_walk_reaches_the_crossing_downwards():
+    measured = []
+    code, _ = trim.walk(33, falling(33), lambda c: measured.append(c) or falling(c))
+    assert (code, measured) == (29, [32, 31, 30, 29])
+
+
+def test_walk_keeps_a_first_choice_within_half_a_step():
+    code, _ = trim.walk(29, 4.0005e6, lambda c: pytest.fail("no neighbour is needed"))
+    assert code == 29
+
+
+def test_walk_stops_after_its_steps():
+    code, _ = trim.walk(10, falling(10), falling)
+    assert code == 14

@@ -22,11 +22,15 @@ VDDA -> [ribflo_bias] -IREF-> [ribflo_refnet] -VP,VN-> [ribflo_ota] -VCTRL-> [ri
 
 The OTA and the reference network are drawn (Magic Tcl scripts under layout/) and pass DRC and LVS. Every whole-loop bench simulates both extracted (capacitance only), with the other four blocks as schematics, and starts from stored lock states (ribflo/presets). Rows that are not met stand in signoff/pending with their reason.
 
-The figures below come from run L, the whole `.ci/run` of commit 1c7e243 in a clean clone with an empty HOME. It ended green in 3,110 s: ribflo_ota SIGNOFF PASS, ribflo_refnet SIGNOFF OPEN (refnet_trim_step) and ribflo SIGNOFF OPEN (model_agreement), each open item listed. Run F, the same on commit 62bcfc7 before the stored states of the two wake codes, gave the same figures except ready_accuracy at slow_cold (0.409 %) in 3,856 s. The commit after run L changes documents only.
+The figures below come from run L, the whole `.ci/run` of commit 1c7e243 in a clean clone with an empty HOME, on the first drawn reference network. It ended green in 3,110 s: ribflo_ota SIGNOFF PASS, ribflo_refnet SIGNOFF OPEN (refnet_trim_step) and ribflo SIGNOFF OPEN (model_agreement), each open item listed. Since then the reference network has been redrawn (run R: refnet_trim_step met), the lock model measures its charge-sharing factor (run N: model_agreement 0.011 % at slow_cold on the circuit of run L), and the stored lock states were made again on the new array. Run T, the `.ci/run` of commit ffae533 with all of that, was started and had not finished when this page was last written. Its trim bench at slow_cold chose code 26, 0.698 % from 4 MHz, because the trim then measured only one neighbour of the table's first choice. The trim now walks towards the target until the frequency crosses it (run X: trim bench at slow_cold). Rows of runs R and N are marked in the table below.
 
 | Run | What was run | Circuit |
 |---|---|---|
-| L | `.ci/run` on commit 1c7e243, clean clone, empty HOME: build, pytest (222 passed, 1 xfailed), every configuration in signoff/ | extracted OTA and reference network |
+| T | `.ci/run` on commit ffae533 (second drawn reference network, new stored states, measured charge-sharing factor), clean clone, empty HOME: started, not finished when this page was written | extracted OTA and second drawn reference network |
+| R | `signoff sim` of the refnet bench at the three corners, and `signoff run` of ribflo_refnet, on the second drawn array | extracted reference network |
+| N | the model command at slow_cold, and the charge-sharing testbench alone at typical (27 C, code 61) and fast_hot (-20 C, code 108), on the circuit and stored states of run L | extracted OTA and first drawn reference network |
+| X | one bench at one corner: wake at slow_cold, start-up and power-down at typical, before and after the cuts, on the circuit of run L; the trim bench at slow_cold with the trim walk, on the second drawn array | extracted OTA and first or second drawn reference network |
+| L | `.ci/run` on commit 1c7e243, clean clone, empty HOME: build, pytest (222 passed, 1 xfailed), every configuration in signoff/ | extracted OTA and first drawn reference network |
 | F | the same on commit 62bcfc7 | extracted OTA and reference network |
 | K | `signoff sim` while designing (commits 50911f2 to 62bcfc7): locked at typical with its 20 samples from their own stored states, wake at typical, `make presets-samples` and the trim bench at typical under `make presets`, and the locked bench at typical on a copy with tests/faults/ota_inputs_crossed.patch applied | extracted OTA and reference network |
 | D | diagnostic decks: the locked deck at typical with the output gate's inner nodes saved (2 ns and 1 ns step limits, reltol 1e-3 and 1e-4), and the switched-capacitance testbench with a 0.05 ns step at slow_cold and typical, -20 and 80 C | extracted OTA and reference network |
@@ -47,9 +51,9 @@ The figures below come from run L, the whole `.ci/run` of commit 1c7e243 in a cl
 | powerdown_current (at most 50 nA, 80 C) | 7.16 nA (typical), 3.11 nA (slow_cold), 20.4 nA (fast_hot) | every corner | met |
 | loop_stability (at most 25 %) | 5.72 % (typical), 1.11 % (slow_cold), 10.99 % (fast_hot) | every corner | met |
 | bias_startup (at most 20 us) | 7.00 us (typical), 15.33 us (slow_cold), 1.06 us (fast_hot) | every corner | met |
-| refnet_trim_step (at most 1.0 %, drawn reference network) | 2.49 to 2.55 % | every corner | missed, pending |
+| refnet_trim_step (at most 1.0 %, drawn reference network) | run R, second drawn array: 0.641 % (typical), 0.651 % (slow_cold), 0.731 % (fast_hot); run L, first array: 2.49 to 2.55 % | every corner | met (run R) |
 | ota_gain (at least 66 dB, drawn OTA) | 88.6 (typical), 90.1 (slow_cold), 79.9 dB (fast_hot) at the VCTRL of 4 MHz | every corner | met |
-| model_agreement (at most 0.2 %) | 0.088 % (typical), 0.241 % (slow_cold), 0.102 % (fast_hot), model against the whole-loop runs of the same command | every corner | missed at slow_cold, pending |
+| model_agreement (at most 0.2 %) | run L: 0.088 % (typical), 0.241 % (slow_cold), 0.102 % (fast_hot), model against the whole-loop runs of the same command; run N with the measured charge-sharing factor: 0.011 % at slow_cold | every corner | met at slow_cold in run N; the three corners not yet in one run |
 | drift_model (stretch, at most 0.25 %) | 0.161 % (typical), 0.201 % (slow_cold), 0.275 % (fast_hot), model | every corner | missed at fast_hot (stretch) |
 | jitter_model (stretch, at most 100 ppm) | 35.0, 42.3, 29.5 ppm (typical, slow_cold, fast_hot), Allan deviation over 1 ms, an estimate from .noise | every corner | met (stretch) |
 | sequencer_bench (no failure) | 0 failures | Icarus, no corner | met |
@@ -91,6 +95,8 @@ Two commands do all set-up on a fresh machine (Python packages from PyPI, make, 
 |---|---|
 | `make setup locked` | netlists the schematics, draws the OTA and the reference network, compiles the sequencer and runs the locked bench at typical, printing `freq_mhz` and `power_uw` |
 | `make setup test` | builds everything, runs the tests (pytest) and `signoff run` on every configuration in signoff/ (ribflo_ota, ribflo_refnet, then ribflo), then prints signoff/pending and the CPU minutes of the run |
+
+The checkout's path must hold no capital letter, because ngspice lowercases the path of the compiled sequencer in its co-simulation model (design notes, Sign-off time and presets).
 
 `signoff` is the project's sign-off tool, and the project needs it installed. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that fails is listed in signoff/pending, which CI prints.
 
