@@ -241,20 +241,26 @@ def trim_sources(vdd, rate, codes):
     return "\n".join(lines) + "\n"
 
 
-def switched_deck(run, temp, hold, codes=CODES):
+def clocked_phases(run, start):
+    """The phase generator clocked at CLOCK from start through two kit inverters."""
     vdd = run["vdd"]
     period = 1 / CLOCK
-    stop = (len(codes) + 1) * SLOT
-    return (preamble(f"RIBFLO model bench: switched capacitance and phase gap at {temp} C", run, temp)
-            + bias(vdd, iref_load=False) + trim_sources(vdd, 2e-9, codes) + f"""
-* CLOCK THROUGH TWO KIT INVERTERS, FROM THE FIRST SLOT ON
-vclk clk_src 0 pulse(0 {vdd} {SLOT:.9g} 0.5n 0.5n {period / 2 - 0.5e-9:.9g} {period:.9g})
+    return f"""vclk clk_src 0 pulse(0 {vdd} {start:.9g} 0.5n 0.5n {period / 2 - 0.5e-9:.9g} {period:.9g})
 vdrive drive 0 {vdd}
 xinv1 drive 0 clk_src clk_n drive_inv
 xinv2 drive 0 clk_n clk drive_inv
 cw_clk clk 0 {wire_estimate(run['root'], 'CLK')}
 xphases vdda 0 pd clk ph1 ph1b ph2 ph2b ribflo_phases
-""" + REFNET + f"""
+"""
+
+
+def switched_deck(run, temp, hold, codes=CODES):
+    vdd = run["vdd"]
+    stop = (len(codes) + 1) * SLOT
+    return (preamble(f"RIBFLO model bench: switched capacitance and phase gap at {temp} C", run, temp)
+            + bias(vdd, iref_load=False) + trim_sources(vdd, 2e-9, codes) + f"""
+* CLOCK THROUGH TWO KIT INVERTERS, FROM THE FIRST SLOT ON
+""" + clocked_phases(run, SLOT) + REFNET + f"""
 * VN AND VP HELD AT THE LOCKED LEVEL, EACH THROUGH A METER
 vhold hold 0 {hold:.6f}
 vmeter_n hold vn 0
@@ -317,18 +323,10 @@ def sharing_deck(run, temp, hold, vctrl, code):
     VN starts at the locked level, and the servo resistor keeps its mean there within a few mV.
     """
     vdd = run["vdd"]
-    period = 1 / CLOCK
-    start = SLOT
     return (preamble(f"RIBFLO model bench: charge sharing on VN at {temp} C, code {code}", run, temp)
             + bias(vdd, iref_load=False, iota_load=False) + static_pins(code, vdd) + f"""
 * CLOCK THROUGH TWO KIT INVERTERS
-vclk clk_src 0 pulse(0 {vdd} {start:.9g} 0.5n 0.5n {period / 2 - 0.5e-9:.9g} {period:.9g})
-vdrive drive 0 {vdd}
-xinv1 drive 0 clk_src clk_n drive_inv
-xinv2 drive 0 clk_n clk drive_inv
-cw_clk clk 0 {wire_estimate(run['root'], 'CLK')}
-xphases vdda 0 pd clk ph1 ph1b ph2 ph2b ribflo_phases
-""" + REFNET + f"""
+""" + clocked_phases(run, SLOT) + REFNET + f"""
 * THE OTA ON VN AND VP, OUTPUT HELD AT THE LOCKED VCTRL
 xota vdda 0 pd iota vn vp vctrl ribflo_ota
 vctrl vctrl 0 {vctrl:.6f}
