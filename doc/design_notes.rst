@@ -75,7 +75,7 @@ Sign-off time and presets
 
 - ``make presets`` now also runs the wake bench at each corner, because the codes it wakes at are not the trim bench's (25 at slow_cold and -20 C against 28 at 27 C). Before, those states came from separate locked runs outside the make target.
 
-- A CI run in a clone under a folder named with a capital letter failed in every whole-loop bench with "mismatched XSPICE/co-simulator input counts: 2/0". ngspice lowercases the path in the d_cosim model's sim_args, so Icarus looked for the compiled sequencer under the lowercased folder, did not find it, and the co-simulator had no ports. The log check caught it as an error. Until the decks pass that path in a form that survives, the project must be checked out in a path without capital letters (README, Use). The run was stopped and repeated in a lowercase path (run T).
+- A CI run in a clone under a folder named with a capital letter failed in every whole-loop bench with "mismatched XSPICE/co-simulator input counts: 2/0". ngspice lowercases the path in the d_cosim model's sim_args, so Icarus looked for the compiled sequencer under the lowercased folder, did not find it, and the co-simulator had no ports. The log check caught it as an error. The run was stopped and repeated in a lowercase path (run T). Two other forms were tried on a two-line deck with the compiled sequencer under /tmp/CaseTest: the path as a plain quoted string (rejected, d_cosim wants an array) and ``altermod`` of sim_args in the control section (ngspice cannot evaluate a string array there, and the model opens the file when the circuit is read, before any control line). Since sign-off writes the absolute project path into the decks that it runs itself, no relative path serves every run folder. The project must therefore be checked out in a path without capital letters (README, Use), and ``tools/setup`` stops with that reason where the path has one.
 
 Loop speed
 ----------
