@@ -102,7 +102,7 @@ plots:
 	python3 tools/plots.py $(RUN)
 
 # RANGE CROSSINGS, OUTSIDE CI
-crossings: all
+crossings: all $(LAYOUTS)
 	tools/crossings
 
 # Warm starts of the whole-loop benches (ribflo/presets), from settled runs at every corner

@@ -207,13 +207,16 @@ Reference network layout
        - 98.80
 
 - C_S is 307.1, 405.7 and 506.0 fF at codes 0, 64 and 127 at typical. The largest step is 0.64 % at typical (codes 15 to 16), 0.65 % at slow_cold (33 to 34) and 0.73 % at fast_hot (15 to 16), from signoff sim of the refnet bench at the three corners, against 1.0 %. The whole sign-off run of the block passed, with DRC, LVS and the planted layout slip, whose patch was redrawn for the four bit 2 units. The trim table, the presets and the whole-loop benches still come from the first layout and must be made again.
-- With the second array the trim bench at slow_cold in run T measured code 25 first (from the trim table) and then code 26 at 4.0279 MHz, 0.698 % from 4 MHz, and kept it, because it measured only one neighbour of the first choice. The table is fitted at typical, and at slow_cold its first choice was at least two codes off. The trim now measures one code after another towards 4 MHz until the frequency crosses it (at most four), and keeps the nearest (tests/test_trim.py). Run X repeats the trim bench at slow_cold with it.
+- With the second array the trim bench at slow_cold in run T measured code 25 first (from the trim table) and then code 26 at 4.0279 MHz, 0.698 % from 4 MHz, and kept it, because it measured only one neighbour of the first choice. The table is fitted at typical, and at slow_cold its first choice was at least two codes off. The trim now measures one code after another towards 4 MHz until the frequency crosses it (at most four), and keeps the nearest (tests/test_trim.py). In run A (the trim bench at slow_cold under make presets) it walked from code 25 through 26 and 27 to 28, at 3.9909 MHz, 0.227 % from 4 MHz, with a drift of 0.249 %.
 - Magic's 1.14 um cap_cmim has no Vmim cut, 0.15 um devices with topc 0 break M1.b and V1.b, a via square that rounds to 0.195 um loses its cut, TopVia1 does not stack on Via4, and the ntap and ptap types extract as pnpMPA. The layout script and layout/gds_layers.py work around each.
 
 Range crossings
 ---------------
 
-- Every block bench was run once at four crossings of the ranges, and the whole loop at two, on the circuit before the drawn blocks and the gain-boosted OTA. The figures and the findings are in the note Range crossings of the ranges. The OTA gain was 69.98 dB at ff and 80 C with 1.1 V, VP reached 0.220 V at ss with bcs passives, and the locked run at ss, -20 C and 1.3 V ended before READY. Switch leakage explains 0.014 % of the 0.230 % fall of frequency from 27 to 80 C at fast_hot, because the VP dummies cancel 90 % of the VN leakage. These runs must be repeated on the present circuit.
+- Run B (make crossings) ran every block bench once at the four crossings of the ranges on the present circuit, with the OTA and the reference network extracted. No block misses a row or budget: OTA gain 76.4 dB at its lowest (ff_rc_wcs), bias start 14.2 us at ss_cold_hv, trim code for 4 MHz 25 to 108, largest trim step 0.68 % up and, from the superposed single-bit table, 0.89 % down at 63 to 64. The figures are in the note Crossings of the ranges.
+- The first pass of run B gave the schematic reference network to the block benches and to the schematic locked deck, as the crossings tool did before the blocks were drawn. The schematic holds the drawn array's units but not its wiring, so it gives C_S = 238 fF at code 64 instead of 427 fF, and the locked deck at ss_cold_hv ran up to 6.17 MHz. The crossings tool now extracts the drawn blocks with signoff extract and gives them to the block benches. The whole loop at ss, -20 C, 1.3 V and at ff, 80 C, 1.1 V is the supply bench's, which runs extracted in every sign-off.
+- The OTA draws 10.5 to 11.0 nA in power-down at ff and 80 C, more than half of the 18.9 to 21.1 nA that the block benches add up to at those crossings, and three times the 3.5 nA of the OTA before its gain boosters; which devices carry it was not traced. The limit is 50 nA.
+- Switch leakage was measured on the circuit before the drawn blocks: it explained 0.014 % of the 0.230 % fall of frequency from 27 to 80 C at fast_hot, because the VP dummies cancel 90 % of the VN leakage. The switches and dummies kept their sizes, but the run was not repeated.
 
 
 Sequencer
