@@ -237,7 +237,7 @@ Both crossings stay far below the 50 nA of powerdown_current. These are separate
 Whole loop at the crossings
 ---------------------------
 
-The supply bench of the sign-off runs the locked loop at code 64 at both supplies and three temperatures at every corner, from stored lock states, with the OTA and the reference network extracted. Two of its points are the whole-loop crossings: slow_cold at -20 C and 1.3 V is ss_cold_hv, and fast_hot at 80 C and 1.1 V is ff_hot_lv. In run U (README) the loop locks at both: WHOLE_LOOP_FIGURES
+The supply bench of the sign-off runs the locked loop at code 64 at both supplies and three temperatures at every corner, from stored lock states, with the OTA and the reference network extracted. Two of its points are the whole-loop crossings: slow_cold at -20 C and 1.3 V is ss_cold_hv, and fast_hot at 80 C and 1.1 V is ff_hot_lv. In run U (README) the loop locks at both, at 3.4065 MHz at ss_cold_hv and 4.6776 MHz at ff_hot_lv, within 0.3 and 0.6 % of the refnet bench's estimates at the same crossings (3.3965 and 4.6487 MHz, run B), and these points meet supply_change (0.167 % at slow_cold and -20 C, 0.138 % at fast_hot and 80 C).
 
 The schematic locked deck of ``tools/crossings loop`` (``benches/leakage.sp``) probes schematic devices by name, so it runs the schematic reference network, whose locked frequency is not the drawn one's (above); it is kept for the switch-leakage probes and was not used for the crossings of the present circuit.
 

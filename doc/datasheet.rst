@@ -75,7 +75,7 @@ Operation
 
 After PD falls, the bias starts and releases its internal reset RST_N after a delay (7.0 us at typical, 15.3 us at slow_cold and 1.1 us at fast_hot after a 10 us supply ramp, bias block bench). The VCO starts at its offset frequency (1.5 to 2.3 MHz over the corners, VCO block bench), and the loop pulls it up to lock. The sequencer counts 120 VCO cycles from the release of RST_N and then asserts READY, and the output gate passes CLK from its next rising edge.
 
-The trim code is chosen at 27 C from one measurement at code 64. On the schematic the reference network bench at typical gave TRIM0 to TRIM6 weights of 1.697, 3.410, 6.868, 13.746, 27.491, 55.020 and 110.050 fF on 298.35 fF at code 0, with a largest step of 0.58 % and every code monotonic at the three corners. The drawn array (second layout) steps by at most 0.64, 0.65 and 0.73 % between adjacent codes at typical, slow_cold and fast_hot (run R, extracted), and steps down by 0.34 % from code 63 to 64 at typical (signoff/pending, trim-monotonic).
+The trim code is chosen at 27 C: the trim table gives a first code from a measurement at code 64, and the codes next to it are measured one after another towards 4 MHz until the frequency crosses it. The table (``make trim-table``, the extracted reference network at typical) gives TRIM0 to TRIM6 weights of 1.770, 3.370, 6.537, 12.030, 26.177, 50.561 and 99.352 fF on 307.05 fF at code 0. The drawn array (second layout) steps by at most 0.64, 0.65 and 0.73 % between adjacent codes at typical, slow_cold and fast_hot (run R, extracted), and steps down by 0.34 % from code 63 to 64 at typical (signoff/pending, trim-monotonic).
 
 Blocks
 ------
@@ -117,7 +117,7 @@ The block currents are from each block bench at typical, and the power-down curr
 Results of the whole macro
 --------------------------
 
-The figures below are the worst case over the three corners from run L of the README (the CI run of commit 1c7e243). Extracted core means the whole macro with the OTA and the reference network extracted (capacitance only) and the other blocks as schematics.
+The figures below are the worst case over the three corners from run U of the README (the CI run of commit f000e46, SIGNOFF PASS). Extracted core means the whole macro with the OTA and the reference network extracted (capacitance only) and the other blocks as schematics.
 
 .. list-table::
    :header-rows: 1
@@ -128,42 +128,42 @@ The figures below are the worst case over the three corners from run L of the RE
      - Where
      - Source
    * - Locked frequency, code 64
-     - 3.9677 MHz
+     - 3.9716 MHz
      - 3.88 to 4.12 MHz
      - typical
      - extracted core
    * - Active power, locked
-     - 7.35 uW
+     - 7.36 uW
      - at most 14 uW
      - typical
      - extracted core
    * - Frequency change, 1.1 to 1.3 V
-     - 0.241 %
+     - 0.236 %
      - at most 0.4 %
      - slow_cold, 80 C
      - extracted core
    * - Mismatch sigma over mean, 20 samples
-     - 0.187 %
+     - 0.234 %
      - at most 0.8 %
      - typical
      - extracted core
    * - Error at 27 C after the one-point trim
-     - 0.394 %
+     - 0.226 %
      - at most 0.5 %
-     - typical, code 61
+     - slow_cold, code 28
      - extracted core
    * - Drift, -20 to 80 C, after the trim
-     - 0.242 %
+     - 0.252 %
      - at most 0.5 %
      - slow_cold
      - extracted core
    * - Ready time after PD release
-     - 57.5 us
+     - 54.5 us
      - at most 100 us
-     - slow_cold
+     - slow_cold, code 25
      - extracted core
    * - Frequency error at READY
-     - 0.410 %
+     - 0.397 %
      - at most 0.5 %
      - slow_cold, code 25
      - extracted core
@@ -173,7 +173,7 @@ The figures below are the worst case over the three corners from run L of the RE
      - fast_hot
      - extracted core
    * - Overshoot after a trim step
-     - 10.99 %
+     - 10.93 %
      - at most 25 %
      - fast_hot
      - extracted core
@@ -188,19 +188,19 @@ The figures below are the worst case over the three corners from run L of the RE
      - fast_hot
      - extracted OTA
    * - Trim step between adjacent codes, drawn
-     - 2.55 %
-     - at most 1 % (missed)
+     - 0.73 %
+     - at most 1 %
      - fast_hot
      - extracted reference network
    * - Model against transistors
-     - 0.241 %
-     - at most 0.2 % (missed)
-     - slow_cold
+     - 0.052 %
+     - at most 0.2 %
+     - fast_hot
      - model and extracted core
    * - Trimmed drift, model
-     - 0.275 %
-     - at most 0.25 % (stretch, missed)
-     - fast_hot
+     - 0.246 %
+     - at most 0.25 % (stretch)
+     - slow_cold
      - model
    * - Accumulated jitter over 1 ms, estimate
      - 42.3 ppm
@@ -218,7 +218,7 @@ Every corner's figure is in the README's results table, and the rows that are mi
 Curves
 ------
 
-Each curve below is drawn by ``tools/plots.py`` (``make plots``) from the waveforms and printed figures of a whole sign-off run, run L of the README. The curves come from the whole-loop benches, with the OTA and the reference network extracted and the other blocks as schematics, except for the model lines in the model plot. The corners are slow_cold (ss, wcs resistors and capacitors, 1.1 V, -20 C), typical (tt, 1.2 V, 27 C) and fast_hot (ff, bcs resistors and capacitors, 1.3 V, 80 C). The trim, model and wake-up benches run at the corner's own supply, and the supply bench runs at 1.1 and 1.3 V at -20, 27 and 80 C with the process of each corner.
+Each curve below is drawn by ``tools/plots.py`` (``make plots``) from the waveforms and printed figures of a whole sign-off run, run U of the README. The curves come from the whole-loop benches, with the OTA and the reference network extracted and the other blocks as schematics, except for the model lines in the model plot. The corners are slow_cold (ss, wcs resistors and capacitors, 1.1 V, -20 C), typical (tt, 1.2 V, 27 C) and fast_hot (ff, bcs resistors and capacitors, 1.3 V, 80 C). The trim, model and wake-up benches run at the corner's own supply, and the supply bench runs at 1.1 and 1.3 V at -20, 27 and 80 C with the process of each corner.
 
 The temperature plot shows the untrimmed frequency at code 64 on the left, as the mean of the supply bench's points at 1.1 and 1.3 V, and the frequency at each corner's trimmed code on the right, from the trim bench. The shaded band on the left is the specification's frequency_typical window, which holds at typical alone and is drawn at the other corners for reference. The band on the right is 4 MHz within 0.5 %, the frequency_trimmed limit at 27 C.
 
@@ -228,7 +228,7 @@ The supply plot shows the locked frequency at code 64 at 1.1 and 1.3 V, at each 
 
 .. image:: plots/freq_supply.png
 
-The wake-up plot shows the frequency, averaged over eight cycles, after power-down is released at 2 us at code 64, with a dot where READY rises.
+The wake-up plot shows the frequency, averaged over eight cycles, after power-down is released at 2 us with the trim pins at the code that each corner wakes at, with a dot where READY rises.
 
 .. image:: plots/wake.png
 

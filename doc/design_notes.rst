@@ -75,6 +75,8 @@ Sign-off time and presets
 
 - ``make presets`` now also runs the wake bench at each corner, because the codes it wakes at are not the trim bench's (25 at slow_cold and -20 C against 28 at 27 C). Before, those states came from separate locked runs outside the make target.
 
+- Run U, the CI run of commit f000e46 with every mismatch sample and every code of the trim walk stored on the second array (run A), took 185.3 CPU minutes and 2,451 s on eight cores and ended SIGNOFF PASS in all three configurations. The model bench at fast_hot is now the largest single part (20.6 CPU minutes), because the model chooses code 109 there while the trim bench chooses 108, and code 109 has no stored state. The landed CI run of commit 9c0eed1 (7,024 s of CI's 7,200) still ran 13 samples from the nominal state and the trim walk at slow_cold from neighbouring states.
+
 - A CI run in a clone under a folder named with a capital letter failed in every whole-loop bench with "mismatched XSPICE/co-simulator input counts: 2/0". ngspice lowercases the path in the d_cosim model's sim_args, so Icarus looked for the compiled sequencer under the lowercased folder, did not find it, and the co-simulator had no ports. The log check caught it as an error. The run was stopped and repeated in a lowercase path (run T). Two other forms were tried on a two-line deck with the compiled sequencer under /tmp/CaseTest: the path as a plain quoted string (rejected, d_cosim wants an array) and ``altermod`` of sim_args in the control section (ngspice cannot evaluate a string array there, and the model opens the file when the circuit is read, before any control line). Since sign-off writes the absolute project path into the decks that it runs itself, no relative path serves every run folder. The project must therefore be checked out in a path without capital letters (README, Use), and ``tools/setup`` stops with that reason where the path has one.
 
 Loop speed
@@ -330,6 +332,10 @@ The error came from the charge sharing after all, and the third attempt measures
 In run N (the model command at slow_cold on the circuit and stored states of run L) k was 0.948, 0.931 and 0.904 at -20, 27 and 80 C, so the switches lose 5 to 10 % of the instant sharing, and more when hot. The model moved up by about 0.2 %, chose code 29, and read 3.9879, 3.9979 and 3.9981 MHz against 3.9875, 3.9976 and 3.9980 MHz from the whole-loop runs, a worst error of 0.011 % (0.241 % before). The same testbench, run alone in run N at typical (27 C, code 61) and at fast_hot (-20 C, code 108), gave k of 0.979 and 1.012, which moves the model from -0.037 to +0.029 % and from +0.102 to +0.053 % against the transistors there.
 
 The model's supply sweep (``make model-sweep``, run Y) takes the block testbenches at 27 C at 1.1 and 1.3 V and reads the model at code 64. It gives a change of 0.0149, 0.0175 and 0.0067 % at typical, slow_cold and fast_hot, against 0.149, 0.190 and 0.110 % from the whole-loop supply bench, so the model holds only a tenth of the supply dependence. The largest term in it is the shorter phase gap at 1.3 V (about 1.7 against 1.25 ns at typical), which raises e and lowers f by 0.02 to 0.03 %. V_P rises by about 11 % but enters only through V_OS/V_P. The rest of the bench figure is not in the block testbenches or in the equation. Switch charge injection onto VN, which the switched-capacitance testbench does not see because it holds VN with a source, has not been tested. The same command gives the model's slope against OTA offset (-0.357, -0.392 and -0.332 %/mV, which is -1/V_P at each corner) and against R (-1.003 %/%).
+
+With the charge-sharing factor k measured at each supply, the sweep follows the supply bench (run Z, second drawn array, code 64, 27 C): 0.133, 0.189 and 0.094 % at typical, slow_cold and fast_hot against 0.136, 0.195 and 0.113 % from the supply bench of run U. At typical the model runs 3.9759 MHz at 1.1 V and 3.9706 MHz at 1.3 V, while V_P rises from 0.265 to 0.295 V and t_gap falls from 1.72 to 1.25 ns. Between run Y and run Z the model gained k, taken at each supply by the charge-sharing testbench, and the reference network was redrawn; the missing supply dependence therefore most likely lies in how much of the instant sharing the switches reach, but the sweep does not print k, so its value at each supply has not been read and the two changes were not separated. The slopes against OTA offset and R are unchanged (-0.357 %/mV and -1.003 %/% at typical).
+
+The model's drift in run U is 0.139, 0.246 and 0.223 % at typical, slow_cold and fast_hot, against 0.140, 0.252 and 0.218 % from the trim bench.
 
 The model's drift is 0.02 to 0.05 percentage points above the trim bench's at typical and fast_hot (0.161 % against 0.141 %, 0.275 % against 0.223 %). The block testbenches of one corner take 3.8 to 4.9 CPU minutes (run M).
 

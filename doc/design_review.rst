@@ -75,12 +75,12 @@ The plan was reviewed by reading and arithmetic before design work started, and 
    * - R1
      - READY follows a fixed cycle count, so a part trimmed up from a slow corner counts faster and asserts READY earlier than the wake bench at mid code shows.
      - medium
-     - The case held for the first loop (slow_cold trimmed to code 23: READY at 90.8 us, 0.81 % from settled). The loop is now faster and the bias settles at once, and the wake bench acquires at the code that trims the corner to 4 MHz, since the part wakes with its trim pins set (codes 25 to 107 over the corners in run L). N_READY = 160 was chosen from the six runs of run W: the slowest case, slow_cold trimmed to code 20, is within 0.5 % of its settled frequency from about 50 us after release, and with N_READY = 160 run E has READY there at 62.7 us with the frequency 0.044 % from settled.
+     - The case held for the first loop (slow_cold trimmed to code 23: READY at 90.8 us, 0.81 % from settled). The loop is now faster and the bias settles at once, and the wake bench acquires at the code that trims the corner to 4 MHz, since the part wakes with its trim pins set (codes 25 to 107 over the corners in runs L and U). N_READY = 160 was chosen from the six runs of run W: the slowest case, slow_cold trimmed to code 20, is within 0.5 % of its settled frequency from about 50 us after release, and with N_READY = 160 run E has READY there at 62.7 us with the frequency 0.044 % from settled.
      - Bench wake at every corner, at the trimmed code.
    * - R2
      - The whole sign-off run of the first circuit cost about 800 CPU minutes, and CI took 6,992 of its 7,200 s on eight cores. A two-core machine cannot finish it.
      - high
-     - Whole-loop runs start from stored states of every node at lock (ribflo/presets, written by make presets), with only RST_N low, so the bias start-up branch stays off and a run of a stored condition settles at once (5 us, two 2 us windows). Neighbouring conditions get 28 us. Each mismatch sample has its own stored state under its seed (make presets-samples), and 44 us from the nominal state where it has none. A 'doAnalyses:' line at a stop-when pause is no longer taken for an ngspice error (it failed the wake bench of one CI run). The commands run trtol 1 with a 2 ns step limit first. The wake bench stops 3 us after READY and takes its settled frequency from a stored-state run. Run L took 303 CPU minutes (652 in the CI run of commit d07fd47), still above 240 (signoff/pending, ci-time). The locked run, which needs READY, starts from the short preset.
+     - Whole-loop runs start from stored states of every node at lock (ribflo/presets, written by make presets), with only RST_N low, so the bias start-up branch stays off and a run of a stored condition settles at once (5 us, two 2 us windows). Neighbouring conditions get 28 us. Each mismatch sample has its own stored state under its seed (make presets-samples), and 44 us from the nominal state where it has none. A 'doAnalyses:' line at a stop-when pause is no longer taken for an ngspice error (it failed the wake bench of one CI run). The commands run trtol 1 with a 2 ns step limit first. The wake bench stops 3 us after READY and takes its settled frequency from a stored-state run. The wake bench acquires once per corner, at the code that the corner wakes at; the start-up run ends where RST_N rises; the power-down run takes a 5 ns step limit. The locked run, which needs READY, starts from the short preset. Run U took 185.3 CPU minutes and 2,451 s on eight cores (303 in run L, 652 in the CI run of commit d07fd47), within the 240 that a two-core machine allows.
      - The CI run, with the CPU minutes of each configuration and command bench in the README; tests/test_presets.py for the stored states.
    * - R3
      - supply_change missed at eight of nine points, because the bench stepped VDDA and the loop was still recovering from a 7 % dip 40 us later.
@@ -105,6 +105,6 @@ The plan was reviewed by reading and arithmetic before design work started, and 
    * - R7
      - The block benches had not been run at the crossings of the ranges (slow and cold at 1.3 V, fast and hot at 1.1 V, passives against transistors).
      - medium
-     - tools/crossings runs them (make crossings). Results are in the design notes, section Range crossings, where present.
-     - make crossings, outside CI.
+     - tools/crossings runs them (make crossings), with the OTA and the reference network extracted as in the sign-off. In run B every block bench passes at the four crossings, and no block misses a row or budget (doc/crossings.rst). The whole loop at ss, -20 C, 1.3 V and at ff, 80 C, 1.1 V is part of the supply bench: 3.4065 and 4.6776 MHz at code 64 in run U. The switch-leakage runs were not repeated on the present circuit.
+     - make crossings, outside CI (run B); bench supply (run U).
 

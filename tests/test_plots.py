@@ -132,8 +132,9 @@ def test_read_run_known_points(tmp_path):
     assert code == 67
     assert model == pytest.approx([3.9902, 3.9968, 4.0075], abs=1e-9)
     assert transistor == pytest.approx([3.9870, 3.9949, 4.0043], abs=1e-9)
-    time, freq, ready_time = data["wake"]["slow_cold"]
+    time, freq, ready_time, code = data["wake"]["slow_cold"]
     assert ready_time == pytest.approx(13.0, abs=0.01)
+    assert code == 57
     assert freq[-1] == pytest.approx(4.0, rel=0.01)
     time, freq = data["locked"]
     assert np.median(freq) == pytest.approx(4.0, rel=1e-3)

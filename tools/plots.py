@@ -108,21 +108,23 @@ def model_points(run):
 
 
 def wake_curves(run):
-    """Frequency trajectory of the wake-up at the trimmed code and the time READY rises, by corner.
+    """Frequency trajectory of the wake-up, the time READY rises and the trim code, by corner.
 
     The ready time printed by the bench must match the waveform, which shows that the waveform
     is the one that the bench measured.
     """
     curves = {}
     for corner in CORNERS:
-        printed = figures(run / WAKE_LOG.format(corner=corner), ("ready_us",))["ready_us"]
+        printed = figures(run / WAKE_LOG.format(corner=corner), ("ready_us", "code"))
+        code = int(printed["code"])
+        printed = printed["ready_us"]
         path = last_attempt(run / WAKE_RUN.format(corner=corner), "wake.txt")
         time, ready = load_wrdata(path, 1)
         ready_time = first_rise(time, ready, mid_swing(ready), after=RELEASE) * 1e6
         if abs(ready_time - RELEASE * 1e6 - printed) > READY_TOLERANCE:
             raise MeasureError(f"READY rises {ready_time - RELEASE * 1e6:.4f} us after release in {path}, "
                                f"the bench printed {printed:.4f} us")
-        curves[corner] = (*trajectory(path, column=2), ready_time)
+        curves[corner] = (*trajectory(path, column=2), ready_time, code)
     return curves
 
 
@@ -185,14 +187,14 @@ def draw_supply(data, path):
 def draw_wake(data, path):
     fig, axis = plt.subplots(figsize=SIZE, dpi=DPI)
     for corner in CORNERS:
-        time, freq, ready_time = data["wake"][corner]
-        axis.plot(time, freq, color=COLORS[corner], label=corner)
+        time, freq, ready_time, code = data["wake"][corner]
+        axis.plot(time, freq, color=COLORS[corner], label=f"{corner}, code {code}")
         axis.plot(ready_time, np.interp(ready_time, time, freq), "o", color=COLORS[corner])
     handles, _ = axis.get_legend_handles_labels()
     handles.append(Line2D([], [], marker="o", color="0.3", linestyle="", label="READY rises"))
     axis.legend(handles=handles, fontsize=7)
     axis.set(xlabel=f"time (us), PD released at {RELEASE * 1e6:g} us", ylabel="f, 8-cycle average (MHz)",
-             title=f"Wake-up at code {MID_CODE}")
+             title="Wake-up with the trim pins set")
     axis.title.set_fontsize(9)
     save(fig, path)
 

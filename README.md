@@ -22,70 +22,74 @@ VDDA -> [ribflo_bias] -IREF-> [ribflo_refnet] -VP,VN-> [ribflo_ota] -VCTRL-> [ri
 
 The OTA and the reference network are drawn (Magic Tcl scripts under layout/) and pass DRC and LVS. Every whole-loop bench simulates both extracted (capacitance only), with the other four blocks as schematics, and starts from stored lock states (ribflo/presets). Rows that are not met stand in signoff/pending with their reason.
 
-The figures below come from run L, the whole `.ci/run` of commit 1c7e243 in a clean clone with an empty HOME, on the first drawn reference network. It ended green in 3,110 s: ribflo_ota SIGNOFF PASS, ribflo_refnet SIGNOFF OPEN (refnet_trim_step) and ribflo SIGNOFF OPEN (model_agreement), each open item listed. Since then the reference network has been redrawn (run R: refnet_trim_step met), the lock model measures its charge-sharing factor (run N: model_agreement 0.011 % at slow_cold on the circuit of run L), and the stored lock states were made again on the new array. Run T, the `.ci/run` of commit ffae533 with all of that, was started and had not finished when this page was last written. Its trim bench at slow_cold chose code 26, 0.698 % from 4 MHz, because the trim then measured only one neighbour of the table's first choice. The trim now walks towards the target until the frequency crosses it (run X: trim bench at slow_cold). Rows of runs R and N are marked in the table below.
+The figures below come from run U, the whole `.ci/run` of commit f000e46 in a clean clone with an empty HOME, on the second drawn reference network. It ended green in 2,451 s on eight cores, with 185.3 CPU minutes: ribflo_ota, ribflo_refnet and ribflo each SIGNOFF PASS. The items that stand in signoff/pending are the project's own (a test that fails as listed, and a planted case kept out of CI).
 
 | Run | What was run | Circuit |
 |---|---|---|
-| T | `.ci/run` on commit ffae533 (second drawn reference network, new stored states, measured charge-sharing factor), clean clone, empty HOME: started, not finished when this page was written | extracted OTA and second drawn reference network |
+| U | `.ci/run` on commit f000e46, clean clone, empty HOME: build, pytest (230 passed, 1 xfailed), every configuration in signoff/. During its first 30 minutes two block benches of run B shared the eight cores with it | extracted OTA and second drawn reference network |
+| A | `make presets-samples` (all 20 samples) and `tools/make_presets` for the trim and supply benches at slow_cold and the trim bench at typical and fast_hot, which store the lock states and print the benches' figures | extracted OTA and second drawn reference network |
+| B | `make crossings`: every block bench at the four crossings of the ranges (doc/crossings.rst) | OTA and reference network extracted in their block benches, other blocks schematic |
+| Z | `make model-sweep` at the three corners: the lock model against supply, OTA offset and R at 27 C | extracted OTA and second drawn reference network |
+| J | the locked bench at typical with every block as its schematic (`signoff sim ... locked --schematic`) | schematics |
+| T | `.ci/run` on commit ffae533; stopped unfinished; its trim bench at slow_cold kept code 26 at 0.698 % (design notes, Reference network layout) | extracted OTA and second drawn reference network |
 | R | `signoff sim` of the refnet bench at the three corners, and `signoff run` of ribflo_refnet, on the second drawn array | extracted reference network |
-| N | the model command at slow_cold, and the charge-sharing testbench alone at typical (27 C, code 61) and fast_hot (-20 C, code 108), on the circuit and stored states of run L | extracted OTA and first drawn reference network |
-| X | one bench at one corner: wake at slow_cold, start-up and power-down at typical, before and after the cuts, on the circuit of run L; the trim bench at slow_cold with the trim walk, on the second drawn array | extracted OTA and first or second drawn reference network |
-| L | `.ci/run` on commit 1c7e243, clean clone, empty HOME: build, pytest (222 passed, 1 xfailed), every configuration in signoff/ | extracted OTA and first drawn reference network |
+| N | the model command at slow_cold, and the charge-sharing testbench alone at typical and fast_hot, on the circuit and stored states of run L | extracted OTA and first drawn reference network |
+| X | one bench at one corner: wake at slow_cold, start-up and power-down at typical, before and after the cuts, on the circuit of run L | extracted OTA and first drawn reference network |
+| L | `.ci/run` on commit 1c7e243, clean clone, empty HOME (303 CPU minutes, 3,110 s) | extracted OTA and first drawn reference network |
 | F | the same on commit 62bcfc7 | extracted OTA and reference network |
-| K | `signoff sim` while designing (commits 50911f2 to 62bcfc7): locked at typical with its 20 samples from their own stored states, wake at typical, `make presets-samples` and the trim bench at typical under `make presets`, and the locked bench at typical on a copy with tests/faults/ota_inputs_crossed.patch applied | extracted OTA and reference network |
-| D | diagnostic decks: the locked deck at typical with the output gate's inner nodes saved (2 ns and 1 ns step limits, reltol 1e-3 and 1e-4), and the switched-capacitance testbench with a 0.05 ns step at slow_cold and typical, -20 and 80 C | extracted OTA and reference network |
+| K | `signoff sim` while designing (commits 50911f2 to 62bcfc7), among them the locked bench at typical on a copy with tests/faults/ota_inputs_crossed.patch applied | extracted OTA and reference network |
+| D | diagnostic decks: the locked deck at typical with the output gate's inner nodes saved, and the switched-capacitance testbench with a 0.05 ns step | extracted OTA and reference network |
 | P | `make phase-margin`, the block testbenches of the loop's phase margin at the three corners (design notes, Loop phase margin) | extracted OTA and reference network |
-| Y | `make model-sweep`, the lock model against supply, OTA offset and R at 27 C at the three corners | extracted OTA and reference network |
+| Y | `make model-sweep` before the measured charge-sharing factor | extracted OTA and first drawn reference network |
 | H, C, G, V, S, E, M, Q | earlier runs named in the design notes: H, C and G on the drawn blocks before the stored sample states, V on the bench code of commit deb071a, S and E on the first circuit (schematic), M the first model runs, Q the sequencer bench and flow | as named |
 
-| Row (limit) | Figure | Corner | Status |
+| Row (limit) | Figure, run U | Corner | Status |
 |---|---|---|---|
-| frequency_typical (3.88 to 4.12 MHz) | 3.9677 MHz, CLK_OUT checked against CLK from 33 to 37 us | typical | met |
-| active_power (at most 14 uW) | 7.347 uW over 33 to 37 us, CLK_OUT running into 50 fF | typical | met |
-| supply_change (at most 0.4 %) | 0.131, 0.148, 0.175 % (typical at -20, 27, 80 C); 0.163, 0.194, 0.241 % (slow_cold); 0.098, 0.108, 0.138 % (fast_hot) | every point | met |
-| mismatch_sigma (at most 0.8 %) | 0.187 % of the mean over 20 samples (3.9530 to 3.9768 MHz) | typical | met |
-| frequency_trimmed (at most 0.5 %) | 0.394 % (typical, code 61), 0.203 % (slow_cold, code 28), 0.176 % (fast_hot, code 108) | every corner | met |
-| drift (at most 0.5 %) | 0.140 % (typical), 0.242 % (slow_cold), 0.220 % (fast_hot) | every corner | met |
-| ready_time (at most 100 us) | 40.8 us (typical), 57.5 us (slow_cold), 34.3 us (fast_hot), the worse of the mid and trimmed codes | every corner | met |
-| ready_accuracy (at most 0.5 %) | 0.097 % (typical, code 61), 0.410 % (slow_cold, code 25), 0.057 % (fast_hot, mid code) | every corner | met |
+| frequency_typical (3.88 to 4.12 MHz) | 3.9716 MHz, CLK_OUT checked against CLK over the last window, after READY | typical | met |
+| active_power (at most 14 uW) | 7.362 uW, CLK_OUT running into 50 fF | typical | met |
+| supply_change (at most 0.4 %) | 0.131, 0.136, 0.171 % (typical at -20, 27, 80 C); 0.167, 0.195, 0.236 % (slow_cold); 0.102, 0.113, 0.138 % (fast_hot) | every point | met |
+| mismatch_sigma (at most 0.8 %) | 0.234 % of the mean over 20 samples, each from its own stored state | typical | met |
+| frequency_trimmed (at most 0.5 %) | 0.100 % (typical, code 61), 0.226 % (slow_cold, code 28), 0.184 % (fast_hot, code 108) | every corner | met |
+| drift (at most 0.5 %) | 0.140 % (typical), 0.252 % (slow_cold), 0.218 % (fast_hot) | every corner | met |
+| ready_time (at most 100 us) | 40.6 us (typical, code 61), 54.5 us (slow_cold, code 25), 34.2 us (fast_hot, code 107) | every corner | met |
+| ready_accuracy (at most 0.5 %) | 0.088 % (typical), 0.397 % (slow_cold), 0.003 % (fast_hot) | every corner | met |
 | powerdown_current (at most 50 nA, 80 C) | 7.16 nA (typical), 3.11 nA (slow_cold), 20.4 nA (fast_hot) | every corner | met |
-| loop_stability (at most 25 %) | 5.72 % (typical), 1.11 % (slow_cold), 10.99 % (fast_hot) | every corner | met |
+| loop_stability (at most 25 %) | 5.62 % (typical), 1.19 % (slow_cold), 10.93 % (fast_hot) | every corner | met |
 | bias_startup (at most 20 us) | 7.00 us (typical), 15.33 us (slow_cold), 1.06 us (fast_hot) | every corner | met |
-| refnet_trim_step (at most 1.0 %, drawn reference network) | run R, second drawn array: 0.641 % (typical), 0.651 % (slow_cold), 0.731 % (fast_hot); run L, first array: 2.49 to 2.55 % | every corner | met (run R) |
+| refnet_trim_step (at most 1.0 %, drawn reference network) | 0.641 % (typical), 0.651 % (slow_cold), 0.731 % (fast_hot) | every corner | met |
 | ota_gain (at least 66 dB, drawn OTA) | 88.6 (typical), 90.1 (slow_cold), 79.9 dB (fast_hot) at the VCTRL of 4 MHz | every corner | met |
-| model_agreement (at most 0.2 %) | run L: 0.088 % (typical), 0.241 % (slow_cold), 0.102 % (fast_hot), model against the whole-loop runs of the same command; run N with the measured charge-sharing factor: 0.011 % at slow_cold | every corner | met at slow_cold in run N; the three corners not yet in one run |
-| drift_model (stretch, at most 0.25 %) | 0.161 % (typical), 0.201 % (slow_cold), 0.275 % (fast_hot), model | every corner | missed at fast_hot (stretch) |
+| model_agreement (at most 0.2 %) | 0.034 % (typical, code 61), 0.011 % (slow_cold, code 28), 0.052 % (fast_hot, code 109), worst of -20, 27 and 80 C, model against the whole-loop runs of the same command | every corner | met |
+| drift_model (stretch, at most 0.25 %) | 0.139 % (typical), 0.246 % (slow_cold), 0.223 % (fast_hot), model | every corner | met (stretch) |
 | jitter_model (stretch, at most 100 ppm) | 35.0, 42.3, 29.5 ppm (typical, slow_cold, fast_hot), Allan deviation over 1 ms, an estimate from .noise | every corner | met (stretch) |
 | sequencer_bench (no failure) | 0 failures | Icarus, no corner | met |
 | sequencer_slack (at least 0 ns) | 0.123 ns, hold at fast, 5 % derate | slow and fast Liberty | met |
 | sequencer_violations (none) | 0 routing and 0 antenna violations | | met |
 | sequencer_leakage (stretch) | 17.31 nW from the library | typical Liberty | measured |
 
-Every whole-macro figure above is from a simulation of the extracted OTA and reference network with the other blocks as schematics, except the model rows (the lock model from block testbenches of the same netlist). The planted faults are caught in run L: trim_msbs_swapped and rhigh_short by frequency_typical, seq_early_ready by sequencer_bench, and refnet_layout_slip by LVS in the ribflo_refnet configuration. The planted case ota_inputs_crossed is caught by frequency_typical in run K (1.912 MHz) and is listed in signoff/pending because of its CPU time. Outside CI, the loop's phase margin is 73.6, 65.0 and 57.1 degrees at slow_cold, typical and fast_hot (run P), and the model's supply change is about a tenth of the supply bench's (run Y, signoff/pending).
+Every whole-macro figure above is from a simulation of the extracted OTA and reference network with the other blocks as schematics, except the model rows (the lock model from block testbenches of the same netlist). Sign-off's table words these rows "met on the schematic", because the configuration of kind models lists the four schematic blocks. The planted faults are caught in run U: trim_msbs_swapped and rhigh_short by frequency_typical, seq_early_ready by sequencer_bench, and refnet_layout_slip by LVS in the ribflo_refnet configuration. The planted case ota_inputs_crossed is caught by frequency_typical in run K (1.912 MHz) and is listed in signoff/pending, kept out of CI for its CPU time. Outside CI, the loop's phase margin is 73.6, 65.0 and 57.1 degrees at slow_cold, typical and fast_hot (run P), and the model's supply change at 27 C is 0.133, 0.189 and 0.094 % at typical, slow_cold and fast_hot (run Z) against 0.136, 0.195 and 0.113 % from the supply bench (run U). The block benches at the crossings of the ranges all pass (run B, doc/crossings.rst); with every block as its schematic the macro runs at SCHEMATIC_FIGURE (run J), because the schematic reference network holds the drawn units without their wiring.
 
-Areas of the drawn blocks (run L): ribflo_ota 13,662 um2, ribflo_refnet 148,160 um2. Pictures are in doc/plots (`make layout-plots`), and the datasheet's curves come from run L (`make plots`).
+Areas of the drawn blocks (run U): ribflo_ota 13,662 um2, ribflo_refnet 150,570 um2. Pictures are in doc/plots (`make layout-plots`), and the datasheet's curves come from run U (`make plots`).
 
 ### Simulation time
 
-Each ngspice run uses one thread. `make signoff` times each configuration with GNU time, and `tools/cpu_table.py` adds each command bench's own ngspice CPU time (its `cpu_minutes` figure). The figures are from run L on eight logical cores, where up to about ten ngspice runs shared them, so each is higher than on a free core.
+Each ngspice run uses one thread. `make signoff` times each configuration with GNU time, and `tools/cpu_table.py` adds each command bench's own ngspice CPU time (its `cpu_minutes` figure). The figures are from run U on eight logical cores, where up to about ten ngspice runs shared them, so each is a little higher than on a free core.
 
-| Bench or configuration | Simulated time of one run | CPU minutes, run L |
+| Bench or configuration | Simulated time of one run | CPU minutes, run U |
 |---|---|---|
-| locked, nominal at typical | 37 us from the short preset, 1 ns step limit | 10.7 |
-| locked, each of 20 mismatch samples | 5 us from the sample's own stored state | 1.1 to 1.2; 33.7 for the bench with its samples |
-| supply, each point (two runs side by side) | 2 x 5 us from stored states | 2.1 to 2.6; 21.1 for nine points |
-| trim, per corner | 5 us per stored point, 28 us from a neighbouring state | 4.8 (fast_hot), 5.9 (typical), 11.0 (slow_cold); 21.6 in all |
-| step, per corner | 5 us, then 38 us after the step | 10.4 to 11.8; 33.8 in all |
-| wake, per corner | two acquisitions from power-down to 3 us after READY (about 36 to 62 us), and two stored-state runs | 30.6 (typical), 27.6 (fast_hot), 34.1 (slow_cold); 92.3 in all |
-| model, per corner | block testbenches, then three stored-state runs | 7.0 to 7.4; 21.7 in all |
-| flow (stock OpenROAD flow, one thread) | | 1.7 |
-| powerdown, powerup, extraction, the three faults and the rest of the ribflo configuration | | 70.3 |
-| ribflo configuration | | 296.2 |
-| ribflo_ota configuration | | 0.5 |
-| ribflo_refnet configuration (with its layout fault) | | 5.8 |
-| all configurations | | 302.5 |
+| locked, nominal and 20 mismatch samples | nominal 37 us from the short preset; each sample 5 us from its own stored state | 23.0 |
+| supply, nine points of two runs | 5 us from stored states | 16.0 |
+| trim, three corners | 5 us per stored code, the walk's codes stored too | 12.8 (3.6 typical, 5.7 slow_cold, 3.6 fast_hot) |
+| step, three corners | 5 us, then 38 us after the step | 18.6 |
+| wake, three corners | one acquisition at the code that the corner wakes at, to 3 us after READY, and two stored-state runs | 38.1 (19.2 typical, 10.3 slow_cold, 8.6 fast_hot) |
+| model, three corners | block and charge-sharing testbenches, then three stored-state runs | 42.4 (11.1 typical, 10.7 slow_cold, 20.6 fast_hot, where the model's code 109 has no stored state) |
+| flow (stock OpenROAD flow, one thread) | | 1.4 |
+| powerdown, powerup, extraction, the three faults and the rest of the ribflo configuration | | 27.9 |
+| ribflo configuration | | 180.2 |
+| ribflo_ota configuration | | 0.4 |
+| ribflo_refnet configuration (with its layout fault) | | 4.8 |
+| all configurations | | 185.3 |
 
-Run L took 303 CPU minutes against the 240 that a two-core machine allows inside CI's 7,200 s (signoff/pending, ci-time), down from 652 in the CI run of commit d07fd47 and 382 in run F, where the wake bench's trimmed codes at slow_cold and fast_hot (25 and 107) had no stored state yet. The wake bench, with its four acquisitions from power-down at a 1 ns step limit, is the largest part.
+Run U took 185 CPU minutes, within the 240 that a two-core machine allows inside CI's 7,200 s, down from 303 in run L and 652 in the CI run of commit d07fd47. The cuts since run L: every mismatch sample starts from its own stored state on the second array, the trim walk's codes are stored, the wake bench acquires once per corner at the code it wakes at, the start-up run ends where RST_N rises and the power-down run takes a 5 ns step limit (design notes, Sign-off time and presets).
 
 ## Use
 
