@@ -100,7 +100,7 @@ Two commands do all set-up on a fresh machine (Python packages from PyPI, make, 
 | `make setup locked` | netlists the schematics, draws the OTA and the reference network, compiles the sequencer and runs the locked bench at typical, printing `freq_mhz` and `power_uw` |
 | `make setup test` | builds everything, runs the tests (pytest) and `signoff run` on every configuration in signoff/ (ribflo_ota, ribflo_refnet, then ribflo), then prints signoff/pending and the CPU minutes of the run |
 
-The checkout's path must hold no capital letter, because ngspice lowercases the path of the compiled sequencer in its co-simulation model (design notes, Sign-off time and presets).
+The checkout's path must hold no capital letter, because ngspice lowercases the path of the compiled sequencer in its co-simulation model (design notes, Sign-off time and presets); `make setup` stops with that reason where it has one.
 
 `signoff` is the project's sign-off tool, and the project needs it installed. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that fails is listed in signoff/pending, which CI prints.
 
