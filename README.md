@@ -31,7 +31,7 @@ The figures below come from run U, the whole `.ci/run` of commit f000e46 in a cl
 | B | `make crossings`: every block bench at the four crossings of the ranges (doc/crossings.rst) | OTA and reference network extracted in their block benches, other blocks schematic |
 | Z | `make model-sweep` at the three corners: the lock model against supply, OTA offset and R at 27 C | extracted OTA and second drawn reference network |
 | O | the fault check of ota_inputs_crossed alone (`signoff run --only faults` on a configuration with that fault only): the locked bench at typical on the patched copy finished; the clean run that the check then starts was stopped, since the whole run makes it | extracted OTA and second drawn reference network |
-| J | the locked bench at typical with every block as its schematic (`signoff sim ... locked --schematic`) | schematics |
+| J | the locked bench at typical with every block as its schematic (`signoff sim ... locked --schematic`), after this page's results table | schematics |
 | T | `.ci/run` on commit ffae533; stopped unfinished; its trim bench at slow_cold kept code 26 at 0.698 % (design notes, Reference network layout) | extracted OTA and second drawn reference network |
 | R | `signoff sim` of the refnet bench at the three corners, and `signoff run` of ribflo_refnet, on the second drawn array | extracted reference network |
 | N | the model command at slow_cold, and the charge-sharing testbench alone at typical and fast_hot, on the circuit and stored states of run L | extracted OTA and first drawn reference network |
@@ -67,7 +67,7 @@ The figures below come from run U, the whole `.ci/run` of commit f000e46 in a cl
 | sequencer_violations (none) | 0 routing and 0 antenna violations | | met |
 | sequencer_leakage (stretch) | 17.31 nW from the library | typical Liberty | measured |
 
-Every whole-macro figure above is from a simulation of the extracted OTA and reference network with the other blocks as schematics, except the model rows (the lock model from block testbenches of the same netlist). Sign-off's table words these rows "met on the schematic", because the configuration of kind models lists the four schematic blocks. The planted faults are caught in run U: trim_msbs_swapped and rhigh_short by frequency_typical, seq_early_ready by sequencer_bench, and refnet_layout_slip by LVS in the ribflo_refnet configuration. The planted fault ota_inputs_crossed (the OTA inputs crossed at the top level) became a [[fault]] after run U, since the run now has room for it: on a patched copy the locked bench at typical settles at 1.9121 MHz, far outside frequency_typical, in 16.3 CPU minutes (run O). Outside CI, the loop's phase margin is 73.6, 65.0 and 57.1 degrees at slow_cold, typical and fast_hot (run P), and the model's supply change at 27 C is 0.133, 0.189 and 0.094 % at typical, slow_cold and fast_hot (run Z) against 0.136, 0.195 and 0.113 % from the supply bench (run U). The block benches at the crossings of the ranges all pass (run B, doc/crossings.rst); with every block as its schematic the macro runs at SCHEMATIC_FIGURE (run J), because the schematic reference network holds the drawn units without their wiring.
+Every whole-macro figure above is from a simulation of the extracted OTA and reference network with the other blocks as schematics, except the model rows (the lock model from block testbenches of the same netlist). Sign-off's table words these rows "met on the schematic", because the configuration of kind models lists the four schematic blocks. The planted faults are caught in run U: trim_msbs_swapped and rhigh_short by frequency_typical, seq_early_ready by sequencer_bench, and refnet_layout_slip by LVS in the ribflo_refnet configuration. The planted fault ota_inputs_crossed (the OTA inputs crossed at the top level) became a [[fault]] after run U, since the run now has room for it: on a patched copy the locked bench at typical settles at 1.9121 MHz, far outside frequency_typical, in 16.3 CPU minutes (run O). Outside CI, the loop's phase margin is 73.6, 65.0 and 57.1 degrees at slow_cold, typical and fast_hot (run P), and the model's supply change at 27 C is 0.133, 0.189 and 0.094 % at typical, slow_cold and fast_hot (run Z) against 0.136, 0.195 and 0.113 % from the supply bench (run U). The block benches at the crossings of the ranges all pass (run B, doc/crossings.rst); with every block as its schematic the macro locks at 7.4842 MHz and draws 8.58 uW at typical (run J, 42.3 CPU minutes from the short preset), against 3.9716 MHz and 7.36 uW extracted, because the schematic reference network holds the drawn capacitor units without the capacitance of their wiring, about 45 % of C_S at code 64 (238 against 427 fF in the refnet bench at ss_cold_hv, run B). The schematic alone is therefore no figure of the product.
 
 Areas of the drawn blocks (run U): ribflo_ota 13,662 um2, ribflo_refnet 150,570 um2. Pictures are in doc/plots (`make layout-plots`), and the datasheet's curves come from run U (`make plots`).
 
