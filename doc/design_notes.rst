@@ -75,7 +75,7 @@ Sign-off time and presets
 
 - ``make presets`` now also runs the wake bench at each corner, because the codes it wakes at are not the trim bench's (25 at slow_cold and -20 C against 28 at 27 C). Before, those states came from separate locked runs outside the make target.
 
-- Run U, the CI run of commit f000e46 with every mismatch sample and every code of the trim walk stored on the second array (run A), took 185.3 CPU minutes and 2,451 s on eight cores and ended SIGNOFF PASS in all three configurations. The model bench at fast_hot is now the largest single part (20.6 CPU minutes), because the model chooses code 109 there while the trim bench chooses 108, and code 109 has no stored state. The landed CI run of commit 9c0eed1 (7,024 s of CI's 7,200) still ran 13 samples from the nominal state and the trim walk at slow_cold from neighbouring states.
+- Run U, the CI run of commit f000e46 with every mismatch sample and every code of the trim walk stored on the second array (run A), took 185.3 CPU minutes and 2,451 s on eight cores and ended SIGNOFF PASS in all three configurations. The model bench at fast_hot is now the largest single part (20.6 CPU minutes), because the model chooses code 109 there while the trim bench chooses 108, and code 109 has no stored state. The landed CI run of commit 9c0eed1 (7,024 s of CI's 7,200) still ran 13 samples from the nominal state and the trim walk at slow_cold from neighbouring states. The states of code 109 at fast_hot were then stored (make_presets model:fast_hot), and the crossed-OTA fault joined the sign-off; run I, the CI run of commit d571060, took 179.8 CPU minutes and 2,479 s, with the model bench at fast_hot at 11.2 CPU minutes.
 
 - A CI run in a clone under a folder named with a capital letter failed in every whole-loop bench with "mismatched XSPICE/co-simulator input counts: 2/0". ngspice lowercases the path in the d_cosim model's sim_args, so Icarus looked for the compiled sequencer under the lowercased folder, did not find it, and the co-simulator had no ports. The log check caught it as an error. The run was stopped and repeated in a lowercase path (run T). Two other forms were tried on a two-line deck with the compiled sequencer under /tmp/CaseTest: the path as a plain quoted string (rejected, d_cosim wants an array) and ``altermod`` of sim_args in the control section (ngspice cannot evaluate a string array there, and the model opens the file when the circuit is read, before any control line). Since sign-off writes the absolute project path into the decks that it runs itself, no relative path serves every run folder. The project must therefore be checked out in a path without capital letters (README, Use), and ``tools/setup`` stops with that reason where the path has one.
 

@@ -80,7 +80,7 @@ The plan was reviewed by reading and arithmetic before design work started, and 
    * - R2
      - The whole sign-off run of the first circuit cost about 800 CPU minutes, and CI took 6,992 of its 7,200 s on eight cores. A two-core machine cannot finish it.
      - high
-     - Whole-loop runs start from stored states of every node at lock (ribflo/presets, written by make presets), with only RST_N low, so the bias start-up branch stays off and a run of a stored condition settles at once (5 us, two 2 us windows). Neighbouring conditions get 28 us. Each mismatch sample has its own stored state under its seed (make presets-samples), and 44 us from the nominal state where it has none. A 'doAnalyses:' line at a stop-when pause is no longer taken for an ngspice error (it failed the wake bench of one CI run). The commands run trtol 1 with a 2 ns step limit first. The wake bench stops 3 us after READY and takes its settled frequency from a stored-state run. The wake bench acquires once per corner, at the code that the corner wakes at; the start-up run ends where RST_N rises; the power-down run takes a 5 ns step limit. The locked run, which needs READY, starts from the short preset. Run U took 185.3 CPU minutes and 2,451 s on eight cores (303 in run L, 652 in the CI run of commit d07fd47), within the 240 that a two-core machine allows.
+     - Whole-loop runs start from stored states of every node at lock (ribflo/presets, written by make presets), with only RST_N low, so the bias start-up branch stays off and a run of a stored condition settles at once (5 us, two 2 us windows). Neighbouring conditions get 28 us. Each mismatch sample has its own stored state under its seed (make presets-samples), and 44 us from the nominal state where it has none. A 'doAnalyses:' line at a stop-when pause is no longer taken for an ngspice error (it failed the wake bench of one CI run). The commands run trtol 1 with a 2 ns step limit first. The wake bench stops 3 us after READY and takes its settled frequency from a stored-state run. The wake bench acquires once per corner, at the code that the corner wakes at; the start-up run ends where RST_N rises; the power-down run takes a 5 ns step limit. The locked run, which needs READY, starts from the short preset. Run I took 179.8 CPU minutes and 2,479 s on eight cores with four planted faults (303 in run L, 652 in the CI run of commit d07fd47), within the 240 that a two-core machine allows.
      - The CI run, with the CPU minutes of each configuration and command bench in the README; tests/test_presets.py for the stored states.
    * - R3
      - supply_change missed at eight of nine points, because the bench stepped VDDA and the loop was still recovering from a 7 % dip 40 us later.
@@ -105,6 +105,6 @@ The plan was reviewed by reading and arithmetic before design work started, and 
    * - R7
      - The block benches had not been run at the crossings of the ranges (slow and cold at 1.3 V, fast and hot at 1.1 V, passives against transistors).
      - medium
-     - tools/crossings runs them (make crossings), with the OTA and the reference network extracted as in the sign-off. In run B every block bench passes at the four crossings, and no block misses a row or budget (doc/crossings.rst). The whole loop at ss, -20 C, 1.3 V and at ff, 80 C, 1.1 V is part of the supply bench: 3.4065 and 4.6776 MHz at code 64 in run U. The switch-leakage runs were not repeated on the present circuit.
-     - make crossings, outside CI (run B); bench supply (run U).
+     - tools/crossings runs them (make crossings), with the OTA and the reference network extracted as in the sign-off. In run B every block bench passes at the four crossings, and no block misses a row or budget (doc/crossings.rst). The whole loop at ss, -20 C, 1.3 V and at ff, 80 C, 1.1 V is part of the supply bench: 3.4065 and 4.6776 MHz at code 64 in runs U and I. The switch-leakage runs were not repeated on the present circuit.
+     - make crossings, outside CI (run B); bench supply (runs U and I).
 

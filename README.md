@@ -22,10 +22,11 @@ VDDA -> [ribflo_bias] -IREF-> [ribflo_refnet] -VP,VN-> [ribflo_ota] -VCTRL-> [ri
 
 The OTA and the reference network are drawn (Magic Tcl scripts under layout/) and pass DRC and LVS. Every whole-loop bench simulates both extracted (capacitance only), with the other four blocks as schematics, and starts from stored lock states (ribflo/presets). Rows that are not met stand in signoff/pending with their reason.
 
-The figures below come from run U, the whole `.ci/run` of commit f000e46 in a clean clone with an empty HOME, on the second drawn reference network. It ended green in 2,451 s on eight cores, with 185.3 CPU minutes: ribflo_ota, ribflo_refnet and ribflo each SIGNOFF PASS. The items that stand in signoff/pending are the project's own (a test that fails as listed, and a planted case kept out of CI).
+The figures below come from run I, the whole `.ci/run` of commit d571060 in a clean clone with an empty HOME, on the second drawn reference network. It ended green in 2,479 s on eight cores, with 179.8 CPU minutes: ribflo_ota, ribflo_refnet and ribflo each SIGNOFF PASS, with all four planted faults of the ribflo configuration caught. Run U, the same on commit f000e46 before the crossed-OTA fault and the stored states of fast_hot code 109, gave the same figures except model_agreement at fast_hot (0.052 %). The one item in signoff/pending is the project's own, a test that fails as listed.
 
 | Run | What was run | Circuit |
 |---|---|---|
+| I | `.ci/run` on commit d571060, clean clone, empty HOME: build, pytest (230 passed, 1 xfailed), every configuration in signoff/, with the crossed-OTA fault. Run J's last minutes shared the cores with it | extracted OTA and second drawn reference network |
 | U | `.ci/run` on commit f000e46, clean clone, empty HOME: build, pytest (230 passed, 1 xfailed), every configuration in signoff/. During its first 30 minutes two block benches of run B shared the eight cores with it | extracted OTA and second drawn reference network |
 | A | `make presets-samples` (all 20 samples) and `tools/make_presets` for the trim and supply benches at slow_cold and the trim bench at typical and fast_hot, which store the lock states and print the benches' figures | extracted OTA and second drawn reference network |
 | B | `make crossings`: every block bench at the four crossings of the ranges (doc/crossings.rst) | OTA and reference network extracted in their block benches, other blocks schematic |
@@ -44,7 +45,7 @@ The figures below come from run U, the whole `.ci/run` of commit f000e46 in a cl
 | Y | `make model-sweep` before the measured charge-sharing factor | extracted OTA and first drawn reference network |
 | H, C, G, V, S, E, M, Q | earlier runs named in the design notes: H, C and G on the drawn blocks before the stored sample states, V on the bench code of commit deb071a, S and E on the first circuit (schematic), M the first model runs, Q the sequencer bench and flow | as named |
 
-| Row (limit) | Figure, run U | Corner | Status |
+| Row (limit) | Figure, run I | Corner | Status |
 |---|---|---|---|
 | frequency_typical (3.88 to 4.12 MHz) | 3.9716 MHz, CLK_OUT checked against CLK over the last window, after READY | typical | met |
 | active_power (at most 14 uW) | 7.362 uW, CLK_OUT running into 50 fF | typical | met |
@@ -59,7 +60,7 @@ The figures below come from run U, the whole `.ci/run` of commit f000e46 in a cl
 | bias_startup (at most 20 us) | 7.00 us (typical), 15.33 us (slow_cold), 1.06 us (fast_hot) | every corner | met |
 | refnet_trim_step (at most 1.0 %, drawn reference network) | 0.641 % (typical), 0.651 % (slow_cold), 0.731 % (fast_hot) | every corner | met |
 | ota_gain (at least 66 dB, drawn OTA) | 88.6 (typical), 90.1 (slow_cold), 79.9 dB (fast_hot) at the VCTRL of 4 MHz | every corner | met |
-| model_agreement (at most 0.2 %) | 0.034 % (typical, code 61), 0.011 % (slow_cold, code 28), 0.052 % (fast_hot, code 109), worst of -20, 27 and 80 C, model against the whole-loop runs of the same command | every corner | met |
+| model_agreement (at most 0.2 %) | 0.034 % (typical, code 61), 0.011 % (slow_cold, code 28), 0.054 % (fast_hot, code 109), worst of -20, 27 and 80 C, model against the whole-loop runs of the same command | every corner | met |
 | drift_model (stretch, at most 0.25 %) | 0.139 % (typical), 0.246 % (slow_cold), 0.223 % (fast_hot), model | every corner | met (stretch) |
 | jitter_model (stretch, at most 100 ppm) | 35.0, 42.3, 29.5 ppm (typical, slow_cold, fast_hot), Allan deviation over 1 ms, an estimate from .noise | every corner | met (stretch) |
 | sequencer_bench (no failure) | 0 failures | Icarus, no corner | met |
@@ -67,30 +68,30 @@ The figures below come from run U, the whole `.ci/run` of commit f000e46 in a cl
 | sequencer_violations (none) | 0 routing and 0 antenna violations | | met |
 | sequencer_leakage (stretch) | 17.31 nW from the library | typical Liberty | measured |
 
-Every whole-macro figure above is from a simulation of the extracted OTA and reference network with the other blocks as schematics, except the model rows (the lock model from block testbenches of the same netlist). Sign-off's table words these rows "met on the schematic", because the configuration of kind models lists the four schematic blocks. The planted faults are caught in run U: trim_msbs_swapped and rhigh_short by frequency_typical, seq_early_ready by sequencer_bench, and refnet_layout_slip by LVS in the ribflo_refnet configuration. The planted fault ota_inputs_crossed (the OTA inputs crossed at the top level) became a [[fault]] after run U, since the run now has room for it: on a patched copy the locked bench at typical settles at 1.9121 MHz, far outside frequency_typical, in 16.3 CPU minutes (run O). Outside CI, the loop's phase margin is 73.6, 65.0 and 57.1 degrees at slow_cold, typical and fast_hot (run P), and the model's supply change at 27 C is 0.133, 0.189 and 0.094 % at typical, slow_cold and fast_hot (run Z) against 0.136, 0.195 and 0.113 % from the supply bench (run U). The block benches at the crossings of the ranges all pass (run B, doc/crossings.rst); with every block as its schematic the macro locks at 7.4842 MHz and draws 8.58 uW at typical (run J, 42.3 CPU minutes from the short preset), against 3.9716 MHz and 7.36 uW extracted, because the schematic reference network holds the drawn capacitor units without the capacitance of their wiring, about 45 % of C_S at code 64 (238 against 427 fF in the refnet bench at ss_cold_hv, run B). The schematic alone is therefore no figure of the product.
+Every whole-macro figure above is from a simulation of the extracted OTA and reference network with the other blocks as schematics, except the model rows (the lock model from block testbenches of the same netlist). Sign-off's table words these rows "met on the schematic", because the configuration of kind models lists the four schematic blocks. The planted faults are caught in run I: trim_msbs_swapped, rhigh_short and ota_inputs_crossed by frequency_typical, seq_early_ready by sequencer_bench, and refnet_layout_slip by LVS in the ribflo_refnet configuration. The planted fault ota_inputs_crossed (the OTA inputs crossed at the top level) became a [[fault]] after run U, since the run now has room for it: on a patched copy the locked bench at typical settles at 1.9121 MHz, far outside frequency_typical, in 16.3 CPU minutes (run O). Outside CI, the loop's phase margin is 73.6, 65.0 and 57.1 degrees at slow_cold, typical and fast_hot (run P), and the model's supply change at 27 C is 0.133, 0.189 and 0.094 % at typical, slow_cold and fast_hot (run Z) against 0.136, 0.195 and 0.113 % from the supply bench (runs U and I). The block benches at the crossings of the ranges all pass (run B, doc/crossings.rst); with every block as its schematic the macro locks at 7.4842 MHz and draws 8.58 uW at typical (run J, 42.3 CPU minutes from the short preset), against 3.9716 MHz and 7.36 uW extracted, because the schematic reference network holds the drawn capacitor units without the capacitance of their wiring, about 45 % of C_S at code 64 (238 against 427 fF in the refnet bench at ss_cold_hv, run B). The schematic alone is therefore no figure of the product.
 
-Areas of the drawn blocks (run U): ribflo_ota 13,662 um2, ribflo_refnet 150,570 um2. Pictures are in doc/plots (`make layout-plots`), and the datasheet's curves come from run U (`make plots`).
+Areas of the drawn blocks (run I): ribflo_ota 13,662 um2, ribflo_refnet 150,570 um2. Pictures are in doc/plots (`make layout-plots`), and the datasheet's curves come from run I (`make plots`).
 
 ### Simulation time
 
-Each ngspice run uses one thread. `make signoff` times each configuration with GNU time, and `tools/cpu_table.py` adds each command bench's own ngspice CPU time (its `cpu_minutes` figure). The figures are from run U on eight logical cores, where up to about ten ngspice runs shared them, so each is a little higher than on a free core.
+Each ngspice run uses one thread. `make signoff` times each configuration with GNU time, and `tools/cpu_table.py` adds each command bench's own ngspice CPU time (its `cpu_minutes` figure). The figures are from run I on eight logical cores, where up to nine ngspice runs shared them.
 
-| Bench or configuration | Simulated time of one run | CPU minutes, run U |
+| Bench or configuration | Simulated time of one run | CPU minutes, run I |
 |---|---|---|
-| locked, nominal and 20 mismatch samples | nominal 37 us from the short preset; each sample 5 us from its own stored state | 23.0 |
-| supply, nine points of two runs | 5 us from stored states | 16.0 |
-| trim, three corners | 5 us per stored code, the walk's codes stored too | 12.8 (3.6 typical, 5.7 slow_cold, 3.6 fast_hot) |
-| step, three corners | 5 us, then 38 us after the step | 18.6 |
-| wake, three corners | one acquisition at the code that the corner wakes at, to 3 us after READY, and two stored-state runs | 38.1 (19.2 typical, 10.3 slow_cold, 8.6 fast_hot) |
-| model, three corners | block and charge-sharing testbenches, then three stored-state runs | 42.4 (11.1 typical, 10.7 slow_cold, 20.6 fast_hot, where the model's code 109 has no stored state) |
-| flow (stock OpenROAD flow, one thread) | | 1.4 |
-| powerdown, powerup, extraction, the three faults and the rest of the ribflo configuration | | 27.9 |
-| ribflo configuration | | 180.2 |
+| locked, nominal and 20 mismatch samples | nominal 37 us from the short preset; each sample 5 us from its own stored state | 20.5 |
+| supply, nine points of two runs | 5 us from stored states | 14.6 |
+| trim, three corners | 5 us per stored code, the walk's codes stored too | 11.3 (3.1 typical, 5.1 slow_cold, 3.1 fast_hot) |
+| step, three corners | 5 us, then 38 us after the step | 17.7 |
+| wake, three corners | one acquisition at the code that the corner wakes at, to 3 us after READY, and two stored-state runs | 36.3 (18.5 typical, 9.6 slow_cold, 8.3 fast_hot) |
+| model, three corners | block and charge-sharing testbenches, then three stored-state runs | 32.1 (10.5 typical, 10.4 slow_cold, 11.2 fast_hot) |
+| flow (stock OpenROAD flow, one thread) | | 1.2 |
+| powerdown, powerup, extraction, the four faults and the rest of the ribflo configuration | | 41.1 |
+| ribflo configuration | | 174.8 |
 | ribflo_ota configuration | | 0.4 |
-| ribflo_refnet configuration (with its layout fault) | | 4.8 |
-| all configurations | | 185.3 |
+| ribflo_refnet configuration (with its layout fault) | | 4.7 |
+| all configurations | | 179.8 |
 
-Run U took 185 CPU minutes, within the 240 that a two-core machine allows inside CI's 7,200 s, down from 303 in run L and 652 in the CI run of commit d07fd47. The cuts since run L: every mismatch sample starts from its own stored state on the second array, the trim walk's codes are stored, the wake bench acquires once per corner at the code it wakes at, the start-up run ends where RST_N rises and the power-down run takes a 5 ns step limit (design notes, Sign-off time and presets).
+Run I took 180 CPU minutes, within the 240 that a two-core machine allows inside CI's 7,200 s, down from 303 in run L and 652 in the CI run of commit d07fd47; run U took 185 without the crossed-OTA fault, while the model bench at fast_hot ran code 109 without a stored state (20.6 against 11.2 CPU minutes). The cuts since run L: every mismatch sample starts from its own stored state on the second array, the codes that the trim walk and the model pass are stored, the wake bench acquires once per corner at the code it wakes at, the start-up run ends where RST_N rises and the power-down run takes a 5 ns step limit (design notes, Sign-off time and presets).
 
 ## Use
 
