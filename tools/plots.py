@@ -115,9 +115,8 @@ def wake_curves(run):
     """
     curves = {}
     for corner in CORNERS:
-        printed = figures(run / WAKE_LOG.format(corner=corner), ("ready_us", "code"))
-        code = int(printed["code"])
-        printed = printed["ready_us"]
+        found = figures(run / WAKE_LOG.format(corner=corner), ("ready_us", "code"))
+        printed, code = found["ready_us"], int(found["code"])
         path = last_attempt(run / WAKE_RUN.format(corner=corner), "wake.txt")
         time, ready = load_wrdata(path, 1)
         ready_time = first_rise(time, ready, mid_swing(ready), after=RELEASE) * 1e6
