@@ -37,7 +37,7 @@ The three sign-off corners pair slow process with cold and low supply, and fast 
 Design state
 ------------
 
-Run B made the block benches on the present circuit: the refnet, OTA and bias benches on commit f000e46 with the changes to ``benches/blocks/run``, ``tools/crossings`` and the Makefile that let the block benches take extracted cells, and the phases, output-gate and VCO benches on commit 29d39d8, whose schematics are the same. ``tools/crossings`` first runs ``signoff extract`` on the sign-off configuration and gives the extracted OTA and reference network to every block bench in place of their schematics (``DRAWN`` in ``benches/blocks/run``), so the refnet bench simulates the drawn array with its wiring, and the bias bench the drawn OTA as its IOTA load. The other four blocks are schematics with their estimated wire loads. Each run folder keeps ``git status --short`` and the hash of every netlist, extracted ones too, in ``state.txt``.
+Run B made the block benches on the present circuit: the refnet, OTA and bias benches on commit f000e46 with the changes to ``benches/blocks/run``, ``tools/crossings`` and the Makefile that let the block benches take extracted cells, and the phases, output-gate and VCO benches on commit 9c0eed1 with stored lock states, documents and the setup script changed in the working tree; their schematics are those of f000e46. ``tools/crossings`` first runs ``signoff extract`` on the sign-off configuration and gives the extracted OTA and reference network to every block bench in place of their schematics (``DRAWN`` in ``benches/blocks/run``), so the refnet bench simulates the drawn array with its wiring, and the bias bench the drawn OTA as its IOTA load. The other four blocks are schematics with their estimated wire loads. Each run folder keeps ``git status --short`` and the hash of every netlist, extracted ones too, in ``state.txt``.
 
 A first pass of run B gave the schematic reference network to every bench, as the tool did before. The schematic holds only the drawn array's units, without the wiring that the drawn array adds, so it gives C_S = 238 fF at code 64 at ss_cold_hv against 427 fF extracted, and the locked deck there rose from 2.97 to 6.17 MHz in 58 us towards a lock near 6.2 MHz without settling. That is why the block benches now take the extracted cells. The refnet bench figures of that pass are not used.
 
