@@ -2,6 +2,7 @@
 
 import math
 import re
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -12,12 +13,11 @@ from .freq import MeasureError, load_wrdata, rising_edges
 TEMPS = (-20, 27, 80)
 CLOCK = 4e6             # phase clock of the switched-capacitor bench
 CODES = (0, 1, 2, 4, 8, 16, 32, 64)
+SLOTS = 8               # trim-code slots in the switched-capacitor deck
 SLOT = 0.5e-6           # one trim code in the switched-capacitor bench
-SWEEP = (0.15, 0.45, 0.002)     # forced VP and VN, V
 VCO_LEVELS = (0.25, 0.5, 0.75)
 VCO_DWELL = 2.5e-6
-NODE_FREQ = 100e3       # probe frequency of the VN capacitance
-NOISE_SPAN = (1, 1e6)   # .noise sweep, Hz
+MID_CODE = 64
 
 
 context = decks.context
@@ -52,81 +52,62 @@ def columns(path, count):
     return scale, signals
 
 
-def wire_estimate(root, net):
-    """The macro's wire capacitance on one net, read from the macro netlist."""
-    text = (Path(root) / "spice" / "ribflo.spice").read_text()
-    match = re.search(rf"^cw_\w+\s+{net}\s+VSS\s+(\S+)\s*$", text, re.MULTILINE | re.IGNORECASE)
+SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def spice_value(word):
+    """A SPICE number with its scale factor, such as 12f or 8.7fF."""
+    match = re.fullmatch(rf"({NUMBER})(meg|[tgkmunpf])?f?", word.strip().lower())
     if not match:
+        raise MeasureError(f"{word!r} is not a SPICE number")
+    return float(match.group(1)) * SCALES.get(match.group(2), 1.0)
+
+
+def wire_estimate(root, net):
+    """The macro's capacitance estimates on one net, added up, from the macro netlist.
+
+    A net can carry more than one (CLK has its wire and the sequencer's input pin).
+    """
+    text = (Path(root) / "spice" / "ribflo.spice").read_text()
+    found = re.findall(rf"^cw_\w+\s+{net}\s+VSS\s+(\S+)\s*$", text, re.MULTILINE | re.IGNORECASE)
+    if not found:
         raise MeasureError(f"no wire estimate on {net} in spice/ribflo.spice")
-    return match.group(1)
+    return sum(spice_value(word) for word in found)
 
 
-# DECK PARTS
-def preamble(title, run, temp):
-    return f"""* {title}
-.include {run['header']}
-.include {run['netlist']}
-.temp {temp}
-.options reltol=1e-4 rshunt=1e12
-
-vdda vdda 0 {run['vdd']}
-vpd pd 0 0
-"""
+# CONDITIONS
+BENCHES = Path("benches")
+WIRES = ("CLK", "VN", "VP", "VCTRL")
+NUMBER_FORMAT = ".9g"
 
 
-def bias(vdd, iref_load=True, iota_load=True):
-    """The bias block as in the macro, with a PMOS diode on each output that the deck leaves free."""
-    lines = ["xbias vdda 0 pd iref iota rst_n ribflo_bias",
-             f".nodeset v(xbias.vgn)=0.2 v(xbias.vgp)={vdd - 0.4:.3f} v(xbias.d)={vdd}"]
-    if iref_load:
-        lines.append("xiref_load iref iref vdda vdda sg13_lv_pmos w=2u l=4u ng=1 m=1")
-    if iota_load:
-        lines.append("xiota_load iota iota vdda vdda sg13_lv_pmos w=2u l=4u ng=1 m=1")
+@dataclass
+class Bench:
+    deck: str           # under benches/
+    temp: float
+    vdd: float
+    params: dict = field(default_factory=dict)
+
+
+def circuit(run):
+    """The circuit include: the run's header and cells, and the macro's wire estimates."""
+    wires = " ".join(f"cw_{net.lower()}={wire_estimate(run['root'], net):.4g}" for net in WIRES)
+    return f".include {run['header']}\n.include {run['netlist']}\n.param {wires}\n"
+
+
+def condition(bench):
+    """The condition include: temperature, supply and the deck's own parameters."""
+    lines = [f".temp {bench.temp:g}", f".param vdd={bench.vdd:{NUMBER_FORMAT}}"]
+    for name, value in bench.params.items():
+        if isinstance(value, float) and not math.isfinite(value):
+            raise MeasureError(f"{name} of {bench.deck} is {value}")
+        lines.append(f".param {name}={value:{NUMBER_FORMAT}}")
     return "\n".join(lines) + "\n"
 
 
-def static_pins(code, vdd):
-    return "\n".join(f"vtrim{bit} trim{bit} 0 {vdd if code >> bit & 1 else 0}" for bit in range(7)) + "\n"
-
-
-def static_phases(vdd, ph1, ph2):
-    """Phase pins held still: ph1 and ph2 give the level of PH1 and PH2, their complements follow."""
-    return "\n".join([f"vph1 ph1 0 {vdd if ph1 else 0}", f"vph1b ph1b 0 {0 if ph1 else vdd}",
-                      f"vph2 ph2 0 {vdd if ph2 else 0}", f"vph2b ph2b 0 {0 if ph2 else vdd}"]) + "\n"
-
-
-REFNET = "xref vdda 0 pd iref trim0 trim1 trim2 trim3 trim4 trim5 trim6 ph1 ph1b ph2 ph2b vp vn ribflo_refnet\n"
-
-DRIVE_INVERTER = """.subckt drive_inv vdd vss a y
-xp y a vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-xn y a vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-.ends drive_inv
-"""
-
-
 # REFERENCE NETWORK, DC
-def reference_deck(run, temp):
-    start, stop, step = SWEEP
-    return (preamble(f"RIBFLO model bench: reference network at {temp} C", run, temp)
-            + bias(run["vdd"], iref_load=False) + static_pins(64, run["vdd"])
-            + static_phases(run["vdd"], True, False) + REFNET + f"""
-* VP and VN forced together, each through its own meter
-vforce force 0 0.3
-vmeter_p force vp 0
-vmeter_n force vn 0
-
-.control
-save i(vmeter_p) i(vmeter_n) v(xbias.vgn) v(xbias.vgp)
-dc vforce {start} {stop} {step}
-wrdata reference.txt i(vmeter_p) i(vmeter_n)
-op
-let vgn = v(xbias.vgn)
-let vgp = v(xbias.vgp)
-echo "vgn = $&vgn"
-echo "vgp = $&vgp"
-.endc
-.end
-""")
+def reference_bench(run, temp):
+    return Bench("model/reference.sp", temp, run["vdd"], {"code": MID_CODE})
 
 
 def reference_figures(folder):
@@ -165,35 +146,18 @@ def mirror_output(reference, volts):
 
 
 # VCO, FREQUENCY AGAINST VCTRL
-def vco_deck(run, temp, levels=VCO_LEVELS):
-    steps = []
-    for k, level in enumerate(levels):
-        begin = k * VCO_DWELL
-        steps += [f"{begin + 1e-9 if k else 0:.9g} {level}", f"{begin + VCO_DWELL:.9g} {level}"]
-    vdd = run["vdd"]
-    return (preamble(f"RIBFLO model bench: VCO against VCTRL at {temp} C", run, temp) + f"""
-vctrl_src ctrl_src 0 pwl({' '.join(steps)})
-rctrl ctrl_src vctrl 10k
-xvco vdda 0 pd vctrl clk ribflo_vco
-cw_clk clk 0 {wire_estimate(run['root'], 'CLK')}
-xphases vdda 0 pd clk ph1 ph1b ph2 ph2b ribflo_phases
-vready ready 0 0
-vrst rst_n 0 {vdd}
-xoutbuf vdda 0 clk ready rst_n clk_out ribflo_outbuf
-.ic v(xvco.n1)=0 v(xvco.n2)={vdd} v(xvco.n3)=0 v(xvco.n4)={vdd} v(xvco.n5)=0
-
-.control
-save v(clk)
-tran 0.5n {len(levels) * VCO_DWELL * 1e6:g}u
-wrdata clk.txt v(clk)
-.endc
-.end
-""")
+def vco_bench(run, temp, levels=VCO_LEVELS):
+    if len(levels) != 3:
+        raise MeasureError(f"the VCO deck takes three VCTRL levels, not {len(levels)}")
+    params = {f"vctrl{k + 1}": float(level) for k, level in enumerate(levels)}
+    return Bench("model/vco.sp", temp, run["vdd"], {**params, "dwell": VCO_DWELL})
 
 
 def vco_figures(folder, vdd, levels=VCO_LEVELS):
     """Frequency at each VCTRL level, over the last 60 % of its dwell."""
     time, value = load_wrdata(Path(folder) / "clk.txt")
+    if time[-1] < (len(levels) - 0.01) * VCO_DWELL:
+        raise MeasureError(f"the clock in {folder} ends at {time[-1] * 1e6:.3f} us, before the last level")
     edges = rising_edges(time, value, vdd / 2)
     freqs = []
     for k in range(len(levels)):
@@ -224,61 +188,16 @@ def control_voltage(vco, freq):
 
 
 # SWITCHED CAPACITORS AND PHASE GAP
-def trim_sources(vdd, rate, codes):
-    """Trim pins stepping through the codes, one slot each, after one static slot."""
-    lines = []
-    for bit in range(7):
-        points = ["0 0"]
-        level = 0
-        for k, code in enumerate(codes):
-            wanted = vdd if code >> bit & 1 else 0
-            if wanted != level:
-                edge = (k + 1) * SLOT
-                points += [f"{edge:.9g} {level}", f"{edge + rate:.9g} {wanted}"]
-                level = wanted
-        lines += [f"vtrim{bit} trim{bit}_src 0 pwl({' '.join(points)})",
-                  f"rtrim{bit} trim{bit}_src trim{bit} 10k"]
-    return "\n".join(lines) + "\n"
-
-
-def clocked_phases(run, start):
-    """The phase generator clocked at CLOCK from start through two kit inverters."""
-    vdd = run["vdd"]
-    period = 1 / CLOCK
-    return f"""vclk clk_src 0 pulse(0 {vdd} {start:.9g} 0.5n 0.5n {period / 2 - 0.5e-9:.9g} {period:.9g})
-vdrive drive 0 {vdd}
-xinv1 drive 0 clk_src clk_n drive_inv
-xinv2 drive 0 clk_n clk drive_inv
-cw_clk clk 0 {wire_estimate(run['root'], 'CLK')}
-xphases vdda 0 pd clk ph1 ph1b ph2 ph2b ribflo_phases
-"""
-
-
-def switched_deck(run, temp, hold, codes=CODES):
-    vdd = run["vdd"]
-    stop = (len(codes) + 1) * SLOT
-    return (preamble(f"RIBFLO model bench: switched capacitance and phase gap at {temp} C", run, temp)
-            + bias(vdd, iref_load=False) + trim_sources(vdd, 2e-9, codes) + f"""
-* CLOCK THROUGH TWO KIT INVERTERS, FROM THE FIRST SLOT ON
-""" + clocked_phases(run, SLOT) + REFNET + f"""
-* VN AND VP HELD AT THE LOCKED LEVEL, EACH THROUGH A METER
-vhold hold 0 {hold:.6f}
-vmeter_n hold vn 0
-vmeter_p hold vp 0
-{DRIVE_INVERTER}
-.control
-save i(vmeter_n) i(vmeter_p) v(ph1) v(ph2)
-tran 0.5n {stop * 1e6:g}u 0 1n
-let differential = i(vmeter_n) - i(vmeter_p)
-meas tran i_static avg differential from={0.5 * SLOT * 1e6:g}u to={SLOT * 1e6:g}u
-echo "i_static = $&i_static"
-""" + "\n".join(
-        f"meas tran packet_{k} avg differential from={((k + 1.5) * SLOT) * 1e6:g}u to={(k + 2) * SLOT * 1e6:g}u\n"
-        f'echo "packet_{k} = $&packet_{k}"' for k in range(len(codes))) + """
-wrdata phases.txt v(ph1) v(ph2)
-.endc
-.end
-""")
+def switched_bench(run, temp, hold, codes=CODES):
+    """The switched-capacitance deck at up to SLOTS codes; the slots past the last code repeat it."""
+    if not 1 <= len(codes) <= SLOTS:
+        raise MeasureError(f"the switched-capacitance deck takes 1 to {SLOTS} codes, not {len(codes)}")
+    if any(not 0 <= code <= 127 for code in codes):
+        raise MeasureError(f"a trim code is outside 0 to 127: {codes}")
+    filled = tuple(codes) + (codes[-1],) * (SLOTS - len(codes))
+    params = {"hold": hold, "clock": CLOCK, "slot": SLOT, "slots": len(codes)}
+    params.update({f"code{k + 1}": int(code) for k, code in enumerate(filled)})
+    return Bench("model/switched.sp", temp, run["vdd"], params)
 
 
 def switched_figures(folder, hold, vdd, codes=CODES):
@@ -296,6 +215,8 @@ def switched_figures(folder, hold, vdd, codes=CODES):
         raise MeasureError(f"a switched capacitance is not positive in {folder}: {capacitance}")
 
     time, (ph1, ph2) = columns(Path(folder) / "phases.txt", 2)
+    if time[-1] < (len(codes) + 1 - 0.01) * SLOT:
+        raise MeasureError(f"the phases in {folder} end at {time[-1] * 1e6:.3f} us, before the last slot")
     last = time >= time[-1] - SLOT
     time, ph1, ph2 = time[last], ph1[last], ph2[last]
     ph1_falls, ph2_falls = rising_edges(time, -ph1, -vdd / 2), rising_edges(time, -ph2, -vdd / 2)
@@ -313,41 +234,12 @@ def switched_figures(folder, hold, vdd, codes=CODES):
 
 # CHARGE SHARING ON VN
 SHARING_SERVO = 200e3   # holds the mean of VN near the locked level, and leaves its ripple free
-SHARING_STOP = 12e-6
-SHARING_WINDOW = 2e-6   # eight whole clock periods
 
 
-def sharing_deck(run, temp, hold, vctrl, code):
-    """VN free to dip as the switched capacitors take their charge, with the OTA on VN and VP.
-
-    VN starts at the locked level, and the servo resistor keeps its mean there within a few mV.
-    """
-    vdd = run["vdd"]
-    return (preamble(f"RIBFLO model bench: charge sharing on VN at {temp} C, code {code}", run, temp)
-            + bias(vdd, iref_load=False, iota_load=False) + static_pins(code, vdd) + f"""
-* CLOCK THROUGH TWO KIT INVERTERS
-""" + clocked_phases(run, SLOT) + REFNET + f"""
-* THE OTA ON VN AND VP, OUTPUT HELD AT THE LOCKED VCTRL
-xota vdda 0 pd iota vn vp vctrl ribflo_ota
-vctrl vctrl 0 {vctrl:.6f}
-cw_vn vn 0 {wire_estimate(run['root'], 'VN')}
-cw_vp vp 0 {wire_estimate(run['root'], 'VP')}
-
-* SERVO ON VN
-vhold hold 0 {hold:.6f}
-rservo hold vn {SHARING_SERVO:g}
-.ic v(vn)={hold:.6f}
-{DRIVE_INVERTER}
-.control
-save v(vn) v(vp)
-tran 0.5n {SHARING_STOP * 1e6:g}u 0 1n
-meas tran vn_mean avg v(vn) from={(SHARING_STOP - SHARING_WINDOW) * 1e6:g}u to={SHARING_STOP * 1e6:g}u
-meas tran vp_mean avg v(vp) from={(SHARING_STOP - SHARING_WINDOW) * 1e6:g}u to={SHARING_STOP * 1e6:g}u
-echo "vn_mean = $&vn_mean"
-echo "vp_mean = $&vp_mean"
-.endc
-.end
-""")
+def sharing_bench(run, temp, hold, vctrl, code):
+    """VN free to dip as the switched capacitors take their charge, with the OTA on VN and VP."""
+    return Bench("model/sharing.sp", temp, run["vdd"],
+                 {"hold": hold, "vctrl": vctrl, "code": code, "clock": CLOCK, "slot": SLOT, "servo": SHARING_SERVO})
 
 
 def sharing_figures(folder, reference, hold, c_s):
@@ -367,34 +259,9 @@ def sharing_figures(folder, reference, hold, c_s):
 
 
 # CAPACITANCE ON VN
-def node_deck(run, temp, hold, vctrl, code=64):
-    """Capacitance on VN with PH1 high, that is C_VN with one C_S connected.
-
-    With both phases low the plates of C_S float, the operating point fails and ngspice falls
-    back on a transient one, which moved the result by 1.5 % between two runs.
-    """
-    vdd = run["vdd"]
-    return (preamble(f"RIBFLO model bench: capacitance on VN at {temp} C", run, temp)
-            + bias(vdd, iref_load=False, iota_load=False) + static_pins(code, vdd)
-            + static_phases(vdd, True, False) + REFNET + f"""
-* THE OTA ON VN AND VP, OUTPUT HELD AT THE LOCKED VCTRL
-xota vdda 0 pd iota vn vp vctrl ribflo_ota
-vctrl vctrl 0 {vctrl:.6f}
-cw_vn vn 0 {wire_estimate(run['root'], 'VN')}
-cw_vp vp 0 {wire_estimate(run['root'], 'VP')}
-
-* VN held at the locked level, with the probe
-vhold hold 0 dc {hold:.6f} ac 1
-vmeter_n hold vn 0
-
-.control
-save i(vmeter_n)
-ac lin 1 {NODE_FREQ:g} {NODE_FREQ:g}
-let c_node = imag(i(vmeter_n))/(2*pi*{NODE_FREQ:g})
-echo "c_node = $&c_node"
-.endc
-.end
-""")
+def node_bench(run, temp, hold, vctrl, code=MID_CODE):
+    """Capacitance on VN with PH1 high, that is C_VN with one C_S connected."""
+    return Bench("model/node.sp", temp, run["vdd"], {"hold": hold, "vctrl": vctrl, "code": code})
 
 
 def node_figures(folder):
@@ -406,27 +273,8 @@ def node_figures(folder):
 
 
 # OTA OFFSET AND INPUT NOISE
-def ota_deck(run, temp, common, vctrl):
-    vdd = run["vdd"]
-    return (preamble(f"RIBFLO model bench: OTA offset at {temp} C", run, temp)
-            + bias(vdd, iota_load=False) + f"""
-* INN AT VP, INP OFFSET FROM IT
-vcommon inn 0 {common:.6f}
-vid inp inn dc 0 ac 0
-
-* THE VCO INPUT AS LOAD
-xota vdda 0 pd iota inp inn out ribflo_ota
-cw_vctrl out 0 {wire_estimate(run['root'], 'VCTRL')}
-vpd_vco pd_vco 0 {vdd}
-xvco vdda 0 pd_vco out clk ribflo_vco
-
-.control
-save v(out)
-dc vid -4m 4m 4u
-wrdata ota.txt v(out)
-.endc
-.end
-""")
+def ota_bench(run, temp, common):
+    return Bench("model/ota_offset.sp", temp, run["vdd"], {"common": common})
 
 
 def ota_figures(folder, vctrl):
@@ -442,65 +290,15 @@ def ota_figures(folder, vctrl):
     return {"offset": float(offset)}
 
 
-def ota_noise_deck(run, temp, common, vctrl, offset):
-    """Input noise of the OTA, with OUT held near the locked VCTRL by 1 GOhm.
-
-    An open OTA at its offset has no operating point that converges. The hold resistor sets one,
-    and its own noise, referred to the input, is about 2 nV/sqrt(Hz), well below the OTA's.
-    """
-    vdd = run["vdd"]
-    start, stop = NOISE_SPAN
-    return (preamble(f"RIBFLO model bench: OTA input noise at {temp} C", run, temp)
-            + bias(vdd, iota_load=False) + f"""
-vcommon inn 0 {common:.6f}
-vid inp inn dc {offset:.6e} ac 1
-xota vdda 0 pd iota inp inn out ribflo_ota
-cw_vctrl out 0 {wire_estimate(run['root'], 'VCTRL')}
-vpd_vco pd_vco 0 {vdd}
-xvco vdda 0 pd_vco out clk ribflo_vco
-vhold hold 0 {vctrl:.6f}
-rhold out hold 1e9
-
-.control
-noise v(out) vid dec 20 {start:g} {stop:g}
-setplot noise1
-wrdata ota_noise.txt inoise_spectrum
-.endc
-.end
-""")
+def ota_noise_bench(run, temp, common, vctrl, offset):
+    """Input noise of the OTA at its offset, with OUT held near the locked VCTRL by 1 GOhm."""
+    return Bench("model/ota_noise.sp", temp, run["vdd"], {"common": common, "vctrl": vctrl, "offset": offset})
 
 
 # NOISE OF THE REFERENCE NETWORK
-def reference_noise_deck(run, temp, code, r_sc, level):
-    """The reference network with an ideal resistor in place of the switched pair on VN.
-
-    The resistor has the switched pair's mean resistance, 1/(2 f C_S), and its thermal noise
-    equals the sampled kT/C noise of two packets a period. It stands in for noise only.
-    """
-    start, stop = NOISE_SPAN
-    vdd = run["vdd"]
-    # The noise analysis's own operating point fails to converge without an AC input and the
-    # larger DC iteration limit.
-    head = preamble(f"RIBFLO model bench: noise of the reference network at {temp} C", run, temp)
-    head = head.replace("vpd pd 0 0", "vpd pd 0 dc 0 ac 1").replace("rshunt=1e12", "rshunt=1e12 itl1=1000")
-    return (head
-            + bias(vdd, iref_load=False) + static_pins(code, vdd)
-            + static_phases(vdd, True, False) + REFNET + f"""
-rsc vn 0 {r_sc:.6g}
-.nodeset v(vn)={level:.4f} v(vp)={level:.4f}
-cw_vn vn 0 {wire_estimate(run['root'], 'VN')}
-cw_vp vp 0 {wire_estimate(run['root'], 'VP')}
-
-.control
-op
-let v_diff = v(vn) - v(vp)
-echo "v_diff = $&v_diff"
-noise v(vn,vp) vpd dec 20 {start:g} {stop:g}
-setplot noise1
-wrdata reference_noise.txt onoise_spectrum
-.endc
-.end
-""")
+def reference_noise_bench(run, temp, code, r_sc, level):
+    """The reference network with a resistor of the switched pair's mean resistance on VN."""
+    return Bench("model/reference_noise.sp", temp, run["vdd"], {"code": code, "r_sc": r_sc, "level": level})
 
 
 def noise_spectrum(path):
@@ -512,13 +310,14 @@ def noise_spectrum(path):
 
 
 # RUNNING
-def simulate(folder, deck):
-    """Runs a block deck in its own folder, and returns that folder.
+def simulate(folder, run, bench):
+    """Runs a block deck in its own folder at its condition, and returns that folder.
 
     A DC operating point that fails gmin and source stepping is refused, because ngspice then
     takes one from a transient, which leaves floating nodes wherever the transient stopped.
     """
-    text = spice.run(folder, deck)
+    deck = Path(run["root"]) / BENCHES / bench.deck
+    text = spice.run_deck(folder, deck, circuit(run), condition(bench))
     if "source stepping failed" in text:
         raise MeasureError(f"no DC operating point in {Path(folder) / 'run.log'}")
     return Path(folder)

@@ -1,88 +1,125 @@
-"""Whole-loop benches of RIBFLO from the locked presets: locked frequency and power, supply change, trim step."""
+"""Whole-loop benches of RIBFLO from stored lock states: locked frequency and power, supply change, trim step."""
 
 import argparse
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
+import numpy as np
+
 from . import decks, measure, spice
-from .freq import (MeasureError, load_wrdata, mid_swing, rising_edges, settled_frequency,
+from .freq import (MeasureError, clock_edges, exact_frequency, load_wrdata, settled_frequency,
                    window_frequency, window_series)
 
 MID_CODE = 64
-WINDOW = decks.WINDOW
+STEP_CODES = 8          # TRIM3
 SERIES = 4e-6           # windows of the printed settling series
 
 # The locked run ends one window after READY, which the sequencer asserts 122 CLK cycles after
-# RST_N (31.4 us at typical). It runs at a 1 ns step limit from the start, because at 2 ns one
-# step through a CLK edge flipped the output latch and CLK_OUT left out a pulse. A mismatch sample
-# starts from its own stored state, or else from the nominal one (decks.SAMPLE_STOP). The
-# undershoot after a trim step creeps back for about 30 us.
+# RST_N (31.4 us at typical), and it needs the windows of the distance bound before that. It runs
+# at a 1 ns step limit from the start, because at 2 ns one step through a CLK edge flipped the
+# output latch and CLK_OUT left out a pulse. After a trim step the loop rings back for about
+# 35 us at slow_cold, and the windows of the distance bound follow.
 LOCKED_STOP = 37e-6
-STEP_AFTER = 38e-6
+STEP_AFTER = 48e-6
 RETRY_EXTRA = 24e-6     # one longer run where the windows still disagree
 
+# A locked loop holds the mean of VN at VP within the OTA's offset (sigma near 0.42 mV over the
+# mismatch samples), and VCTRL well inside the OTA's swing. A loop that runs away leaves VCTRL at a
+# rail and VN far from VP, however steady its frequency.
+LOCK_OFFSET = 3e-3
+VCTRL_MARGIN = 0.05
 
-def clock(path, column=1):
-    time, value = load_wrdata(path, column)
-    return time, value, mid_swing(value)
 
-
-def print_series(name, time, value, level, stop):
-    for k, freq in enumerate(window_series(time, value, level, 0, stop, SERIES)):
+def print_series(name, edges, stop):
+    """Window frequencies from the first edge on, a record of the settling that no figure is taken from."""
+    if len(edges) == 0:
+        raise MeasureError("no clock edges in the run")
+    for k, freq in enumerate(window_series(edges, edges[0], stop, SERIES)):
         print(f"{name}_{k:02d}_mhz = {freq / 1e6:.6f}")
 
 
-def run_deck(folder, title, run, body, attempts=spice.ATTEMPTS, **deck_args):
-    """Runs one deck, retried at other time steps where ngspice stalls, and returns its folder."""
-    return spice.run_stepped(folder, lambda step, limit, careful: decks.macro_deck(
-        title, run, body=body.replace("STEP", step).replace("TMAX", limit), careful=careful,
-        **deck_args), attempts)
+def lock_check(path, stop, window, vdd):
+    """Mean VN against mean VP, and VCTRL, over the last window of a run."""
+    time, vn = load_wrdata(path, 1)
+    _, vp = load_wrdata(path, 2)
+    _, vctrl = load_wrdata(path, 3)
+    inside = time >= stop - window
+    if time[-1] < stop * (1 - 1e-9) or np.count_nonzero(inside) < 10:
+        raise MeasureError(f"{path} does not cover the last window to {stop * 1e6:g} us")
+    offset = float(np.mean(vn[inside]) - np.mean(vp[inside]))
+    level = float(np.mean(vctrl[inside]))
+    if abs(offset) > LOCK_OFFSET:
+        raise MeasureError(f"not locked: mean VN is {offset * 1e3:+.2f} mV from VP in {path}")
+    if not VCTRL_MARGIN < level < vdd - VCTRL_MARGIN:
+        raise MeasureError(f"not locked: VCTRL sits at {level:.3f} V of {vdd:g} V in {path}")
+    return {"offset": offset, "vctrl": level}
 
 
-def settled_clock(folder, title, run, temp, vdd, code, saves="v(xdut.clk)", extra="", stop=0.0,
-                  series=None, ready=False, attempts=spice.ATTEMPTS):
-    """Settled CLK frequency of a locked run from its warm start, and the folder of the run.
+def settled(time, value, stop, start, corner, exact):
+    """Settled frequency of a run: against the stored frequency from its own state, else from two windows far apart."""
+    if exact:
+        return exact_frequency(time, value, stop, start.window, start.stored.freq, start.stored.bound,
+                               decks.tau(corner))
+    return settled_frequency(time, value, stop, decks.WINDOW, decks.SEPARATION, decks.tau(corner))
 
-    Where the two last windows still disagree, the run is repeated once, longer.
+
+def locked_condition(temp, vdd, code, start, stop, window):
+    def condition(step, limit, careful):
+        keep = decks.generating() is not None
+        controls = {"tstep": step, "tstop": stop, "tmax": limit, "window_start": stop - window,
+                    "keep_state": 1 if keep else 0,
+                    "tkeep": max(stop - decks.SNAPSHOT_SPAN, 0) if keep else 0}
+        return decks.condition_text(temp, vdd, code, controls, start.lines, careful=careful)
+    return condition
+
+
+def settled_clock(folder, title, run, temp, vdd, code, **options):
+    """Settled CLK frequency of a locked run, the run's folder and its stop."""
+    found, done, stop = settled_run(folder, title, run, temp, vdd, code, **options)
+    return found.freq, done, stop
+
+
+def settled_run(folder, title, run, temp, vdd, code, stop=0.0, series=None, ready=False,
+                attempts=spice.ATTEMPTS):
+    """Settled figure of a locked run (benches/locked.sp) from its warm start, the run's folder and its stop.
+
+    Where the windows still disagree, the run is repeated once, longer and judged on two windows
+    far apart. The title names the run in notes.
     """
     start = decks.start_for(run, temp, vdd, code, ready=ready)
-    stop = max(stop, start.stop + (decks.SNAPSHOT_SPAN if decks.generating() else 0))
+    exact = start.kind == "exact" and decks.generating() is None
+    if not exact:
+        stop = max(stop, start.stop, decks.SNAPSHOT_SPAN + 1e-6)
+    stop = max(stop, start.stop)
     for attempt in range(2):
-        lines = extra(stop) if callable(extra) else extra
-        body = "\n".join([f"save {saves}", decks.tran_lines(stop), "wrdata clk.txt v(xdut.clk)", lines])
-        done = run_deck(folder / ("run" if attempt == 0 else "longer"), title, run, body, attempts,
-                        code=code, temp=temp, vdd=vdd, start=start)
-        time, value, level = clock(done / "clk.txt")
+        window = start.window if exact else decks.WINDOW
+        done = decks.run_bench(folder / ("run" if attempt == 0 else "longer"), "locked.sp", run,
+                               locked_condition(temp, vdd, code, start, stop, window), attempts)
+        time, value = load_wrdata(done / "clk.txt")
         if series and not decks.generating():
-            print_series(series, time, value, level, stop)
+            print_series(series, clock_edges(time, value), stop)
         try:
-            freq = settled_frequency(time, value, level, stop, start.window)
+            found = settled(time, value, stop, start, run["corner"], exact)
+            lock_check(done / "loop.txt", stop, window, vdd)
         except MeasureError as error:
             if attempt or "not settled" not in str(error):
                 raise
-            print(f"note: {error} at {stop * 1e6:g} us from a {start.kind} start; "
+            print(f"note: {title}: {error} at {stop * 1e6:g} us from a {start.kind} start; "
                   f"running {RETRY_EXTRA * 1e6:g} us longer", file=sys.stderr)
-            stop += RETRY_EXTRA
+            stop = max(stop + RETRY_EXTRA, decks.NEAR_STOP)
+            exact = False
             continue
-        decks.keep_state(done, run, temp, vdd, code)
-        return freq, done, stop
+        decks.keep_state(done, run, temp, vdd, code, found)
+        return found, done, stop
 
 
 # LOCKED FREQUENCY AND POWER
-def power_lines(stop):
-    return "\n".join(["let power = -v(vdda)*i(vdda)",
-                      f"meas tran power_w avg power from={(stop - WINDOW) * 1e6:g}u to={stop * 1e6:g}u",
-                      "let power_uw = power_w*1e6",
-                      'echo "power_uw = $&power_uw"',
-                      "wrdata clk_out.txt v(clk_out)"])
-
-
-def output_check(folder, settled, stop=LOCKED_STOP, window=WINDOW):
+def output_check(folder, settled_freq, stop=LOCKED_STOP, window=decks.WINDOW):
     """CLK_OUT must carry the settled CLK frequency in the last window, after READY."""
-    time, value, level = clock(folder / "clk_out.txt")
-    output = window_frequency(rising_edges(time, value, level), stop - window, stop)
-    if abs(output / settled - 1) > 1e-4:
-        raise MeasureError(f"CLK_OUT runs at {output / 1e6:.5f} MHz, CLK at {settled / 1e6:.5f} MHz")
+    time, value = load_wrdata(folder / "clk_out.txt")
+    output = window_frequency(clock_edges(time, value), stop - window, stop)
+    if abs(output / settled_freq - 1) > 1e-4:
+        raise MeasureError(f"CLK_OUT runs at {output / 1e6:.5f} MHz, CLK at {settled_freq / 1e6:.5f} MHz")
     return output
 
 
@@ -95,16 +132,17 @@ def power_figure(folder):
 
 def locked(run):
     """The nominal run measures CLK_OUT after READY and the power; a mismatch sample, CLK alone."""
-    title = "RIBFLO locked at the mid code"
+    title = "locked at the mid code"
     if run.get("seed"):
-        freq, _, _ = settled_clock(run["folder"] / "locked", title, run, run["temp"], run["vdd"],
-                                   MID_CODE, series="window")
-        return {"freq_mhz": freq / 1e6}
-    freq, done, stop = settled_clock(run["folder"] / "locked", title, run, run["temp"], run["vdd"],
-                                     MID_CODE, saves="v(clk_out) v(xdut.clk) v(ready) i(vdda) v(vdda)",
-                                     extra=power_lines, stop=LOCKED_STOP, series="window", ready=True,
-                                     attempts=spice.START_ATTEMPTS)
-    return {"freq_mhz": output_check(done, freq, stop) / 1e6, "power_uw": power_figure(done)}
+        found, _, _ = settled_run(run["folder"] / "locked", title, run, run["temp"], run["vdd"],
+                                  MID_CODE, series="window")
+        print(f"bound_pct = {found.bound * 100:.4f}")
+        return {"freq_mhz": found.freq / 1e6}
+    found, done, stop = settled_run(run["folder"] / "locked", title, run, run["temp"], run["vdd"],
+                                    MID_CODE, stop=LOCKED_STOP, series="window", ready=True,
+                                    attempts=spice.START_ATTEMPTS)
+    print(f"bound_pct = {found.bound * 100:.4f}")
+    return {"freq_mhz": output_check(done, found.freq, stop) / 1e6, "power_uw": power_figure(done)}
 
 
 # SUPPLY CHANGE
@@ -113,41 +151,50 @@ def supply(run):
     supplies = {"low": run["vdd_min"], "high": run["vdd_max"]}
     with ThreadPoolExecutor(max_workers=len(supplies)) as pool:
         found = dict(zip(supplies, pool.map(
-            lambda name: settled_clock(run["folder"] / f"supply_{name}", f"RIBFLO locked at {supplies[name]} V",
+            lambda name: settled_run(run["folder"] / f"supply_{name}", f"locked at {supplies[name]} V",
                                        run, run["temp"], supplies[name], MID_CODE, series=f"{name}_window"),
             supplies)))
     freqs = []
     for name in supplies:
-        freqs.append(found[name][0])
+        freqs.append(found[name][0].freq)
         print(f"freq_{name}_mhz = {freqs[-1] / 1e6:.6f}")
+        print(f"{name}_bound_pct = {found[name][0].bound * 100:.4f}")
     return {"change_pct": measure.change_pct(freqs)}
 
 
 # TRIM STEP
-STEP_LINES = "wrdata clk.txt v(xdut.clk)"
-
-
-def step_figures(path, step_time, stop, window=WINDOW, before_window=WINDOW):
-    time, value, level = clock(path)
-    edges = rising_edges(time, value, level)
-    before = settled_frequency(time, value, level, step_time, before_window)
-    final = settled_frequency(time, value, level, stop, window)
-    return {"freq_before_mhz": before / 1e6, "freq_after_mhz": final / 1e6,
-            "overshoot_pct": measure.overshoot_pct(edges, step_time, before, final)}
+def step_figures(path, step_time, stop, start, corner, exact, predicted_ratio):
+    """Frequency before and after the step, overshoot, the slowest time constant and the step against the trim table."""
+    time, value = load_wrdata(path)
+    edges = clock_edges(time, value)
+    before = settled(time, value, step_time, start, corner, exact)
+    final = settled_frequency(time, value, stop, decks.WINDOW, decks.SEPARATION, decks.tau(corner))
+    share = measure.step_check(before.freq, final.freq, predicted_ratio)
+    tau = measure.tail_time_constant(edges, step_time, before.freq, final.freq, upper=0.1, lower=0.01)
+    if tau > decks.tau(corner):
+        raise MeasureError(f"the loop settles with a time constant of {tau * 1e6:.2f} us, longer than the "
+                           f"{decks.tau(corner) * 1e6:g} us that the settled figures assume at {corner}")
+    return {"freq_before_mhz": before.freq / 1e6, "freq_after_mhz": final.freq / 1e6,
+            "step_share": share, "tau_us": tau * 1e6,
+            "overshoot_pct": measure.overshoot_pct(edges, step_time, before.freq, final.freq)}
 
 
 def step(run):
     """TRIM3 rises once the loop has settled, eight codes above the mid code."""
     start = decks.start_for(run, run["temp"], run["vdd"], MID_CODE)
+    exact = start.kind == "exact"
     step_time = start.stop
     stop = step_time + STEP_AFTER
+    predicted = decks.capacitance(MID_CODE) / decks.capacitance(MID_CODE + STEP_CODES)
     for attempt in range(2):
-        body = "\n".join(["save v(xdut.clk)", f"tran STEP {stop * 1e6:g}u 0 TMAX", STEP_LINES])
-        done = run_deck(run["folder"] / ("step" if attempt == 0 else "longer"),
-                        "RIBFLO answer to a trim step of eight codes", run, body, code=MID_CODE, start=start,
-                        params={"step_bit3": 1, "tstep": f"{step_time * 1e6:g}u"})
+        def condition(step_size, limit, careful, stop=stop):
+            controls = {"tstep": step_size, "tstop": stop, "tmax": limit}
+            return decks.condition_text(run["temp"], run["vdd"], MID_CODE, controls, start.lines,
+                                        params={"step_bit3": 1, "tstep": f"{step_time * 1e6:g}u"}, careful=careful)
+        done = decks.run_bench(run["folder"] / ("step" if attempt == 0 else "longer"), "step.sp", run, condition)
         try:
-            return step_figures(done / "clk.txt", step_time, stop, before_window=start.window)
+            lock_check(done / "loop.txt", stop, decks.WINDOW, run["vdd"])
+            return step_figures(done / "clk.txt", step_time, stop, start, run["corner"], exact, predicted)
         except MeasureError as error:
             if attempt or "not settled" not in str(error):
                 raise

@@ -15,10 +15,9 @@ from . import blocks, decks, model
 from .freq import MeasureError
 
 LOCK = 4e6              # the trimmed loop's frequency
-MID_CODE = 64
+MID_CODE = blocks.MID_CODE
 AC_SWEEP = (1e-3, 100e6, 20)    # OTA response: start and stop in Hz, points per decade
 KV_STEP = 0.03          # VCTRL either side of the lock level in the second VCO bench, V
-CHOKE = 1e15            # H
 OUT_TOLERANCE = 0.02    # OTA output against the wanted VCTRL at its operating point, V
 FLAT_DB = 0.5           # droop allowed over the first decade of the OTA sweep
 CONFIG = "signoff/ribflo.toml"
@@ -109,42 +108,11 @@ def feedback_sign(root):
 
 
 # OTA RESPONSE
-def ota_deck(run, temp, common, resistance, vctrl):
-    vdd = run["vdd"]
+def ota_bench(run, temp, common, resistance, vctrl):
     start, stop, points = AC_SWEEP
-    return (blocks.preamble(f"RIBFLO loop bench: OTA response at {temp} C", run, temp)
-            + blocks.bias(vdd, iota_load=False) + f"""
-* INP DRIVEN, INN AT VP THROUGH THE REFERENCE RESISTOR
-vcommon common 0 {common:.6f}
-vdrive inp common dc 0 ac 1
-rinn common inn {resistance:.6g}
-xota vdda 0 pd iota inp inn out ribflo_ota
-
-* THE VCO INPUT AS LOAD
-cw_vctrl out 0 {blocks.wire_estimate(run['root'], 'VCTRL')}
-vpd_vco pd_vco 0 {vdd}
-xvco vdda 0 pd_vco out clk ribflo_vco
-
-* DC FEEDBACK
-* OUT reaches INN through a level shift and a choke, so OUT sits at the VCTRL of 4 MHz. At the
-* first sweep point the choke's impedance is 2e7 times the resistor's, so the loop it closes
-* is far below unity there.
-vshift out shifted {vctrl - common:.6f}
-lchoke shifted inn {CHOKE:g}
-
-.control
-save v(out) v(inp) v(inn)
-op
-let out_level = v(out)
-echo "out_level = $&out_level"
-ac dec {points} {start:g} {stop:g}
-let gain = v(out)/(v(inp) - v(inn))
-let gain_re = real(gain)
-let gain_im = imag(gain)
-wrdata ota_ac.txt gain_re gain_im
-.endc
-.end
-""")
+    return blocks.Bench("margin/ota_ac.sp", temp, run["vdd"],
+                        {"common": common, "resistance": resistance, "vctrl": vctrl,
+                         "ac_start": start, "ac_stop": stop, "ac_points": points})
 
 
 def ota_response(path, sweep=AC_SWEEP):
@@ -173,8 +141,8 @@ def loop_parameters(run):
     temp = run["temp"]
     vdd = run["vdd"]
     first = model.parallel([
-        ("reference", lambda: model.bench(run, "reference", blocks.reference_deck(run, temp), blocks.reference_figures)),
-        ("vco", lambda: model.bench(run, "vco", blocks.vco_deck(run, temp),
+        ("reference", lambda: model.bench(run, "reference", blocks.reference_bench(run, temp), blocks.reference_figures)),
+        ("vco", lambda: model.bench(run, "vco", blocks.vco_bench(run, temp),
                                     lambda folder: blocks.vco_figures(folder, vdd)))])
     reference = first["reference"]
     v_p = reference["v_p"]
@@ -182,13 +150,13 @@ def loop_parameters(run):
     levels = (vctrl - KV_STEP, vctrl, vctrl + KV_STEP)
 
     second = model.parallel([
-        ("vco", lambda: model.bench(run, "vco_near", blocks.vco_deck(run, temp, levels),
+        ("vco", lambda: model.bench(run, "vco_near", blocks.vco_bench(run, temp, levels),
                                     lambda folder: blocks.vco_figures(folder, vdd, levels))),
-        ("ota", lambda: model.bench(run, "ota_ac", ota_deck(run, temp, v_p, reference["resistance"], vctrl),
+        ("ota", lambda: model.bench(run, "ota_ac", ota_bench(run, temp, v_p, reference["resistance"], vctrl),
                                     lambda folder: ota_figures(folder, vctrl))),
-        ("node", lambda: model.bench(run, "node", blocks.node_deck(run, temp, v_p, vctrl, MID_CODE),
+        ("node", lambda: model.bench(run, "node", blocks.node_bench(run, temp, v_p, vctrl, MID_CODE),
                                      blocks.node_figures)),
-        ("switched", lambda: model.bench(run, "switched", blocks.switched_deck(run, temp, v_p, (MID_CODE,)),
+        ("switched", lambda: model.bench(run, "switched", blocks.switched_bench(run, temp, v_p, (MID_CODE,)),
                                          lambda folder: blocks.switched_figures(folder, v_p, vdd, (MID_CODE,))))])
 
     # At lock the pair draws I_N at V_N = V_P, so 2 C_S f = I_N / V_P at every code.
@@ -287,11 +255,13 @@ def prepare(corner_name, root, runs=OWN_RUNS):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="loop phase margin from block benches")
-    parser.add_argument("--corner", help="run at this corner outside sign-off, under build/margin")
+    parser.add_argument("--corner", help="run at this corner outside sign-off")
+    parser.add_argument("--runs", type=Path, default=OWN_RUNS,
+                        help=f"folder of the corner runs, with the extracted cells in cells/ (default {OWN_RUNS})")
     args = parser.parse_args(argv)
     if args.corner:
         try:
-            prepare(args.corner, Path.cwd())
+            prepare(args.corner, Path.cwd(), args.runs)
         except (MeasureError, OSError, KeyError, tomllib.TOMLDecodeError) as error:
             return decks.fail(error)
     return decks.command(report)

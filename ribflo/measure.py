@@ -1,8 +1,10 @@
 """Figures of the RIBFLO benches, from waveforms and frequencies."""
 
+import math
+
 import numpy as np
 
-from .freq import MeasureError, rising_edges
+from .freq import MeasureError, rising_edges, window_frequency
 
 
 def first_rise(time, value, level, after=0.0):
@@ -47,6 +49,65 @@ def overshoot_pct(edges, step_time, before, final, cycles=8):
         raise MeasureError("no cycles after the step")
     beyond = (after - final) / step
     return max(0.0, float(np.max(beyond))) * 100
+
+
+def settle_time(middle, error, share):
+    """Time after which |error| stays below share, interpolated between samples."""
+    index = np.nonzero(np.abs(error) >= share)[0]
+    if len(index) == 0:
+        return None
+    last = index[-1]
+    if last == len(error) - 1:
+        raise MeasureError(
+            f"the frequency is still {abs(error[-1]) * 100:.1f} % of the step from its final value "
+            f"at the last cycle, it never falls below {share * 100:g} %")
+    high, low = abs(error[last]), abs(error[last + 1])
+    fraction = (high - share) / (high - low)
+    return middle[last] + fraction * (middle[last + 1] - middle[last])
+
+
+def tail_time_constant(edges, step_time, before, final, cycles=8, upper=0.3, lower=0.05):
+    """Slowest time constant of the answer to a step, from the time the error takes from upper to lower."""
+    if not 0 < lower < upper < 1:
+        raise MeasureError(f"shares must satisfy 0 < lower < upper < 1, not {lower} and {upper}")
+    step = final - before
+    if abs(step) < 1e-4 * final:
+        raise MeasureError("the step moved the frequency by less than 0.01 %")
+    middle, freq = smoothed_frequency(edges, cycles)
+    after = middle > step_time
+    middle, error = middle[after], (freq[after] - final) / step
+
+    late = settle_time(middle, error, lower)
+    early = settle_time(middle, error, upper)
+    if early is None:
+        raise MeasureError(f"no step seen: after {step_time * 1e6:.3f} us the frequency never lies "
+                           f"{upper * 100:g} % of the step or more from its final value")
+    return (late - early) / math.log(upper / lower)
+
+
+def step_check(before, final, predicted_ratio, tolerance=0.1):
+    """Ratio of the measured to the predicted step, which must lie within tolerance of one."""
+    measured = final / before - 1
+    predicted = predicted_ratio - 1
+    if predicted == 0:
+        raise MeasureError("the trim table predicts no step")
+    if abs(measured - predicted) > tolerance * abs(predicted):
+        raise MeasureError(
+            f"the step moved the frequency by {measured * 100:+.3f} %, the trim table predicts "
+            f"{predicted * 100:+.3f} % (tolerance {tolerance * 100:g} % of it)")
+    return measured / predicted
+
+
+def worst_window_error_pct(edges, start, span, window, settled):
+    """Largest distance of a window's frequency from the settled value over a span, in percent."""
+    if not window > 0 or not settled > 0:
+        raise MeasureError(f"window and settled frequency must be positive, not {window} and {settled}")
+    count = round(span / window)
+    if count < 1 or abs(span / window - count) > 1e-6:
+        raise MeasureError(
+            f"a span of {span * 1e6:g} us does not hold a whole number of {window * 1e6:g} us windows")
+    return max(abs(window_frequency(edges, start + k * window, start + (k + 1) * window) / settled - 1)
+               for k in range(count)) * 100
 
 
 def drift_pct(freq_by_temp, reference=27):

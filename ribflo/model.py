@@ -3,7 +3,7 @@
 import math
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import numpy as np
 
@@ -11,12 +11,17 @@ from . import blocks, decks, loop, measure, spice
 from .freq import MeasureError
 
 TARGET = 4e6
-MID_CODE = 64
+MID_CODE = blocks.MID_CODE
 REFERENCE_TEMP = 27
 CANDIDATES = 3          # codes each side of the first choice that are measured directly
 EXTENSIONS = 3          # times the window of measured codes may move
 JITTER_SPAN = 1e-3      # accumulated-jitter interval, s
 WORKERS = 2             # ngspice runs at a time
+
+# Slow switches can only lose part of the instant sharing, and k read 0.90 to 1.012 over the
+# corners and -20 to 80 C. A k outside 0.8 to 1.05 has no physical cause here and stands for a
+# wrong C_S or C_VN.
+SHARING_RANGE = (0.8, 1.05)
 
 
 # LOCK EQUATION
@@ -114,8 +119,8 @@ def parallel(jobs):
         return {name: future.result() for name, future in futures.items()}
 
 
-def bench(run, name, deck, read):
-    folder = blocks.simulate(run["folder"] / name, deck)
+def bench(run, name, block, read):
+    folder = blocks.simulate(run["folder"] / name, run, block)
     return read(folder)
 
 
@@ -123,21 +128,21 @@ def block_parameters(run, temps=blocks.TEMPS):
     """Every block figure the lock needs, at each temperature, and the code choice at 27 C."""
     vdd = run["vdd"]
     first = parallel(
-        [(f"reference_{t}", lambda t=t: bench(run, f"reference_{t}", blocks.reference_deck(run, t),
+        [(f"reference_{t}", lambda t=t: bench(run, f"reference_{t}", blocks.reference_bench(run, t),
                                               blocks.reference_figures)) for t in temps]
-        + [(f"vco_{t}", lambda t=t: bench(run, f"vco_{t}", blocks.vco_deck(run, t),
+        + [(f"vco_{t}", lambda t=t: bench(run, f"vco_{t}", blocks.vco_bench(run, t),
                                           lambda folder: blocks.vco_figures(folder, vdd))) for t in temps])
     reference = {t: first[f"reference_{t}"] for t in temps}
     vco = {t: first[f"vco_{t}"] for t in temps}
     vctrl = {t: blocks.control_voltage(vco[t], TARGET) for t in temps}
 
     second = parallel(
-        [(f"node_{t}", lambda t=t: bench(run, f"node_{t}", blocks.node_deck(run, t, reference[t]["v_p"], vctrl[t], MID_CODE),
+        [(f"node_{t}", lambda t=t: bench(run, f"node_{t}", blocks.node_bench(run, t, reference[t]["v_p"], vctrl[t], MID_CODE),
                                          blocks.node_figures)) for t in temps]
-        + [(f"ota_{t}", lambda t=t: bench(run, f"ota_{t}", blocks.ota_deck(run, t, reference[t]["v_p"], vctrl[t]),
+        + [(f"ota_{t}", lambda t=t: bench(run, f"ota_{t}", blocks.ota_bench(run, t, reference[t]["v_p"]),
                                           lambda folder, t=t: blocks.ota_figures(folder, vctrl[t]))) for t in temps]
         + [("weights", lambda: bench(run, "switched_weights",
-                                     blocks.switched_deck(run, REFERENCE_TEMP, reference[REFERENCE_TEMP]["v_p"]),
+                                     blocks.switched_bench(run, REFERENCE_TEMP, reference[REFERENCE_TEMP]["v_p"]),
                                      lambda folder: blocks.switched_figures(
                                          folder, reference[REFERENCE_TEMP]["v_p"], vdd)))])
     parameters = {"reference": reference, "vco": vco, "vctrl": vctrl,
@@ -154,10 +159,23 @@ def sharing_factor(run, parameters, temp, code, c_s, t_gap, name):
     """k of e at one temperature and code, from the charge-sharing bench at 4 MHz."""
     reference = parameters["reference"][temp]
     hold = reference["v_p"]
-    found = bench(run, name, blocks.sharing_deck(run, temp, hold, parameters["vctrl"][temp], code),
+    found = bench(run, name, blocks.sharing_bench(run, temp, hold, parameters["vctrl"][temp], code),
                   lambda folder: blocks.sharing_figures(folder, reference, hold, c_s))
-    instant = sharing_error(c_s, parameters["c_vn"][temp], t_gap, 1 / (2 * blocks.CLOCK))
-    return found["e"] / instant
+    return sharing_ratio(found["e"], c_s, parameters["c_vn"][temp], t_gap)
+
+
+def sharing_ratio(e, c_s, c_vn, t_gap):
+    """k, the measured e over the instant-sharing e at the bench clock, which must lie in SHARING_RANGE.
+
+    k absorbs any error in C_S or C_VN almost entirely, so a k outside its range is refused
+    rather than used.
+    """
+    k = e / sharing_error(c_s, c_vn, t_gap, 1 / (2 * blocks.CLOCK))
+    low, high = SHARING_RANGE
+    if not low <= k <= high:
+        raise MeasureError(f"the charge-sharing factor k is {k:.4f}, outside {low} to {high}, "
+                           "so C_S or C_VN of the block benches is wrong")
+    return k
 
 
 def lock_at(parameters, temp, c_s, t_gap, sharing=None):
@@ -177,7 +195,7 @@ def mid_lock(parameters):
 
 
 def switched_at(run, temp, hold, codes, name):
-    return bench(run, name, blocks.switched_deck(run, temp, hold, codes),
+    return bench(run, name, blocks.switched_bench(run, temp, hold, codes),
                  lambda folder: blocks.switched_figures(folder, hold, run["vdd"], codes))
 
 
@@ -241,10 +259,10 @@ def jitter_ppm(run, parameters, code):
     r_sc = level / blocks.mirror_output(reference, level)
     spectra = parallel([
         ("ota", lambda: bench(run, f"ota_noise_{temp}",
-                              blocks.ota_noise_deck(run, temp, reference["v_p"], parameters["vctrl"][temp], offset),
+                              blocks.ota_noise_bench(run, temp, reference["v_p"], parameters["vctrl"][temp], offset),
                               lambda folder: blocks.noise_spectrum(folder / "ota_noise.txt"))),
         ("reference", lambda: bench(run, f"reference_noise_{temp}",
-                                    blocks.reference_noise_deck(run, temp, code, r_sc, level),
+                                    blocks.reference_noise_bench(run, temp, code, r_sc, level),
                                     lambda folder: blocks.noise_spectrum(folder / "reference_noise.txt")))])
     (freq, ota), (other, network) = spectra["ota"], spectra["reference"]
     if len(freq) != len(other) or np.any(np.abs(freq / other - 1) > 1e-9):
@@ -257,9 +275,8 @@ def jitter_ppm(run, parameters, code):
 # WHOLE-LOOP TRANSISTOR RUN
 def transistor_frequency(run, temp, code):
     """Settled CLK frequency of the whole macro at a temperature and code, from its stored state."""
-    freq, _, _ = loop.settled_clock(run["folder"] / f"loop_{temp:g}", f"RIBFLO locked at code {code} and {temp:g} C",
-                                    run, temp, run["vdd"], code)
-    return freq
+    return loop.settled_clock(run["folder"] / f"loop_{temp:g}", f"RIBFLO locked at code {code} and {temp:g} C",
+                              run, temp, run["vdd"], code)[0]
 
 
 # REPORT
@@ -275,6 +292,7 @@ def print_lock(temp, lock, freq):
     print(f"sharing_{tag} = {lock.sharing:.4f}")
     print(f"e_pct_{tag} = {sharing_error(lock.c_s, lock.c_vn, lock.t_gap, 1 / (2 * freq), lock.sharing) * 100:.4f}")
     print(f"freq_model_mhz_{tag} = {freq / 1e6:.6f}")
+    print(f"freq_model_nok_mhz_{tag} = {locked_frequency(replace(lock, sharing=1.0)) / 1e6:.6f}")
 
 
 def compare(run):

@@ -79,6 +79,24 @@ def check_log(text, path):
             raise MeasureError(f"ngspice reported '{marker}' in {path}")
 
 
+def run_deck(folder, deck, circuit, condition):
+    """Runs a plain deck of benches/ in folder, with the circuit and condition includes it names.
+
+    The deck is copied unchanged. It includes circuit.inc (the header, the cells and the
+    macro of this run) and condition.inc (the .param, .csparam, .ic and .options lines of one
+    condition), which are written beside it.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "circuit.inc").write_text(circuit)
+    (folder / "condition.inc").write_text(condition)
+    try:
+        text = Path(deck).read_text()
+    except OSError as error:
+        raise MeasureError(f"cannot read {deck}: {error.strerror}")
+    return run(folder, text)
+
+
 def run_stepped(folder, make_deck, attempts=ATTEMPTS):
     """Runs the deck that make_deck(step, limit, careful) writes for each attempt in turn, and returns the folder that converged."""
     for attempt, (step, limit, careful) in enumerate(attempts):

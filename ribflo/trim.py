@@ -12,8 +12,6 @@ MID_CODE = 64
 TEMPS = (-20, 80)
 WALK_STEPS = 4          # codes measured past the first choice at most
 
-
-
 capacitance = decks.capacitance
 
 
@@ -61,15 +59,20 @@ def trim_point(folder, run, temp, code):
     return freq
 
 
-def trim(run):
-    """Mid-code point, code choice, trimmed point and its drift."""
-    folder = run["folder"]
+def one_point(run, folder):
+    """The code that the trim at 27 C chooses, with its frequency there."""
     freq_mid = trim_point(folder / "mid_27", run, 27, MID_CODE)
     print(f"freq_mid_mhz = {freq_mid / 1e6:.6f}")
     code = choose_code(freq_mid)
-    freq = {27: trim_point(folder / f"code{code}_27", run, 27, code)}
+    first = trim_point(folder / f"code{code}_27", run, 27, code)
+    return walk(code, first, lambda other: trim_point(folder / f"code{other}_27", run, 27, other))
 
-    code, freq[27] = walk(code, freq[27], lambda other: trim_point(folder / f"code{other}_27", run, 27, other))
+
+def trim(run):
+    """Mid-code point, code choice, trimmed point and its drift."""
+    folder = run["folder"]
+    code, trimmed = one_point(run, folder)
+    freq = {27: trimmed}
     print(f"code = {code}")
     print(f"freq_trimmed_mhz = {freq[27] / 1e6:.6f}")
     print(f"error_pct = {abs(freq[27] / TARGET - 1) * 100:.4f}")

@@ -40,4 +40,11 @@ cw_iota  IOTA  VSS 5f
 cw_rst   RST_N VSS 6f
 cw_ready READY VSS 6f
 
+* SEQUENCER INPUT PINS
+* The bridges load nothing, so the pins of the routed sequencer (stock flow) are placed here from
+* the typical Liberty: CLK drives the clock-tree root sg13g2_buf_4 (A, 3.70 fF) and RST_N the reset
+* input sg13g2_buf_1 (A, 2.26 fF), each with 5 fF of route to the sequencer's edge.
+cw_seq_clk CLK   VSS 8.7f
+cw_seq_rst RST_N VSS 7.3f
+
 .ends ribflo

@@ -1,4 +1,5 @@
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -188,3 +189,30 @@ def test_netlist_without_the_extraction_fails(tmp_path):
     table, _ = corners()
     with pytest.raises(MeasureError, match="ribflo_refnet"):
         margin.corner_netlist(table, ROOT, tmp_path)
+
+
+# OTA DECKS
+VCO_LOAD = ["cw_vctrl out 0 {cw_vctrl}", "xvco vdda 0 pd out clk ribflo_vco"]
+OTA_DECKS = ["model/ota_offset.sp", "model/ota_noise.sp", "margin/ota_ac.sp"]
+
+
+@pytest.mark.parametrize("deck", OTA_DECKS)
+def test_every_ota_deck_has_the_running_vco_as_load(deck):
+    lines = [line.strip() for line in (ROOT / "benches" / deck).read_text().splitlines()]
+    assert all(line in lines for line in VCO_LOAD)
+    assert [line for line in lines if line.startswith("xvco")] == [VCO_LOAD[1]]
+    assert "vpd pd_src 0 0" in lines and "rpd pd_src pd 2k" in lines
+
+
+def test_ota_response_bench_passes_the_sweep_it_reads():
+    run = {"root": ROOT, "header": "header.spice", "netlist": "cells.spice", "vdd": 1.2}
+    bench = margin.ota_bench(run, 27, 0.28, 300e3, 0.43)
+    start, stop, points = margin.AC_SWEEP
+    assert bench.deck == "margin/ota_ac.sp"
+    assert bench.params == {"common": 0.28, "resistance": 300e3, "vctrl": 0.43,
+                            "ac_start": start, "ac_stop": stop, "ac_points": points}
+    text = (ROOT / "benches" / bench.deck).read_text()
+    assert "ac dec $&ac_points $&ac_start $&ac_stop" in text
+    used = {name for expression in re.findall(r"\{([^}]*)\}", text)
+            for name in re.findall(r"(?<![\w.])[a-zA-Z_]\w*", expression)}
+    assert used == set(bench.params) | {"vdd", "cw_vctrl"}

@@ -40,3 +40,21 @@ def test_figures_fail_without_ready(tmp_path):
 def test_figures_fail_on_missing_file(tmp_path):
     with pytest.raises(MeasureError):
         wake.figures(tmp_path / "wake.txt", 4.0e6)
+
+
+def test_figures_fail_where_the_clock_stops_after_ready(tmp_path):
+    time = np.arange(0, 90e-6, 5e-9)
+    edges = np.arange(3e-6, 60e-6, 250e-9)
+    ready = np.where(time > 52e-6, 1.2, 0.0)
+    write_columns(tmp_path / "wake.txt", time, ready, square(time, edges), time * 0)
+    with pytest.raises(MeasureError, match="cover|fewer than"):
+        wake.figures(tmp_path / "wake.txt", 4.0e6)
+
+
+def test_figures_fail_where_the_run_ends_too_soon_after_ready(tmp_path):
+    time = np.arange(0, 65e-6, 5e-9)
+    edges = np.arange(3e-6, 66e-6, 250e-9)
+    ready = np.where(time > 52e-6, 1.2, 0.0)
+    write_columns(tmp_path / "wake.txt", time, ready, square(time, edges), time * 0)
+    with pytest.raises(MeasureError, match="before the 20 us"):
+        wake.figures(tmp_path / "wake.txt", 4.0e6)

@@ -22,6 +22,15 @@ def trapezoid(rising, duty, period, stop, high=HIGH, ripple=0.0):
     return points
 
 
+def pulses(rising, width, stop, runts=()):
+    """Corner points of full pulses and of runts that peak at 0.55 VDD, held low up to stop."""
+    starts = sorted([(time, HIGH) for time in rising] + [(time, 0.55 * HIGH) for time in runts])
+    points = [(0.0, 0.0)]
+    for start, top in starts:
+        points += [(start, 0.0), (start + EDGE, top), (start + width, top), (start + width + EDGE, 0.0)]
+    return points + [(stop, 0.0)]
+
+
 def write(name, points, garble_at=None):
     with open(HERE / name, "w") as handle:
         for k, (time, value) in enumerate(points):
@@ -64,6 +73,15 @@ def main():
     write("clock_truncated.txt", trapezoid(uniform(250e-9, 37e-9, stop), 0.5, 250e-9, 45e-6))
     write("clock_garbled.txt", trapezoid(uniform(250e-9, 37e-9, stop), 0.5, 250e-9, stop),
           garble_at=500)
+
+    # 5 us runs at 4 MHz: stopped 0.55 us before the end, and every eighth pulse left out
+    edges = uniform(250e-9, 37e-9, 5e-6)
+    write("clock_stopped.txt", pulses([time for time in edges if time < 4.45e-6], 75e-9, 5e-6))
+    write("clock_missing.txt", pulses([time for k, time in enumerate(edges) if k % 8 != 5], 75e-9, 5e-6))
+
+    # 20 us at 4 MHz with a runt in the low phase of every sixteenth cycle
+    edges = uniform(250e-9, 37e-9, 20e-6)
+    write("clock_runt.txt", pulses(edges, 75e-9, 20e-6, runts=[time + 140e-9 for time in edges[7::16]]))
 
 
 if __name__ == "__main__":
