@@ -79,6 +79,21 @@ Sign-off time and presets
 
 - A CI run in a clone under a folder named with a capital letter failed in every whole-loop bench with "mismatched XSPICE/co-simulator input counts: 2/0". ngspice lowercases the path in the d_cosim model's sim_args, so Icarus looked for the compiled sequencer under the lowercased folder, did not find it, and the co-simulator had no ports. The log check caught it as an error. The run was stopped and repeated in a lowercase path (run T). Two other forms were tried on a two-line deck with the compiled sequencer under /tmp/CaseTest: the path as a plain quoted string (rejected, d_cosim wants an array) and ``altermod`` of sim_args in the control section (ngspice cannot evaluate a string array there, and the model opens the file when the circuit is read, before any control line). Since sign-off writes the absolute project path into the decks that it runs itself, no relative path serves every run folder. The project must therefore be checked out in a path without capital letters (README, Use), and ``tools/setup`` stops with that reason where the path has one.
 
+Figures that can fail
+---------------------
+
+A review of the drawn core ran the macro with its OTA inputs crossed at the top level. supply_change, the trim, the drift and a mismatch sample all stayed inside their limits, and only frequency_typical, which starts from the short preset, caught the fault. Every figure of the whole loop now comes from a run that fails when the loop is broken. The bullets below replace what the notes above say about the stored states' hash, the 9 us snapshot span, the nominal fallback of the samples and the wake bench's 3 us after READY.
+
+- The stored states were keyed to a hash of the cells' device lines alone, so a change to spice/ribflo.spice, benches/macro.inc, a .subckt or .param line, the corner libraries or the seed kept the old states, and the 10 pF filter held VCTRL through the 5 us run. The key now covers all the circuit text that a run simulates (ribflo/presets.py): the sign-off header, the cells, the macro, its fixture and the sequencer's RTL, with includes resolved, comments and blank lines left out and the order kept. A copy with the OTA inputs crossed therefore finds no state and starts from the short preset. A mismatch sample without its own state also starts from the short preset, because the nominal states belong to another seed.
+- The settling test compared two adjacent windows, which bounds the rate of change and not the distance from the final value. A relaxation with a time constant far above the loop's passed it well off its end. A settled figure now carries a distance bound for the slowest time constant of the loop at its corner, TAU. A run that does not start at its own lock compares two 4 us windows 12 us apart, and the bound is their gap divided by exp(12 us / TAU) - 1. A run from its own stored state ends at 5 us, and its last 2 us window is compared with the frequency that was stored with the state: a state off lock relaxes away from it at the loop's rate, so the bound is the stored bound plus the difference divided by 1 - exp(-4 us / TAU). Every bound must stay within 0.03 %, and every window within 0.02 % of the one it is compared with.
+- TAU comes from the step bench. In 125 us runs of the trim step at typical and slow_cold, the tail from 10 % to 1 % of the step had a time constant of 5.0 and 5.1 us, and from 2 % to 0.5 % of 6.3 and 10.4 us, which is near the window noise of about 0.004 %. The frequency after the step was flat within that noise from 40 us on. TAU is 10 us at typical and fast_hot and 12 us at slow_cold, and the step bench fails where its 10 to 1 % tail is slower than that.
+- The frequency measurement counted every mid-swing crossing and divided by the span from the first to the last edge. A clock that stopped before the end, one missing pulse and a runt all gave plausible figures. An edge now needs a full swing (below 30 % and then above 70 % of it), each window needs an edge within 1.5 periods of both ends, and every period in it must lie within 25 % of the median.
+- The step bench read overshoot only, which clips at zero, so a loop that ran away to the VCO's top scored 0 %. The frequency after the step must now move as the trim table predicts (C_S of code 64 over code 72), within 10 % of the step, and every whole-loop run must end locked: the mean of VN within 3 mV of VP over the last window, and VCTRL more than 50 mV from either rail. An exact start at typical and slow_cold sits 1.1 and 0.8 mV above VP in the mean, with the charge-sharing dips included.
+- The wake bench judged 8 cycles at READY and woke slow_cold at the code chosen at -20 C. It now runs the one-point trim at 27 C at the corner's process and supply and wakes at that code, at the corner's own temperature. The figure is the worst 2 us window over the 20 us after READY.
+- The sequencer's bridges loaded CLK and RST_N with nothing. The routed sequencer (stock flow, 6_final.v) presents a clock-tree root buffer on CLK and a reset buffer on RST_N, and its ten sg13g2_dfrbpq_1 sit behind them on the sequencer's supply. Their input pins (3.70 and 2.26 fF in the typical Liberty) and 5 fF of route each are wire estimates in spice/ribflo.spice.
+- The lock model's charge-sharing factor k could absorb any capacitance error. It must now lie within 0.8 to 1.05, and the model prints its frequency without k beside the one with it.
+- Every bench of the whole loop is a plain deck (benches/locked.sp, step.sp and wake.sp), and so is every testbench of the lock model and the phase margin (benches/model, benches/margin). The commands write two includes beside the copied deck: circuit.inc (the sign-off header, the cells and the macro) and condition.inc (.temp, .param, .csparam, .ic and .options lines of one condition). A deck reads its control values as ``$&name`` from .csparam lines. The OTA testbenches all load the OTA with the running VCO and the VCTRL wire estimate. With the VCO held in power-down its input device had 12 uV across it and the OTA's DC gain read 88.1 dB at typical, against 92.5 dB with the VCO running.
+
 Loop speed
 ----------
 
@@ -234,7 +249,7 @@ The sequencer is timed with a 20 ns clock. The VCO stays below 8 MHz at the top 
 Lock model
 ----------
 
-The model command (``python3 -m ribflo.model``) evaluates the lock equation of the architecture note from block testbenches at the corner of the run, at -20, 27 and 80 C. Every testbench includes the sign-off header and netlist, so the drawn OTA and reference network are simulated extracted. Each parameter comes from its own short deck:
+The model command (``python3 -m ribflo.model``) evaluates the lock equation of the architecture note from block testbenches at the corner of the run, at -20, 27 and 80 C. Every testbench includes the sign-off header and netlist, so the drawn OTA and reference network are simulated extracted. Each parameter comes from its own short deck in benches/model:
 
 .. list-table::
    :header-rows: 1
@@ -345,7 +360,7 @@ The planted model fault rhigh_short enters the rhigh segment as 7.52 um instead 
 Loop phase margin
 -----------------
 
-The phase-margin command (``python3 -m ribflo.margin``) builds the loop gain from block testbenches at the corner of its run and evaluates it at the trimmed lock, f = 4 MHz. It reads the sign-off settings from the environment, as the model command does. ``make phase-margin`` extracts the OTA and the reference network, writes a header and a netlist for each corner under build/margin and runs the command at slow_cold, typical and fast_hot.
+The phase-margin command (``python3 -m ribflo.margin``) builds the loop gain from block testbenches at the corner of its run and evaluates it at the trimmed lock, f = 4 MHz. It reads the sign-off settings from the environment, as the model command does. Its OTA testbench is benches/margin/ota_ac.sp, and the others are the lock model's. ``make phase-margin`` extracts the OTA and the reference network, writes a header and a netlist for each corner under build/margin and runs the command at slow_cold, typical and fast_hot.
 
 VN drives the OTA's INP pin in the macro, so the OTA integrates VN - VP into VCTRL, and a rise of f lowers VN. The command reads the pin order from the macro netlist and fails where the feedback would be positive. Around the loop
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed by reading and arithmetic before design work started, and the findings below were folded into it. A second reading of the plan added R1, and the review of the first whole circuit added R2 to R7. Each line gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A run named here is a ``signoff run`` or ``signoff sim`` bench on the schematic, or a block bench under ``benches/blocks`` (``make bench-NAME``). Where the covering run is not built yet, the line says so and the item stands in signoff/pending.
+The plan was reviewed by reading and arithmetic before design work started, and the findings below were folded into it. A second reading of the plan added R1, the review of the first whole circuit added R2 to R7, and the review of the drawn core added R8 to R22. R8 to R14 and R22 are mended and listed below. R15 to R21, and R23 to R27 from the review of the planned changes, ask for parts that are not built yet, and they stand in signoff/pending. Each line gives the failing case, its severity, the fix or the reason for none, and the test or run that covers it. A run named here is a ``signoff run`` or ``signoff sim`` bench on the schematic, or a block bench under ``benches/blocks`` (``make bench-NAME``). Where the covering run is not built yet, the line says so and the item stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -107,4 +107,43 @@ The plan was reviewed by reading and arithmetic before design work started, and 
      - medium
      - tools/crossings runs them (make crossings), with the OTA and the reference network extracted as in the sign-off. In run B every block bench passes at the four crossings, and no block misses a row or budget (doc/crossings.rst). The whole loop at ss, -20 C, 1.3 V and at ff, 80 C, 1.1 V is part of the supply bench: 3.4065 and 4.6776 MHz at code 64 in runs U and I. The switch-leakage runs were not repeated on the present circuit.
      - make crossings, outside CI (run B); bench supply (runs U and I).
-
+   * - R8
+     - Warm starts hid a broken loop. With the OTA inputs crossed at the top level, supply_change, the trim, the drift and a mismatch sample stayed inside their limits, because the stored-state fingerprint hashed only the cells' device lines and the 10 pF filter holds VCTRL through a 5 us run.
+     - high
+     - Every stored state is keyed to all the circuit text that its run simulates: the sign-off header with its corner libraries and seed, the cells with their .subckt and .param lines, spice/ribflo.spice, benches/macro.inc and the sequencer's RTL, with includes resolved and in their order. A changed circuit finds no state and starts from the short preset. Every whole-loop run must also pass a lock check (mean VN within 3 mV of VP, VCTRL off the rails).
+     - tests/test_presets.py (a changed wire, port order, .param line, corner library, seed, instance order, wire estimate and RTL each give a new key); tests/test_loop.py (lock check); the crossed-OTA patch run once through the supply, trim and step benches and one mismatch sample (design notes, Figures that can fail).
+   * - R9
+     - The settling test bounded the rate of change, not the distance from the final value, and accepted a relaxation of 0.5 % with a 60 us time constant 0.25 % from its end.
+     - high
+     - A settled figure now carries a bound on its distance from the final value, for the slowest time constant of the loop at its corner (TAU, 10 to 12 us). A run that does not start at its own lock compares two 4 us windows 12 us apart. An exact start compares its last 2 us window with the frequency stored with its state. The bound must stay within 0.03 %.
+     - tests/test_freq.py (both relaxations fail in both kinds of run, a clean settle passes with the bound it should have); bench step at every corner, which measures the tail time constant and fails where it exceeds TAU.
+   * - R10
+     - The frequency measurement did not check its edges. A clock that stopped 0.55 us early read 4.000 MHz, one missing pulse per window read 3.43 MHz, and a runt at 0.55 VDD counted as a cycle.
+     - high
+     - Edges count only on a full swing (below 30 % and above 70 % of it), and every window needs an edge within 1.5 periods of each end and every period within 25 % of the median.
+     - tests/test_freq.py (stopped clock, missing pulse, runt, 40/60 duty), tests/test_loop.py (CLK_OUT that stops 1.4 us early), tests/test_wake.py.
+   * - R11
+     - A runaway scored 0 % overshoot, and the step bench did not check where the loop went.
+     - high
+     - The frequency after the trim step must move in the direction and by the ratio that the trim table predicts, within 10 % of the step, and the locked loop must pass the lock check.
+     - tests/test_loop.py (wrong sign, half the step, runaway, slow loop); bench step at every corner.
+   * - R12
+     - READY accuracy was an 8-cycle average at READY, and slow_cold woke at code 25 (chosen at -20 C) while the 27 C trim chooses 28.
+     - medium
+     - The wake bench runs the one-point trim at 27 C at the corner's process and supply, wakes at that code at the corner's temperature, and judges the worst 2 us window over 20 us after READY.
+     - Bench wake at every corner; tests/test_wake.py. The opposite supplies are not run (open in signoff/pending with the supervisor work).
+   * - R13
+     - The charge-sharing factor k absorbed any capacitance error (a 5 % error in C_S moved the model by 0.004 % while k went from 0.33 to 1.78).
+     - medium
+     - k must lie within 0.8 to 1.05, since slow switches can only lose part of the instant sharing, and the model prints its frequency without k beside the one with it.
+     - tests/test_model.py (C_S 5 % off in either direction fails on k); bench model at every corner.
+   * - R14
+     - The sequencer's bridges loaded CLK and RST_N with nothing, and ota_gain ran at 0.3 V common mode at every corner.
+     - medium
+     - The routed sequencer's input pins are on those nets as wire estimates, from the stock flow's netlist and the typical Liberty (CLK drives the clock-tree root sg13g2_buf_4, 3.70 fF, RST_N the reset buffer sg13g2_buf_1, 2.26 fF, each with 5 fF of route). The flip-flops' own 28 fF of clock pins hang behind that buffer on the sequencer's supply. The OTA bench runs at the corner's locked VP (0.216, 0.280 and 0.369 V), loaded with the running VCO as the model's OTA testbenches are.
+     - Bench locked and every whole-loop bench (spice/ribflo.spice); signoff/ribflo_ota.toml, bench ota at three corners.
+   * - R22
+     - Six of the eight analog benches of the macro were Python that wrote its decks, the model's and the phase-margin testbenches existed only as Python strings, the corners were defined three times, and the OTA was loaded by three different VCO inputs.
+     - low
+     - Every testbench is a plain deck under benches/ (locked, step and wake for the whole loop, benches/model and benches/margin for the block testbenches). The runner writes a circuit include and a per-condition include of .param, .csparam, .ic and .options lines, runs the deck and reads its name = value lines. The block benches take their corners from the locked file and its crossings (ribflo/corners.py). Every OTA testbench loads the OTA with the running VCO.
+     - Reading benches/; tests/test_model.py and tests/test_margin.py check each deck against its condition include; tests/test_corners.py.

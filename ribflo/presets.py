@@ -21,11 +21,13 @@ RESET_NODES = {"xdut.rst_n": 0.0}
 
 
 # CIRCUIT KEY
-# A stored state belongs to the exact circuit that made it: the sign-off header (corner libraries,
-# mismatch seed, temperature and supply), the cells, the macro, its fixture in benches/macro.inc
-# and the sequencer's RTL. Comments and blank lines are left out. The order of the rest counts,
-# because swapping two instances swaps their mismatch draws.
+# A stored state belongs to the exact circuit that made it: the sign-off header (corner libraries
+# and mismatch seed), the cells, the macro, its fixture in benches/macro.inc and the sequencer's
+# RTL. Comments and blank lines are left out. The order of the rest counts, because swapping two
+# instances swaps their mismatch draws. The header's temperature and supply are left out too,
+# because every run sets its own in its condition include, and the table's columns hold them.
 INCLUDE = re.compile(r"^\.inc(?:lude)?\s+(\S+)\s*$", re.IGNORECASE)
+CONDITION = re.compile(r"^\.(temp\s|param\s+vdd\s*=\s*\S+$)")
 
 
 def circuit_lines(path, seen=()):
@@ -64,7 +66,7 @@ def rtl_lines(path):
 def circuit_key(header, netlist, root):
     """Hash of all the circuit text that a whole-loop run simulates."""
     root = Path(root)
-    parts = [("header", circuit_lines(header)),
+    parts = [("header", [line for line in circuit_lines(header) if not CONDITION.match(line)]),
              ("cells", circuit_lines(netlist)),
              ("macro", circuit_lines(root / "spice" / "ribflo.spice")),
              ("fixture", circuit_lines(root / "benches" / "macro.inc")),
@@ -252,6 +254,7 @@ def read_raw_end(path):
 # MERGE
 def merge(found, folder=FOLDER):
     """Adds the snapshots under found/CORNER/*.txt to each corner's table."""
+    Path(folder).mkdir(parents=True, exist_ok=True)
     for corner_folder in sorted(Path(found).iterdir()):
         if not corner_folder.is_dir():
             continue

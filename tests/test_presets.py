@@ -79,6 +79,13 @@ def test_key_follows_every_part_of_the_circuit(tmp_path, change):
     assert key(tmp_path / "changed", **change) != key(tmp_path / "first")
 
 
+def test_key_leaves_the_condition_to_the_run(tmp_path):
+    # the supply bench's points at -20 and 80 C get headers of their own temperature
+    moved = HEADER.replace(".temp 27", ".temp -20").replace(".param vdd=1.2", ".param vdd=1.1")
+    assert key(tmp_path / "moved", header=moved) == key(tmp_path / "first")
+    assert key(tmp_path / "range", header=HEADER + ".param vdd_max=1.4\n") != key(tmp_path / "first")
+
+
 def test_key_reads_includes(tmp_path):
     (tmp_path / "part.spice").write_text(CELLS)
     included = circuit(tmp_path / "inc", cells=f".include {tmp_path / 'part.spice'}\n")

@@ -106,7 +106,7 @@ The checkout's path must hold no capital letter, because ngspice lowercases the 
 
 `signoff` is the project's sign-off tool, and the project needs it installed. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that fails is listed in signoff/pending, which CI prints.
 
-The whole-loop benches start from the stored lock states in ribflo/presets (one table per corner, every node's voltage for each temperature, supply and code, with a hash of the netlist's device lines). `make presets` writes them from settled runs of the supply and trim benches at the three corners, one run of 18 to 55 us for each condition, and `make presets-samples` writes one table for each mismatch sample of the locked bench (ribflo/presets/typical_seedN.csv), from a 53 us run of that sample. A table taken on another netlist is not used, and the benches then start from the short preset (or a sample from the nominal state) and run longer. `make plots` draws the datasheet curves in doc/plots from the spec folder of a whole sign-off run (RUN=build/signoff/ribflo/spec by default).
+The whole-loop benches are plain decks in benches/ (locked.sp, step.sp and wake.sp), and the lock model's and the phase margin's testbenches are decks in benches/model and benches/margin. The bench commands write two includes beside each copied deck: circuit.inc with the sign-off header, the cells and the macro, and condition.inc with the .temp, .param, .csparam, .ic and .options lines of one condition. The whole-loop benches start from the stored lock states in ribflo/presets (one table per corner and one per mismatch sample: every node's voltage for each temperature, supply and code, the frequency that the run settled at with its distance bound, and a key of all the circuit text that the run simulates, from the sign-off header to the sequencer's RTL). `make presets` writes them from settled runs of the supply, trim, wake and model benches at the three corners, and `make presets-samples` writes one table for each mismatch sample of the locked bench (ribflo/presets/typical_seedN.csv). A table taken on another circuit is not used, and the benches then start from the short preset and run longer. `make plots` draws the datasheet curves in doc/plots from the spec folder of a whole sign-off run (RUN=build/signoff/ribflo/spec by default).
 
 Block benches run with `make bench-NAME CORNER=typical` (bias, ota, refnet, vco, phases, outbuf) and write to build/blocks/NAME/CORNER. Outside CI, `make crossings` runs them and the whole loop at the crossings of the ranges, `make phase-margin` prints the loop's crossover and phase margin at the three corners (73.6, 65.0 and 57.1 degrees at slow_cold, typical and fast_hot in run P), `make trim-table` writes ribflo/trim_table.py from the extracted reference network at typical, and `make layout-plots` draws the layout pictures in doc/plots. `make sequencer` runs the sequencer's testbench in build/seq, and `make flow` takes the sequencer through the stock OpenROAD flow in build/flow and prints its slack, violations and leakage.
 
