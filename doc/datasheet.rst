@@ -162,7 +162,7 @@ The figures below are the worst case over the three corners from run I of the RE
      - at most 100 us
      - slow_cold, code 25
      - extracted core
-   * - Frequency error at READY
+   * - Worst 2 us window over the 20 us after READY, against settled
      - 0.397 %
      - at most 0.5 %
      - slow_cold, code 25

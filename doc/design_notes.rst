@@ -85,6 +85,7 @@ Figures that can fail
 A review of the drawn core ran the macro with its OTA inputs crossed at the top level. supply_change, the trim, the drift and a mismatch sample all stayed inside their limits, and only frequency_typical, which starts from the short preset, caught the fault. Every figure of the whole loop now comes from a run that fails when the loop is broken. The bullets below replace what the notes above say about the stored states' hash, the 9 us snapshot span, the nominal fallback of the samples and the wake bench's 3 us after READY.
 
 - The stored states were keyed to a hash of the cells' device lines alone, so a change to spice/ribflo.spice, benches/macro.inc, a .subckt or .param line, the corner libraries or the seed kept the old states, and the 10 pF filter held VCTRL through the 5 us run. The key now covers all the circuit text that a run simulates (ribflo/presets.py): the sign-off header, the cells, the macro, its fixture and the sequencer's RTL, with includes resolved, comments and blank lines left out and the order kept. A copy with the OTA inputs crossed therefore finds no state and starts from the short preset. A mismatch sample without its own state also starts from the short preset, because the nominal states belong to another seed.
+- The first key also hashed the header's .temp and .param vdd lines. Sign-off writes a header for each temperature point of the supply bench, so the first ``make presets`` split each corner's states over three keys, and a merge keeps one key per table. Every run sets its temperature and supply in its condition include, and the table's columns hold them, so the key now leaves those two header lines out. The snapshots of that first pass were re-keyed by computing both keys from each run's own header and cells, with one new key for each old one, before they were merged.
 - The settling test compared two adjacent windows, which bounds the rate of change and not the distance from the final value. A relaxation with a time constant far above the loop's passed it well off its end. A settled figure now carries a distance bound for the slowest time constant of the loop at its corner, TAU. A run that does not start at its own lock compares two 4 us windows 12 us apart, and the bound is their gap divided by exp(12 us / TAU) - 1. A run from its own stored state ends at 5 us, and its last 2 us window is compared with the frequency that was stored with the state: a state off lock relaxes away from it at the loop's rate, so the bound is the stored bound plus the difference divided by 1 - exp(-4 us / TAU). Every bound must stay within 0.03 %, and every window within 0.02 % of the one it is compared with.
 - TAU comes from the step bench. In 125 us runs of the trim step at typical and slow_cold, the tail from 10 % to 1 % of the step had a time constant of 5.0 and 5.1 us, and from 2 % to 0.5 % of 6.3 and 10.4 us, which is near the window noise of about 0.004 %. The frequency after the step was flat within that noise from 40 us on. TAU is 10 us at typical and fast_hot and 12 us at slow_cold, and the step bench fails where its 10 to 1 % tail is slower than that.
 - The frequency measurement counted every mid-swing crossing and divided by the span from the first to the last edge. A clock that stopped before the end, one missing pulse and a runt all gave plausible figures. An edge now needs a full swing (below 30 % and then above 70 % of it), each window needs an edge within 1.5 periods of both ends, and every period in it must lie within 25 % of the median.
