@@ -383,7 +383,7 @@ where A(s) is the OTA's open-loop gain into C_F and the VCO input. The last fact
    * - A(s)
      - OTA AC analysis from 1 mHz to 100 MHz at 20 points a decade, with INP driven, INN at V_P through R, OUT loaded by the VCO input and held at the VCTRL of 4 MHz by a choke to INN
 
-Figures of run P (``make phase-margin``, extracted OTA and reference network):
+Figures of run P (``make phase-margin``, extracted OTA and reference network). Run P loaded the OTA with the VCO held in power-down. With the running VCO that every OTA testbench now uses, the same command at typical gave an OTA gain of 92.45 dB, a crossover of 33.57 kHz and a phase margin of 64.99 degrees (run N2). slow_cold and fast_hot were not run again with that load.
 
 .. list-table::
    :header-rows: 1

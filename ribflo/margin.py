@@ -12,6 +12,7 @@ from pathlib import Path
 import numpy as np
 
 from . import blocks, decks, model
+from .corners import header as corner_header
 from .freq import MeasureError
 
 LOCK = 4e6              # the trimmed loop's frequency
@@ -22,7 +23,6 @@ OUT_TOLERANCE = 0.02    # OTA output against the wanted VCTRL at its operating p
 FLAT_DB = 0.5           # droop allowed over the first decade of the OTA sweep
 CONFIG = "signoff/ribflo.toml"
 OWN_RUNS = Path("build/margin")
-MODELS = Path("ihp-sg13g2/libs.tech/ngspice/models")
 
 
 # LOOP GAIN
@@ -199,19 +199,6 @@ def configuration(root, name):
             else:
                 table.setdefault(key, value)
     return table
-
-
-def corner_header(corner, kit):
-    models = Path(kit) / MODELS
-    lines = [f"* {corner['name']}",
-             f".lib {models}/cornerMOSlv.lib mos_{corner['process']}",
-             f".lib {models}/cornerRES.lib res_{corner.get('res', 'typ')}",
-             f".lib {models}/cornerCAP.lib cap_{corner.get('cap', 'typ')}",
-             ".option seed=1",
-             f".temp {corner['temp']}",
-             f".param vdd={corner['vdd']}"]
-    lines += [f".param {name}={value}" for name, value in corner.get("params", {}).items()]
-    return "\n".join(lines) + "\n"
 
 
 def corner_netlist(table, root, extracted):
