@@ -6,7 +6,7 @@ from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
-from . import decks, measure, spice
+from . import decks, measure, spice, trim_table
 from .freq import (MeasureError, clock_edges, exact_frequency, load_wrdata, settled_frequency,
                    window_frequency, window_series)
 
@@ -185,7 +185,9 @@ def step(run):
     exact = start.kind == "exact"
     step_time = start.stop
     stop = step_time + STEP_AFTER
-    predicted = decks.capacitance(MID_CODE) / decks.capacitance(MID_CODE + STEP_CODES)
+    # The measured codes, not the fitted weights: the fit misses code 72 less code 64 by 1.15 fF at
+    # typical, a third of the 10 % that the step is held to.
+    predicted = trim_table.CODES_FF[MID_CODE] / trim_table.CODES_FF[MID_CODE + STEP_CODES]
     for attempt in range(2):
         def condition(step_size, limit, careful, stop=stop):
             controls = {"tstep": step_size, "tstop": stop, "tmax": limit}

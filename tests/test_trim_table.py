@@ -51,3 +51,12 @@ def test_garbled_value_fails(tmp_path):
     garbled = tmp_path / "run.log"
     garbled.write_text(text)
     assert trim_table.main(["trim_table", str(garbled), str(tmp_path / "out.py")]) == 1
+
+
+def test_measured_codes_are_written_in_order():
+    values = [300.0 + 1.5 * code + (0.7 if code == 72 else 0.0) for code in range(128)]
+    text = trim_table.render(300.0, (1.5,) * 7, 0.7, "a test", values)
+    found = {}
+    exec(text, found)
+    assert len(found["CODES_FF"]) == 128
+    assert found["CODES_FF"][72] == pytest.approx(408.7) and found["CODES_FF"][64] == pytest.approx(396.0)
