@@ -117,7 +117,7 @@ The block currents are from each block bench at typical, and the power-down curr
 Results of the whole macro
 --------------------------
 
-The figures below are the worst case over the three corners from run I of the README (the CI run of commit d571060, SIGNOFF PASS). Extracted core means the whole macro with the OTA and the reference network extracted (capacitance only) and the other blocks as schematics.
+The figures below are the worst case over the three corners from run G2 of the README (the runs that stored the present lock states, each figure bounded by its distance from the final value), with overshoot, power-down current, start-up and the trim step from run I, whose circuit differs only in the sequencer's pin loads, until run C2 replaces them, and the sequencer's rows from run I. Extracted core means the whole macro with the OTA and the reference network extracted (capacitance only) and the other blocks as schematics.
 
 .. list-table::
    :header-rows: 1
@@ -128,12 +128,12 @@ The figures below are the worst case over the three corners from run I of the RE
      - Where
      - Source
    * - Locked frequency, code 64
-     - 3.9716 MHz
+     - 3.9715 MHz
      - 3.88 to 4.12 MHz
      - typical
      - extracted core
    * - Active power, locked
-     - 7.36 uW
+     - 7.34 uW
      - at most 14 uW
      - typical
      - extracted core
@@ -143,29 +143,29 @@ The figures below are the worst case over the three corners from run I of the RE
      - slow_cold, 80 C
      - extracted core
    * - Mismatch sigma over mean, 20 samples
-     - 0.234 %
+     - 0.236 %
      - at most 0.8 %
      - typical
      - extracted core
    * - Error at 27 C after the one-point trim
-     - 0.226 %
+     - 0.227 %
      - at most 0.5 %
      - slow_cold, code 28
      - extracted core
    * - Drift, -20 to 80 C, after the trim
-     - 0.252 %
+     - 0.250 %
      - at most 0.5 %
      - slow_cold
      - extracted core
    * - Ready time after PD release
-     - 54.5 us
+     - 54.7 us
      - at most 100 us
-     - slow_cold, code 25
+     - slow_cold, code 28
      - extracted core
    * - Worst 2 us window over the 20 us after READY, against settled
-     - 0.397 %
+     - 0.424 %
      - at most 0.5 %
-     - slow_cold, code 25
+     - slow_cold, code 28
      - extracted core
    * - Power-down current, 80 C
      - 20.4 nA
@@ -183,7 +183,7 @@ The figures below are the worst case over the three corners from run I of the RE
      - slow_cold
      - extracted core
    * - OTA open-loop gain, drawn
-     - 79.9 dB
+     - 81.8 dB
      - at least 66 dB
      - fast_hot
      - extracted OTA
@@ -193,7 +193,7 @@ The figures below are the worst case over the three corners from run I of the RE
      - fast_hot
      - extracted reference network
    * - Model against transistors
-     - 0.054 %
+     - 0.060 %
      - at most 0.2 %
      - fast_hot
      - model and extracted core

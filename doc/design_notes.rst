@@ -88,6 +88,7 @@ A review of the drawn core ran the macro with its OTA inputs crossed at the top 
 - The first key also hashed the header's .temp and .param vdd lines. Sign-off writes a header for each temperature point of the supply bench, so the first ``make presets`` split each corner's states over three keys, and a merge keeps one key per table. Every run sets its temperature and supply in its condition include, and the table's columns hold them, so the key now leaves those two header lines out. The snapshots of that first pass were re-keyed by computing both keys from each run's own header and cells, with one new key for each old one, before they were merged.
 - The settling test compared two adjacent windows, which bounds the rate of change and not the distance from the final value. A relaxation with a time constant far above the loop's passed it well off its end. A settled figure now carries a distance bound for the slowest time constant of the loop at its corner, TAU. A run that does not start at its own lock compares two 4 us windows 12 us apart, and the bound is their gap divided by exp(12 us / TAU) - 1. A run from its own stored state ends at 5 us, and its last 2 us window is compared with the frequency that was stored with the state: a state off lock relaxes away from it at the loop's rate, so the bound is the stored bound plus the difference divided by 1 - exp(-4 us / TAU). Every bound must stay within 0.03 %, and every window within 0.02 % of the one it is compared with.
 - TAU comes from the step bench. In 125 us runs of the trim step at typical and slow_cold, the tail from 10 % to 1 % of the step had a time constant of 5.0 and 5.1 us, and from 2 % to 0.5 % of 6.3 and 10.4 us, which is near the window noise of about 0.004 %. The frequency after the step was flat within that noise from 40 us on. TAU is 10 us at typical and fast_hot and 12 us at slow_cold, and the step bench fails where its 10 to 1 % tail is slower than that.
+- In the first CI run on the stored states, several exact starts read their last 2 us window 0.028 to 0.055 % away from the frequency stored with the state (slow_cold at 1.1 V and -20 C: 3.41063 against 3.41215 MHz), and the longer run that followed settled back to within 0.0002 % of the stored value. A state stored from a run that started at the short preset has READY high and CLK_OUT running, while an exact start resets the sequencer through RST_N, so READY stays low and the loop starts a small relaxation. The check sends these runs to the long form, which costs CPU time but no accuracy. The same CI run failed the step bench at typical: the trim step moved the frequency by -3.232 % where the fitted pin weights predicted -2.875 %. The fit misses code 72 less code 64 by 1.15 fF (13.18 fF measured in the refnet bench against 12.03 fF for TRIM3), so the trim table now also holds every code's measured C_S, which predicts -3.146 %.
 - The frequency measurement counted every mid-swing crossing and divided by the span from the first to the last edge. A clock that stopped before the end, one missing pulse and a runt all gave plausible figures. An edge now needs a full swing (below 30 % and then above 70 % of it), each window needs an edge within 1.5 periods of both ends, and every period in it must lie within 25 % of the median.
 - The step bench read overshoot only, which clips at zero, so a loop that ran away to the VCO's top scored 0 %. The frequency after the step must now move as the trim table predicts (C_S of code 64 over code 72), within 10 % of the step, and every whole-loop run must end locked: the mean of VN within 3 mV of VP over the last window, and VCTRL more than 50 mV from either rail. An exact start at typical and slow_cold sits 1.1 and 0.8 mV above VP in the mean, with the charge-sharing dips included.
 - The wake bench judged 8 cycles at READY and woke slow_cold at the code chosen at -20 C. It now runs the one-point trim at 27 C at the corner's process and supply and wakes at that code, at the corner's own temperature. The figure is the worst 2 us window over the 20 us after READY.

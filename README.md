@@ -20,78 +20,46 @@ VDDA -> [ribflo_bias] -IREF-> [ribflo_refnet] -VP,VN-> [ribflo_ota] -VCTRL-> [ri
 
 ## Results
 
-The OTA and the reference network are drawn (Magic Tcl scripts under layout/) and pass DRC and LVS. Every whole-loop bench simulates both extracted (capacitance only), with the other four blocks as schematics, and starts from stored lock states (ribflo/presets). Rows that are not met stand in signoff/pending with their reason.
+The OTA and the reference network are drawn (Magic Tcl scripts under layout/) and pass DRC and LVS. Every whole-loop bench simulates both extracted (capacitance only), with the other four blocks as schematics, and starts from stored lock states (ribflo/presets) that are keyed to all the circuit text of the run. Rows that are not met, and the review's parts that are not built yet, stand in signoff/pending.
 
-The figures below come from run I, the whole `.ci/run` of commit d571060 in a clean clone with an empty HOME, on the second drawn reference network. It ended green in 2,479 s on eight cores, with 179.8 CPU minutes: ribflo_ota, ribflo_refnet and ribflo each SIGNOFF PASS, with all four planted faults of the ribflo configuration caught. Run U, the same on commit f000e46 before the crossed-OTA fault and the stored states of fast_hot code 109, gave the same figures except model_agreement at fast_hot (0.052 %). The one item in signoff/pending is the project's own, a test that fails as listed.
+The figures below come from run G2, the storing of every lock state (`make presets`, with the model bench at every corner, and `make presets-samples`) on commit ce0382e, whose circuit is the present one. In G2 every figure of the whole loop is taken from a long run and bounded by its distance from the final value (at most 0.005 %). The sequencer rows are from run I, since the sequencer is unchanged. Run C2, the whole `.ci/run` of the present circuit and benches in a clean clone, is the sign-off; its verdicts are in the closing lines of this section.
 
 | Run | What was run | Circuit |
 |---|---|---|
-| I | `.ci/run` on commit d571060, clean clone, empty HOME: build, pytest (230 passed, 1 xfailed), every configuration in signoff/, with the crossed-OTA fault. Run J's last minutes shared the cores with it | extracted OTA and second drawn reference network |
-| U | `.ci/run` on commit f000e46, clean clone, empty HOME: build, pytest (230 passed, 1 xfailed), every configuration in signoff/. During its first 30 minutes two block benches of run B shared the eight cores with it | extracted OTA and second drawn reference network |
-| A | `make presets-samples` (all 20 samples) and `tools/make_presets` for the trim and supply benches at slow_cold and the trim bench at typical and fast_hot, which store the lock states and print the benches' figures | extracted OTA and second drawn reference network |
-| B | `make crossings`: every block bench at the four crossings of the ranges (doc/crossings.rst) | OTA and reference network extracted in their block benches, other blocks schematic |
-| Z | `make model-sweep` at the three corners: the lock model against supply, OTA offset and R at 27 C | extracted OTA and second drawn reference network |
-| O | the fault check of ota_inputs_crossed alone (`signoff run --only faults` on a configuration with that fault only): the locked bench at typical on the patched copy finished; the clean run that the check then starts was stopped, since the whole run makes it | extracted OTA and second drawn reference network |
-| J | the locked bench at typical with every block as its schematic (`signoff sim ... locked --schematic`), after this page's results table | schematics |
-| T | `.ci/run` on commit ffae533; stopped unfinished; its trim bench at slow_cold kept code 26 at 0.698 % (design notes, Reference network layout) | extracted OTA and second drawn reference network |
-| R | `signoff sim` of the refnet bench at the three corners, and `signoff run` of ribflo_refnet, on the second drawn array | extracted reference network |
-| N | the model command at slow_cold, and the charge-sharing testbench alone at typical and fast_hot, on the circuit and stored states of run L | extracted OTA and first drawn reference network |
-| X | one bench at one corner: wake at slow_cold, start-up and power-down at typical, before and after the cuts, on the circuit of run L | extracted OTA and first drawn reference network |
-| L | `.ci/run` on commit 1c7e243, clean clone, empty HOME (303 CPU minutes, 3,110 s) | extracted OTA and first drawn reference network |
-| F | the same on commit 62bcfc7 | extracted OTA and reference network |
-| K | `signoff sim` while designing (commits 50911f2 to 62bcfc7), among them the locked bench at typical on a copy with tests/faults/ota_inputs_crossed.patch applied | extracted OTA and reference network |
-| D | diagnostic decks: the locked deck at typical with the output gate's inner nodes saved, and the switched-capacitance testbench with a 0.05 ns step | extracted OTA and reference network |
-| P | `make phase-margin`, the block testbenches of the loop's phase margin at the three corners (design notes, Loop phase margin) | extracted OTA and reference network |
-| Y | `make model-sweep` before the measured charge-sharing factor | extracted OTA and first drawn reference network |
-| H, C, G, V, S, E, M, Q | earlier runs named in the design notes: H, C and G on the drawn blocks before the stored sample states, V on the bench code of commit deb071a, S and E on the first circuit (schematic), M the first model runs, Q the sequencer bench and flow | as named |
+| G2 | `tools/make_presets` for supply, trim, wake and model at the three corners, and locked:typical (the nominal run and the 20 mismatch samples), which store the lock states and print every figure of those benches | extracted OTA and reference network, routed sequencer's pin loads |
+| C2 | `.ci/run` on commit b232942, clean clone, empty HOME | as G2 |
+| K2 | the step deck at typical and slow_cold for 125 us after a trim step, to find the loop's slowest time constant | as G2, without the sequencer's pin loads |
+| F2 | supply, trim and step at typical and the locked bench with two mismatch samples, on a copy with tests/faults/ota_inputs_crossed.patch applied and the clean circuit's stored states present | as G2, OTA inputs crossed |
+| N2 | the lock model's and the phase margin's testbenches at typical, old Python-string decks against the plain decks | as G2 |
+| I | `.ci/run` on commit d571060 (the sequencer rows) | as before the sequencer's pin loads |
 
-| Row (limit) | Figure, run I | Corner | Status |
+| Row (limit) | Figure, run G2 | Corner | Status |
 |---|---|---|---|
-| frequency_typical (3.88 to 4.12 MHz) | 3.9716 MHz, CLK_OUT checked against CLK over the last window, after READY | typical | met |
-| active_power (at most 14 uW) | 7.362 uW, CLK_OUT running into 50 fF | typical | met |
-| supply_change (at most 0.4 %) | 0.131, 0.136, 0.171 % (typical at -20, 27, 80 C); 0.167, 0.195, 0.236 % (slow_cold); 0.102, 0.113, 0.138 % (fast_hot) | every point | met |
-| mismatch_sigma (at most 0.8 %) | 0.234 % of the mean over 20 samples, each from its own stored state | typical | met |
-| frequency_trimmed (at most 0.5 %) | 0.100 % (typical, code 61), 0.226 % (slow_cold, code 28), 0.184 % (fast_hot, code 108) | every corner | met |
-| drift (at most 0.5 %) | 0.140 % (typical), 0.252 % (slow_cold), 0.218 % (fast_hot) | every corner | met |
-| ready_time (at most 100 us) | 40.6 us (typical, code 61), 54.5 us (slow_cold, code 25), 34.2 us (fast_hot, code 107) | every corner | met |
-| ready_accuracy (at most 0.5 %) | 0.088 % (typical), 0.397 % (slow_cold), 0.003 % (fast_hot) | every corner | met |
-| powerdown_current (at most 50 nA, 80 C) | 7.16 nA (typical), 3.11 nA (slow_cold), 20.4 nA (fast_hot) | every corner | met |
-| loop_stability (at most 25 %) | 5.62 % (typical), 1.19 % (slow_cold), 10.93 % (fast_hot) | every corner | met |
-| bias_startup (at most 20 us) | 7.00 us (typical), 15.33 us (slow_cold), 1.06 us (fast_hot) | every corner | met |
-| refnet_trim_step (at most 1.0 %, drawn reference network) | 0.641 % (typical), 0.651 % (slow_cold), 0.731 % (fast_hot) | every corner | met |
-| ota_gain (at least 66 dB, drawn OTA) | 88.6 (typical), 90.1 (slow_cold), 79.9 dB (fast_hot) at the VCTRL of 4 MHz | every corner | met |
-| model_agreement (at most 0.2 %) | 0.034 % (typical, code 61), 0.011 % (slow_cold, code 28), 0.054 % (fast_hot, code 109), worst of -20, 27 and 80 C, model against the whole-loop runs of the same command | every corner | met |
-| drift_model (stretch, at most 0.25 %) | 0.139 % (typical), 0.246 % (slow_cold), 0.223 % (fast_hot), model | every corner | met (stretch) |
-| jitter_model (stretch, at most 100 ppm) | 35.0, 42.3, 29.5 ppm (typical, slow_cold, fast_hot), Allan deviation over 1 ms, an estimate from .noise | every corner | met (stretch) |
-| sequencer_bench (no failure) | 0 failures | Icarus, no corner | met |
-| sequencer_slack (at least 0 ns) | 0.123 ns, hold at fast, 5 % derate | slow and fast Liberty | met |
-| sequencer_violations (none) | 0 routing and 0 antenna violations | | met |
-| sequencer_leakage (stretch) | 17.31 nW from the library | typical Liberty | measured |
+| frequency_typical (3.88 to 4.12 MHz) | 3.9715 MHz, CLK_OUT checked against CLK over the last window, after READY | typical | met |
+| active_power (at most 14 uW) | 7.342 uW, CLK_OUT running into 50 fF | typical | met |
+| supply_change (at most 0.4 %) | 0.131, 0.147, 0.173 % (typical at -20, 27, 80 C); 0.167, 0.195, 0.236 % (slow_cold); 0.099, 0.110, 0.137 % (fast_hot) | every point | met |
+| mismatch_sigma (at most 0.8 %) | 0.236 % of the mean over 20 samples | typical | met |
+| frequency_trimmed (at most 0.5 %) | 0.099 % (typical, code 61), 0.227 % (slow_cold, code 28), 0.184 % (fast_hot, code 108) | every corner | met |
+| drift (at most 0.5 %) | 0.139 % (typical), 0.250 % (slow_cold), 0.215 % (fast_hot) | every corner | met |
+| ready_time (at most 100 us) | 40.6 us (typical), 54.7 us (slow_cold), 34.3 us (fast_hot), each at its 27 C trim code | every corner | met |
+| ready_accuracy (at most 0.5 %) | worst 2 us window over the 20 us after READY: 0.099 % (typical), 0.424 % (slow_cold), 0.018 % (fast_hot) | every corner | met |
+| model_agreement (at most 0.2 %) | 0.038 % (typical, code 61), 0.011 % (slow_cold, code 28), 0.060 % (fast_hot, code 109) | every corner | met |
+| drift_model (stretch, at most 0.25 %) | 0.140 % (typical), 0.246 % (slow_cold), 0.224 % (fast_hot), model | every corner | met (stretch) |
+| jitter_model (stretch, at most 100 ppm) | 35.0, 42.3, 29.5 ppm (typical, slow_cold, fast_hot), an estimate from .noise | every corner | met (stretch) |
+| loop_stability, powerdown_current, bias_startup | not run in G2; run C2 | every corner | see C2 |
+| ota_gain (at least 66 dB, drawn OTA) | 92.9, 93.9, 81.8 dB (typical, slow_cold, fast_hot) at the corner's locked VP, loaded with the running VCO (`signoff sim` of the ota bench) | every corner | met |
+| refnet_trim_step (at most 1.0 %, drawn reference network) | unchanged circuit; run C2 | every corner | see C2 |
+| sequencer_bench, sequencer_slack, sequencer_violations | 0 failures; 0.123 ns (hold, fast, 5 % derate); 0 violations (run I) | Icarus, slow and fast Liberty | met |
 
-Every whole-macro figure above is from a simulation of the extracted OTA and reference network with the other blocks as schematics, except the model rows (the lock model from block testbenches of the same netlist). Sign-off's table words these rows "met on the schematic", because the configuration of kind models lists the four schematic blocks. The planted faults are caught in run I: trim_msbs_swapped, rhigh_short and ota_inputs_crossed by frequency_typical, seq_early_ready by sequencer_bench, and refnet_layout_slip by LVS in the ribflo_refnet configuration. The planted fault ota_inputs_crossed (the OTA inputs crossed at the top level) became a [[fault]] after run U, since the run now has room for it: on a patched copy the locked bench at typical settles at 1.9121 MHz, far outside frequency_typical, in 16.3 CPU minutes (run O). Outside CI, the loop's phase margin is 73.6, 65.0 and 57.1 degrees at slow_cold, typical and fast_hot (run P), and the model's supply change at 27 C is 0.133, 0.189 and 0.094 % at typical, slow_cold and fast_hot (run Z) against 0.136, 0.195 and 0.113 % from the supply bench (runs U and I). The block benches at the crossings of the ranges all pass (run B, doc/crossings.rst); with every block as its schematic the macro locks at 7.4842 MHz and draws 8.58 uW at typical (run J, 42.3 CPU minutes from the short preset), against 3.9716 MHz and 7.36 uW extracted, because the schematic reference network holds the drawn capacitor units without the capacitance of their wiring, about 45 % of C_S at code 64 (238 against 427 fF in the refnet bench at ss_cold_hv, run B). The schematic alone is therefore no figure of the product.
+Every whole-macro figure above is from a simulation of the extracted OTA and reference network with the other blocks as schematics, except the model rows (the lock model from block testbenches of the same netlist). Sign-off's table words these rows "met on the schematic", because the configuration of kind models lists the four schematic blocks. With the OTA inputs crossed (run F2), the stored states of the clean circuit were refused ("taken on another circuit") and every run started from the short preset; the figures of that run are in the design notes (Figures that can fail).
 
-Areas of the drawn blocks (run I): ribflo_ota 13,662 um2, ribflo_refnet 150,570 um2. Pictures are in doc/plots (`make layout-plots`), and the datasheet's curves come from run I (`make plots`).
+Areas of the drawn blocks: ribflo_ota 13,662 um2, ribflo_refnet 150,570 um2. Pictures are in doc/plots (`make layout-plots`); the datasheet's curves were drawn from run I and have not been redrawn from G2.
 
 ### Simulation time
 
-Each ngspice run uses one thread. `make signoff` times each configuration with GNU time, and `tools/cpu_table.py` adds each command bench's own ngspice CPU time (its `cpu_minutes` figure). The figures are from run I on eight logical cores, where up to nine ngspice runs shared them.
+Each ngspice run uses one thread. `make signoff` times each configuration with GNU time, and `tools/cpu_table.py` adds each command bench's own ngspice CPU time (its `cpu_minutes` figure). The sign-off's CPU minutes come from run C2 (see its closing lines below); the whole signoff run must stay within 240 CPU minutes, which a two-core machine needs to finish inside CI's 7,200 s.
 
-| Bench or configuration | Simulated time of one run | CPU minutes, run I |
-|---|---|---|
-| locked, nominal and 20 mismatch samples | nominal 37 us from the short preset; each sample 5 us from its own stored state | 20.5 |
-| supply, nine points of two runs | 5 us from stored states | 14.6 |
-| trim, three corners | 5 us per stored code, the walk's codes stored too | 11.3 (3.1 typical, 5.1 slow_cold, 3.1 fast_hot) |
-| step, three corners | 5 us, then 38 us after the step | 17.7 |
-| wake, three corners | one acquisition at the code that the corner wakes at, to 3 us after READY, and two stored-state runs | 36.3 (18.5 typical, 9.6 slow_cold, 8.3 fast_hot) |
-| model, three corners | block and charge-sharing testbenches, then three stored-state runs | 32.1 (10.5 typical, 10.4 slow_cold, 11.2 fast_hot) |
-| flow (stock OpenROAD flow, one thread) | | 1.2 |
-| powerdown, powerup, extraction, the four faults and the rest of the ribflo configuration | | 41.1 |
-| ribflo configuration | | 174.8 |
-| ribflo_ota configuration | | 0.4 |
-| ribflo_refnet configuration (with its layout fault) | | 4.7 |
-| all configurations | | 179.8 |
-
-Run I took 180 CPU minutes, within the 240 that a two-core machine allows inside CI's 7,200 s, down from 303 in run L and 652 in the CI run of commit d07fd47; run U took 185 without the crossed-OTA fault, while the model bench at fast_hot ran code 109 without a stored state (20.6 against 11.2 CPU minutes). The cuts since run L: every mismatch sample starts from its own stored state on the second array, the codes that the trim walk and the model pass are stored, the wake bench acquires once per corner at the code it wakes at, the start-up run ends where RST_N rises and the power-down run takes a 5 ns step limit (design notes, Sign-off time and presets).
+CPU_TABLE
 
 ## Use
 
