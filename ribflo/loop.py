@@ -200,9 +200,16 @@ def step(run):
         except MeasureError as error:
             if attempt or "not settled" not in str(error):
                 raise
-            print(f"note: {error} at {stop * 1e6:g} us; running {RETRY_EXTRA * 1e6:g} us longer",
-                  file=sys.stderr)
-            stop += RETRY_EXTRA
+            # A state stored with READY high can start a small relaxation, so the step then waits for
+            # the two windows of a long start before it comes.
+            if exact:
+                exact = False
+                step_time = max(step_time, decks.NEAR_STOP)
+                stop = step_time + STEP_AFTER
+            else:
+                stop += RETRY_EXTRA
+            print(f"note: {error}; running again with the step at {step_time * 1e6:g} us and the end at "
+                  f"{stop * 1e6:g} us", file=sys.stderr)
 
 
 BENCHES = {"locked": locked, "supply": supply, "step": step}

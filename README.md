@@ -59,7 +59,17 @@ Areas of the drawn blocks: ribflo_ota 13,662 um2, ribflo_refnet 150,570 um2. Pic
 
 Each ngspice run uses one thread. `make signoff` times each configuration with GNU time, and `tools/cpu_table.py` adds each command bench's own ngspice CPU time (its `cpu_minutes` figure). The sign-off's CPU minutes come from run C2 (see its closing lines below); the whole signoff run must stay within 240 CPU minutes, which a two-core machine needs to finish inside CI's 7,200 s.
 
-CPU_TABLE
+Run C2 had not finished at the time of writing. Its command benches took the CPU minutes below (each bench's own ngspice time); its step bench at slow_cold failed, because an exact start from a state stored with READY high read 0.045 % off the stored frequency and the step bench then had no long form for the part before the step. The bench now moves the step to 36 us in that case (commit after b232942, not yet through CI). The exact starts that go to the long form put the sign-off above the 240 CPU minutes that a two-core machine allows (signoff/pending, ci-time).
+
+| Bench | Simulated time of one run | CPU minutes, run C2 |
+|---|---|---|
+| locked, nominal and 20 mismatch samples | nominal 46 us from the short preset; each sample 5 us from its own stored state | 25.1 |
+| supply, nine points of two runs | 5 us from stored states, 29 us where the exact start disagrees with the stored frequency | 36.3 |
+| trim, three corners | 5 us per stored code, longer as above | 22.7 |
+| step, typical and fast_hot | 5 us, then 48 us after the step | 27.7 (slow_cold failed, not counted) |
+| wake, typical and slow_cold | the trim at 27 C, one acquisition to 21 us after READY, one stored-state run | 41.6 (fast_hot unfinished) |
+| model, three corners | block testbenches, then three stored-state runs | 36.7 |
+| sum of the above | | 190.1, before power-down, start-up, extraction, the faults and the flow (41 CPU minutes in run I) |
 
 ## Use
 
