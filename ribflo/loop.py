@@ -30,6 +30,15 @@ LOCK_OFFSET = 3e-3
 VCTRL_MARGIN = 0.05
 
 
+class NotLocked(MeasureError):
+    """A run whose loop is not at lock, with its mean VN - VP and VCTRL over the last window."""
+
+    def __init__(self, message, offset, vctrl):
+        super().__init__(message)
+        self.offset = offset
+        self.vctrl = vctrl
+
+
 def print_series(name, edges, stop):
     """Window frequencies from the first edge on, a record of the settling that no figure is taken from."""
     if len(edges) == 0:
@@ -49,9 +58,9 @@ def lock_check(path, stop, window, vdd):
     offset = float(np.mean(vn[inside]) - np.mean(vp[inside]))
     level = float(np.mean(vctrl[inside]))
     if abs(offset) > LOCK_OFFSET:
-        raise MeasureError(f"not locked: mean VN is {offset * 1e3:+.2f} mV from VP in {path}")
+        raise NotLocked(f"not locked: mean VN is {offset * 1e3:+.2f} mV from VP in {path}", offset, level)
     if not VCTRL_MARGIN < level < vdd - VCTRL_MARGIN:
-        raise MeasureError(f"not locked: VCTRL sits at {level:.3f} V of {vdd:g} V in {path}")
+        raise NotLocked(f"not locked: VCTRL sits at {level:.3f} V of {vdd:g} V in {path}", offset, level)
     return {"offset": offset, "vctrl": level}
 
 
@@ -80,16 +89,22 @@ def settled_clock(folder, title, run, temp, vdd, code, **options):
 
 
 def settled_run(folder, title, run, temp, vdd, code, stop=0.0, series=None, ready=False,
-                attempts=spice.ATTEMPTS):
+                attempts=spice.ATTEMPTS, report_unlocked=False):
     """Settled figure of a locked run (benches/locked.sp) from its warm start, the run's folder and its stop.
 
     Where the windows still disagree, the run is repeated once, longer and judged on two windows
-    far apart. The title names the run in notes.
+    far apart. The title names the run in notes. A loop that is not at lock stops the run, except
+    with report_unlocked, where its steady frequency is returned, its lock offset printed, and
+    its state not stored.
     """
     start = decks.start_for(run, temp, vdd, code, ready=ready)
     exact = start.kind == "exact" and decks.generating() is None
     if not exact:
         stop = max(stop, start.stop, decks.SNAPSHOT_SPAN + 1e-6)
+    if start.kind == "exact" and decks.generating() is not None:
+        # Storing again over a stored state: a state taken with READY high moves by up to 0.05 %
+        # once the run holds READY low (slow_cold), so the run goes on to the near stop.
+        stop = max(stop, decks.NEAR_STOP)
     stop = max(stop, start.stop)
     for attempt in range(2):
         window = start.window if exact else decks.WINDOW
@@ -100,7 +115,15 @@ def settled_run(folder, title, run, temp, vdd, code, stop=0.0, series=None, read
             print_series(series, clock_edges(time, value), stop)
         try:
             found = settled(time, value, stop, start, run["corner"], exact)
-            lock_check(done / "loop.txt", stop, window, vdd)
+            lock = lock_check(done / "loop.txt", stop, window, vdd)
+        except NotLocked as error:
+            if not report_unlocked:
+                raise
+            print(f"note: {title}: {error}; the figure is the frequency of a loop that is not locked",
+                  file=sys.stderr)
+            print(f"lock_offset_mv = {error.offset * 1e3:.3f}")
+            print(f"vctrl_v = {error.vctrl:.4f}")
+            return found, done, stop
         except MeasureError as error:
             if attempt or "not settled" not in str(error):
                 raise
@@ -109,6 +132,9 @@ def settled_run(folder, title, run, temp, vdd, code, stop=0.0, series=None, read
             stop = max(stop + RETRY_EXTRA, decks.NEAR_STOP)
             exact = False
             continue
+        if report_unlocked:
+            print(f"lock_offset_mv = {lock['offset'] * 1e3:.3f}")
+            print(f"vctrl_v = {lock['vctrl']:.4f}")
         decks.keep_state(done, run, temp, vdd, code, found)
         return found, done, stop
 
@@ -131,16 +157,20 @@ def power_figure(folder):
 
 
 def locked(run):
-    """The nominal run measures CLK_OUT after READY and the power; a mismatch sample, CLK alone."""
+    """The nominal run measures CLK_OUT after READY and the power; a mismatch sample, CLK alone.
+
+    A loop that is not at lock still gives its steady frequency here, so that frequency_typical
+    and the mismatch sigma judge what the clock does; every other whole-loop bench stops there.
+    """
     title = "locked at the mid code"
     if run.get("seed"):
         found, _, _ = settled_run(run["folder"] / "locked", title, run, run["temp"], run["vdd"],
-                                  MID_CODE, series="window")
+                                  MID_CODE, series="window", report_unlocked=True)
         print(f"bound_pct = {found.bound * 100:.4f}")
         return {"freq_mhz": found.freq / 1e6}
     found, done, stop = settled_run(run["folder"] / "locked", title, run, run["temp"], run["vdd"],
                                     MID_CODE, stop=LOCKED_STOP, series="window", ready=True,
-                                    attempts=spice.START_ATTEMPTS)
+                                    attempts=spice.START_ATTEMPTS, report_unlocked=True)
     print(f"bound_pct = {found.bound * 100:.4f}")
     return {"freq_mhz": output_check(done, found.freq, stop) / 1e6, "power_uw": power_figure(done)}
 

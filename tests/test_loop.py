@@ -160,3 +160,48 @@ def test_window_end_rounded_above_the_last_sample(tmp_path):
     time, value = load_wrdata(tmp_path / "clk.txt")
     found = settled_frequency(time, value, stop, 4e-6, 12e-6, 10e-6)
     assert found.freq == pytest.approx(4e6, rel=1e-4)
+
+
+# A LOOP THAT IS NOT LOCKED
+def fake_loop(monkeypatch, tmp_path, freq, vn, vp, vctrl):
+    """settled_run on a fake simulator: a steady clock at freq, VN, VP and VCTRL held where given."""
+    from ribflo import decks
+    stored = []
+    monkeypatch.setattr(decks, "start_for", lambda *args, **kw: decks.Start("", "table", 18e-6))
+    monkeypatch.setattr(decks, "keep_state", lambda *args: stored.append(args))
+
+    def run_bench(folder, deck, run, condition, attempts):
+        folder.mkdir(parents=True, exist_ok=True)
+        stop = 18e-6
+        clock_file(folder / "clk.txt", np.arange(0, stop + 1e-6, 1 / freq), stop + 0.5e-6)
+        loop_file(folder / "loop.txt", vn, vp, vctrl, stop=stop)
+        return folder
+    monkeypatch.setattr(decks, "run_bench", run_bench)
+    return stored
+
+
+def test_unlocked_loop_reports_its_frequency(monkeypatch, tmp_path, capsys):
+    # the crossed inputs' runaway: VN 305 mV above VP, VCTRL at ground, the clock at 10.09 MHz
+    stored = fake_loop(monkeypatch, tmp_path, 10.09e6, 0.585, 0.280, 0.01)
+    found, _, _ = loop.settled_run(tmp_path / "run", "test", {"corner": "typical"}, 27, 1.2, 64,
+                                   report_unlocked=True)
+    assert found.freq == pytest.approx(10.09e6, rel=1e-3)
+    out = capsys.readouterr()
+    assert "lock_offset_mv = 305.000" in out.out and "not locked" in out.err
+    assert stored == []
+
+
+def test_unlocked_loop_stops_every_other_bench(monkeypatch, tmp_path):
+    stored = fake_loop(monkeypatch, tmp_path, 4.0e6, 0.2801, 0.2801, 1.19)
+    with pytest.raises(loop.NotLocked, match="VCTRL sits at 1.190"):
+        loop.settled_run(tmp_path / "run", "test", {"corner": "typical"}, 27, 1.2, 64)
+    assert stored == []
+
+
+def test_locked_loop_reports_its_offset_and_stores(monkeypatch, tmp_path, capsys):
+    stored = fake_loop(monkeypatch, tmp_path, 4.0e6, 0.2805, 0.2801, 0.43)
+    found, _, _ = loop.settled_run(tmp_path / "run", "test", {"corner": "typical"}, 27, 1.2, 64,
+                                   report_unlocked=True)
+    assert found.freq == pytest.approx(4.0e6, rel=1e-6)
+    assert "lock_offset_mv = 0.400" in capsys.readouterr().out
+    assert len(stored) == 1
