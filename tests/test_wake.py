@@ -42,19 +42,14 @@ def test_figures_fail_on_missing_file(tmp_path):
         wake.figures(tmp_path / "wake.txt", 4.0e6)
 
 
-def test_figures_fail_where_the_clock_stops_after_ready(tmp_path):
-    time = np.arange(0, 90e-6, 5e-9)
-    edges = np.arange(3e-6, 60e-6, 250e-9)
+@pytest.mark.parametrize("run_end,clock_end,match", [
+    (90e-6, 60e-6, "cover|fewer than"),      # the clock stops 8 us after READY
+    (65e-6, 66e-6, "before the 20 us"),      # the run ends 13 us after READY
+])
+def test_figures_fail_short_of_20_us_after_ready(tmp_path, run_end, clock_end, match):
+    time = np.arange(0, run_end, 5e-9)
+    edges = np.arange(3e-6, clock_end, 250e-9)
     ready = np.where(time > 52e-6, 1.2, 0.0)
     write_columns(tmp_path / "wake.txt", time, ready, square(time, edges), time * 0)
-    with pytest.raises(MeasureError, match="cover|fewer than"):
-        wake.figures(tmp_path / "wake.txt", 4.0e6)
-
-
-def test_figures_fail_where_the_run_ends_too_soon_after_ready(tmp_path):
-    time = np.arange(0, 65e-6, 5e-9)
-    edges = np.arange(3e-6, 66e-6, 250e-9)
-    ready = np.where(time > 52e-6, 1.2, 0.0)
-    write_columns(tmp_path / "wake.txt", time, ready, square(time, edges), time * 0)
-    with pytest.raises(MeasureError, match="before the 20 us"):
+    with pytest.raises(MeasureError, match=match):
         wake.figures(tmp_path / "wake.txt", 4.0e6)
