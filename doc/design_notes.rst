@@ -89,9 +89,9 @@ A review of the drawn core ran the macro with its OTA inputs crossed at the top 
 - With the OTA inputs crossed on a copy that held the clean circuit's stored states (run F2, at typical), every run refused those states as taken on another circuit and started from the short preset. The trim bench failed on the lock check (mean VN 305.8 mV above VP, CLK near 1.91 MHz), and so did mismatch sample 2 (345.8 mV). The supply and step benches gave no figure within their 60-minute limits, which sign-off counts as a failure; their runs had been retried longer because the runaway still drifted (1.881 then 1.880 MHz), and they shared the cores with a CI run at a lower priority. The nominal locked run and sample 1 were stopped unfinished, and the nominal case is the ota_inputs_crossed fault of every sign-off run.
 - The settling test compared two adjacent windows, which bounds the rate of change and not the distance from the final value. A relaxation with a time constant far above the loop's passed it well off its end. A settled figure now carries a distance bound for the slowest time constant of the loop at its corner, TAU. A run that does not start at its own lock compares two 4 us windows 12 us apart, and the bound is their gap divided by exp(12 us / TAU) - 1. A run from its own stored state ends at 5 us, and its last 2 us window is compared with the frequency that was stored with the state: a state off lock relaxes away from it at the loop's rate, so the bound is the stored bound plus the difference divided by 1 - exp(-4 us / TAU). Every bound must stay within 0.03 %, and every window within 0.02 % of the one it is compared with.
 - TAU comes from the step bench. In 125 us runs of the trim step at typical and slow_cold, the tail from 10 % to 1 % of the step had a time constant of 5.0 and 5.1 us, and from 2 % to 0.5 % of 6.3 and 10.4 us, which is near the window noise of about 0.004 %. The frequency after the step was flat within that noise from 40 us on. TAU is 10 us at typical and fast_hot and 12 us at slow_cold, and the step bench fails where its 10 to 1 % tail is slower than that.
-- In the first CI run on the stored states, several exact starts read their last 2 us window 0.028 to 0.055 % away from the frequency stored with the state (slow_cold at 1.1 V and -20 C: 3.41063 against 3.41215 MHz), and the longer run that followed settled back to within 0.0002 % of the stored value. A state stored from a run that started at the short preset has READY high and CLK_OUT running, while an exact start resets the sequencer through RST_N, so READY stays low and the loop starts a small relaxation. The check sends these runs to the long form, which costs CPU time but no accuracy. The same CI run failed the step bench at typical: the trim step moved the frequency by -3.232 % where the fitted pin weights predicted -2.875 %. The fit misses code 72 less code 64 by 1.15 fF (13.18 fF measured in the refnet bench against 12.03 fF for TRIM3), so the trim table now also holds every code's measured C_S, which predicts -3.146 %.
+- In the first CI run on the stored states, several exact starts read their last 2 us window 0.028 to 0.055 % away from the frequency stored with the state (slow_cold at 1.1 V and -20 C: 3.41063 against 3.41215 MHz), and the longer run that followed settled back to within 0.0002 % of the stored value. A state stored from a run that started at the short preset has READY high and CLK_OUT running, while an exact start resets the sequencer through RST_N and holds READY low. The check sent these runs to the long form, which cost CPU time but no accuracy: the command benches of that run took 190 CPU minutes. The states of slow_cold and the supply conditions of typical were then stored again from their own exact starts, run on to the near stop of 36 us with READY low throughout (``tools/make_presets supply:slow_cold trim:slow_cold supply:typical``, 18 states). Their settled frequencies moved by at most 0.0021 % against the old ones (slow_cold, 1.1 V, -20 C: 3.412153 to 3.412157 MHz), so the lock point is the same, and the disagreement was a start-up transient of a state taken with READY high. The supply bench at slow_cold then settled from every exact start, with bounds of 0.0011 to 0.0089 %, in 3.8 CPU minutes (one ``signoff sim`` of that bench and corner). The same CI run failed the step bench at typical: the trim step moved the frequency by -3.232 % where the fitted pin weights predicted -2.875 %. The fit misses code 72 less code 64 by 1.15 fF (13.18 fF measured in the refnet bench against 12.03 fF for TRIM3), so the trim table now also holds every code's measured C_S, which predicts -3.146 %.
 - The frequency measurement counted every mid-swing crossing and divided by the span from the first to the last edge. A clock that stopped before the end, one missing pulse and a runt all gave plausible figures. An edge now needs a full swing (below 30 % and then above 70 % of it), each window needs an edge within 1.5 periods of both ends, and every period in it must lie within 25 % of the median.
-- The step bench read overshoot only, which clips at zero, so a loop that ran away to the VCO's top scored 0 %. The frequency after the step must now move as the trim table predicts (C_S of code 64 over code 72), within 10 % of the step, and every whole-loop run must end locked: the mean of VN within 3 mV of VP over the last window, and VCTRL more than 50 mV from either rail. An exact start at typical and slow_cold sits 1.1 and 0.8 mV above VP in the mean, with the charge-sharing dips included.
+- The step bench read overshoot only, which clips at zero, so a loop that ran away to the VCO's top scored 0 %. The frequency after the step must now move as the trim table predicts (C_S of code 64 over code 72), within 10 % of the step, and every whole-loop run must end locked: the mean of VN within 3 mV of VP over the last window, and VCTRL more than 50 mV from either rail. An exact start at typical and slow_cold sits 1.1 and 0.8 mV above VP in the mean, with the charge-sharing dips included. The locked bench alone reports a loop that is not at lock: it gives the steady frequency of its clock with the mean VN - VP and VCTRL beside it, and stores no state, so that frequency_typical and the mismatch sigma judge what the clock does. Every other whole-loop bench stops at the lock check. In the first CI run with the lock check, the crossed-OTA fault stopped the locked bench with an error (mean VN 304.89 mV above VP, CLK steady at 1.912 MHz), and sign-off did not count an error as the row going from pass to fail.
 - The wake bench judged 8 cycles at READY and woke slow_cold at the code chosen at -20 C. It now runs the one-point trim at 27 C at the corner's process and supply and wakes at that code, at the corner's own temperature. The figure is the worst 2 us window over the 20 us after READY.
 - The sequencer's bridges loaded CLK and RST_N with nothing. The routed sequencer (stock flow, 6_final.v) presents a clock-tree root buffer on CLK and a reset buffer on RST_N, and its ten sg13g2_dfrbpq_1 sit behind them on the sequencer's supply. Their input pins (3.70 and 2.26 fF in the typical Liberty) and 5 fF of route each are wire estimates in spice/ribflo.spice.
 - The lock model's charge-sharing factor k could absorb any capacitance error. It must now lie within 0.8 to 1.05, and the model prints its frequency without k beside the one with it.

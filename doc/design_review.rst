@@ -110,8 +110,8 @@ The plan was reviewed by reading and arithmetic before design work started, and 
    * - R8
      - Warm starts hid a broken loop. With the OTA inputs crossed at the top level, supply_change, the trim, the drift and a mismatch sample stayed inside their limits, because the stored-state fingerprint hashed only the cells' device lines and the 10 pF filter holds VCTRL through a 5 us run.
      - high
-     - Every stored state is keyed to all the circuit text that its run simulates: the sign-off header with its corner libraries and seed, the cells with their .subckt and .param lines, spice/ribflo.spice, benches/macro.inc and the sequencer's RTL, with includes resolved and in their order. A changed circuit finds no state and starts from the short preset. Every whole-loop run must also pass a lock check (mean VN within 3 mV of VP, VCTRL off the rails).
-     - tests/test_presets.py (a changed wire, port order, .param line, corner library, seed, instance order, wire estimate and RTL each give a new key); tests/test_loop.py (lock check); the crossed-OTA patch run once through the supply, trim and step benches and one mismatch sample (design notes, Figures that can fail).
+     - Every stored state is keyed to all the circuit text that its run simulates: the sign-off header with its corner libraries and seed, the cells with their .subckt and .param lines, spice/ribflo.spice, benches/macro.inc and the sequencer's RTL, with includes resolved and in their order. A changed circuit finds no state and starts from the short preset. Every whole-loop run must also pass a lock check (mean VN within 3 mV of VP, VCTRL off the rails); the locked bench gives the steady frequency of a loop that fails it, so that frequency_typical judges that loop.
+     - tests/test_presets.py (a changed wire, port order, .param line, corner library, seed, instance order, wire estimate and RTL each give a new key); tests/test_loop.py (lock check, the locked bench's figure for a loop that is not locked); the crossed-OTA patch run once through the supply, trim and step benches and one mismatch sample (design notes, Figures that can fail); sign-off fault ota_inputs_crossed in every CI run.
    * - R9
      - The settling test bounded the rate of change, not the distance from the final value, and accepted a relaxation of 0.5 % with a 60 us time constant 0.25 % from its end.
      - high
