@@ -117,7 +117,7 @@ The block currents are from each block bench at typical, and the power-down curr
 Results of the whole macro
 --------------------------
 
-The figures below are the worst case over the three corners from run G2 of the README (the runs that stored the present lock states, each figure bounded by its distance from the final value), with overshoot, power-down current, start-up and the trim step from run I, whose circuit differs only in the sequencer's pin loads, until run C2 replaces them, and the sequencer's rows from run I. Extracted core means the whole macro with the OTA and the reference network extracted (capacitance only) and the other blocks as schematics.
+The figures below are the worst case over the three corners from run C3 of the README, the whole sign-off run of the present circuit in a clean clone. Extracted core means the whole macro with the OTA and the reference network extracted (capacitance only) and the other blocks as schematics.
 
 .. list-table::
    :header-rows: 1
@@ -138,22 +138,22 @@ The figures below are the worst case over the three corners from run G2 of the R
      - typical
      - extracted core
    * - Frequency change, 1.1 to 1.3 V
-     - 0.236 %
+     - 0.235 %
      - at most 0.4 %
      - slow_cold, 80 C
      - extracted core
    * - Mismatch sigma over mean, 20 samples
-     - 0.236 %
+     - 0.235 %
      - at most 0.8 %
      - typical
      - extracted core
    * - Error at 27 C after the one-point trim
-     - 0.227 %
+     - 0.224 %
      - at most 0.5 %
      - slow_cold, code 28
      - extracted core
    * - Drift, -20 to 80 C, after the trim
-     - 0.250 %
+     - 0.252 %
      - at most 0.5 %
      - slow_cold
      - extracted core
@@ -173,7 +173,7 @@ The figures below are the worst case over the three corners from run G2 of the R
      - fast_hot
      - extracted core
    * - Overshoot after a trim step
-     - 10.93 %
+     - 11.00 %
      - at most 25 %
      - fast_hot
      - extracted core
@@ -193,7 +193,7 @@ The figures below are the worst case over the three corners from run G2 of the R
      - fast_hot
      - extracted reference network
    * - Model against transistors
-     - 0.060 %
+     - 0.059 %
      - at most 0.2 %
      - fast_hot
      - model and extracted core
@@ -218,7 +218,7 @@ Every corner's figure is in the README's results table, and the rows that are mi
 Curves
 ------
 
-Each curve below is drawn by ``tools/plots.py`` (``make plots``) from the waveforms and printed figures of a whole sign-off run, run I of the README. The curves come from the whole-loop benches, with the OTA and the reference network extracted and the other blocks as schematics, except for the model lines in the model plot. The corners are slow_cold (ss, wcs resistors and capacitors, 1.1 V, -20 C), typical (tt, 1.2 V, 27 C) and fast_hot (ff, bcs resistors and capacitors, 1.3 V, 80 C). The trim, model and wake-up benches run at the corner's own supply, and the supply bench runs at 1.1 and 1.3 V at -20, 27 and 80 C with the process of each corner.
+Each curve below is drawn by ``tools/plots.py`` (``make plots``) from the waveforms and printed figures of a whole sign-off run, run C3 of the README. The curves come from the whole-loop benches, with the OTA and the reference network extracted and the other blocks as schematics, except for the model lines in the model plot. The corners are slow_cold (ss, wcs resistors and capacitors, 1.1 V, -20 C), typical (tt, 1.2 V, 27 C) and fast_hot (ff, bcs resistors and capacitors, 1.3 V, 80 C). The trim, model and wake-up benches run at the corner's own supply, and the supply bench runs at 1.1 and 1.3 V at -20, 27 and 80 C with the process of each corner.
 
 The temperature plot shows the untrimmed frequency at code 64 on the left, as the mean of the supply bench's points at 1.1 and 1.3 V, and the frequency at each corner's trimmed code on the right, from the trim bench. The shaded band on the left is the specification's frequency_typical window, which holds at typical alone and is drawn at the other corners for reference. The band on the right is 4 MHz within 0.5 %, the frequency_trimmed limit at 27 C.
 

@@ -22,54 +22,62 @@ VDDA -> [ribflo_bias] -IREF-> [ribflo_refnet] -VP,VN-> [ribflo_ota] -VCTRL-> [ri
 
 The OTA and the reference network are drawn (Magic Tcl scripts under layout/) and pass DRC and LVS. Every whole-loop bench simulates both extracted (capacitance only), with the other four blocks as schematics, and starts from stored lock states (ribflo/presets) that are keyed to all the circuit text of the run. Rows that are not met, and the review's parts that are not built yet, stand in signoff/pending.
 
-The figures below come from run G2, the storing of every lock state (`make presets`, with the model bench at every corner, and `make presets-samples`) on commit ce0382e, whose circuit is the present one. In G2 every figure of the whole loop is taken from a long run and bounded by its distance from the final value (at most 0.005 %). The sequencer rows are from run I, since the sequencer is unchanged. Run C2, the whole `.ci/run` of the present circuit and benches in a clean clone, is the sign-off; its verdicts are in the closing lines of this section.
+The figures below come from run C3, the whole `.ci/run` of commit b5deaec in a clean clone with an empty HOME, which ended SIGNOFF PASS in all three configurations (ribflo_ota, ribflo_refnet, ribflo). Every settled figure of the whole loop carries a bound on its distance from the final value, which must stay within 0.03 % (the largest printed bound in C3 is 0.0257 %, mismatch sample 7). The lock states that C3 starts from were stored in run G2, and those of slow_cold and of the supply conditions at typical again in run S3.
 
 | Run | What was run | Circuit |
 |---|---|---|
-| G2 | `tools/make_presets` for supply, trim, wake and model at the three corners, and locked:typical (the nominal run and the 20 mismatch samples), which store the lock states and print every figure of those benches | extracted OTA and reference network, routed sequencer's pin loads |
-| C2 | `.ci/run` on commit b232942, clean clone, empty HOME | as G2 |
-| K2 | the step deck at typical and slow_cold for 125 us after a trim step, to find the loop's slowest time constant | as G2, without the sequencer's pin loads |
-| F2 | supply, trim and step at typical and the locked bench with two mismatch samples, on a copy with tests/faults/ota_inputs_crossed.patch applied and the clean circuit's stored states present | as G2, OTA inputs crossed |
-| N2 | the lock model's and the phase margin's testbenches at typical, old Python-string decks against the plain decks | as G2 |
-| I | `.ci/run` on commit d571060 (the sequencer rows) | as before the sequencer's pin loads |
+| C3 | `.ci/run` on commit b5deaec, clean clone, empty HOME, eight cores | extracted OTA and reference network, other blocks as schematics |
+| S3 | `tools/make_presets supply:slow_cold trim:slow_cold supply:typical`: 18 states stored again from their own exact starts, run to 36 us with READY low | as C3 |
+| G2 | `tools/make_presets` for supply, trim, wake and model at the three corners, and locked:typical (the nominal run and the 20 mismatch samples), which stored the other lock states | as C3 |
+| K2 | the step deck at typical and slow_cold for 125 us after a trim step, to find the loop's slowest time constant | as C3, without the sequencer's pin loads |
+| F2 | supply, trim and step at typical and the locked bench with two mismatch samples, on a copy with tests/faults/ota_inputs_crossed.patch applied and the clean circuit's stored states present | as C3, OTA inputs crossed |
+| N2 | the lock model's and the phase margin's testbenches at typical, old Python-string decks against the plain decks | as C3 |
 
-| Row (limit) | Figure, run G2 | Corner | Status |
+| Row (limit) | Figure, run C3 | Corner | Status |
 |---|---|---|---|
 | frequency_typical (3.88 to 4.12 MHz) | 3.9715 MHz, CLK_OUT checked against CLK over the last window, after READY | typical | met |
 | active_power (at most 14 uW) | 7.342 uW, CLK_OUT running into 50 fF | typical | met |
-| supply_change (at most 0.4 %) | 0.131, 0.147, 0.173 % (typical at -20, 27, 80 C); 0.167, 0.195, 0.236 % (slow_cold); 0.099, 0.110, 0.137 % (fast_hot) | every point | met |
-| mismatch_sigma (at most 0.8 %) | 0.236 % of the mean over 20 samples | typical | met |
-| frequency_trimmed (at most 0.5 %) | 0.099 % (typical, code 61), 0.227 % (slow_cold, code 28), 0.184 % (fast_hot, code 108) | every corner | met |
-| drift (at most 0.5 %) | 0.139 % (typical), 0.250 % (slow_cold), 0.215 % (fast_hot) | every corner | met |
+| supply_change (at most 0.4 %) | 0.130, 0.146, 0.173 % (typical at -20, 27, 80 C); 0.165, 0.195, 0.235 % (slow_cold); 0.094, 0.112, 0.135 % (fast_hot) | every point | met |
+| mismatch_sigma (at most 0.8 %) | 0.235 % of the mean over 20 samples | typical | met |
+| frequency_trimmed (at most 0.5 %) | 0.098 % (typical, code 61), 0.224 % (slow_cold, code 28), 0.184 % (fast_hot, code 108) | every corner | met |
+| drift (at most 0.5 %) | 0.141 % (typical), 0.252 % (slow_cold), 0.219 % (fast_hot) | every corner | met |
 | ready_time (at most 100 us) | 40.6 us (typical), 54.7 us (slow_cold), 34.3 us (fast_hot), each at its 27 C trim code | every corner | met |
-| ready_accuracy (at most 0.5 %) | worst 2 us window over the 20 us after READY: 0.099 % (typical), 0.424 % (slow_cold), 0.018 % (fast_hot) | every corner | met |
-| model_agreement (at most 0.2 %) | 0.038 % (typical, code 61), 0.011 % (slow_cold, code 28), 0.060 % (fast_hot, code 109) | every corner | met |
+| ready_accuracy (at most 0.5 %) | worst 2 us window over the 20 us after READY: 0.099 % (typical), 0.424 % (slow_cold), 0.013 % (fast_hot) | every corner | met |
+| loop_stability (overshoot at most 25 %) | 5.69 % (typical), 1.10 % (slow_cold), 11.00 % (fast_hot); the step moved by 1.027, 1.068 and 0.983 times the trim table's prediction, with a 10 to 1 % tail of 5.02, 5.09 and 4.01 us | every corner | met |
+| powerdown_current (at most 50 nA) | 7.16 nA (typical), 3.11 nA (slow_cold), 20.42 nA (fast_hot), at 80 C | every corner | met |
+| bias_startup (at most 20 us) | 7.00 us (typical), 15.34 us (slow_cold), 1.06 us (fast_hot) | every corner | met |
+| model_agreement (at most 0.2 %) | 0.036 % (typical, code 61), 0.011 % (slow_cold, code 28), 0.059 % (fast_hot, code 109) | every corner | met |
 | drift_model (stretch, at most 0.25 %) | 0.140 % (typical), 0.246 % (slow_cold), 0.224 % (fast_hot), model | every corner | met (stretch) |
 | jitter_model (stretch, at most 100 ppm) | 35.0, 42.3, 29.5 ppm (typical, slow_cold, fast_hot), an estimate from .noise | every corner | met (stretch) |
-| loop_stability, powerdown_current, bias_startup | not run in G2; run C2 | every corner | see C2 |
-| ota_gain (at least 66 dB, drawn OTA) | 92.9, 93.9, 81.8 dB (typical, slow_cold, fast_hot) at the corner's locked VP, loaded with the running VCO (`signoff sim` of the ota bench) | every corner | met |
-| refnet_trim_step (at most 1.0 %, drawn reference network) | unchanged circuit; run C2 | every corner | see C2 |
-| sequencer_bench, sequencer_slack, sequencer_violations | 0 failures; 0.123 ns (hold, fast, 5 % derate); 0 violations (run I) | Icarus, slow and fast Liberty | met |
+| ota_gain (at least 66 dB, drawn OTA) | 92.9, 93.9, 81.8 dB (typical, slow_cold, fast_hot) at the corner's locked VP, loaded with the running VCO | every corner | met |
+| refnet_trim_step (at most 1.0 %, drawn reference network) | largest step 0.64 to 0.73 % over the corners, 0.73 % at fast_hot | every corner | met |
+| sequencer_bench, sequencer_slack, sequencer_violations | 0 failures; 0.123 ns (hold, fast Liberty, 5 % derate); 0 violations | Icarus, slow and fast Liberty | met |
+
+The planted faults of C3 were each caught by their row: ota_inputs_crossed by frequency_typical at 1.912 MHz (the loop runs away to the VCO's offset frequency, mean VN about 305 mV above VP), trim_msbs_swapped at 4.530 MHz, rhigh_short at 4.237 MHz, and seq_early_ready by sequencer_bench with 10 failures.
 
 Every whole-macro figure above is from a simulation of the extracted OTA and reference network with the other blocks as schematics, except the model rows (the lock model from block testbenches of the same netlist). Sign-off's table words these rows "met on the schematic", because the configuration of kind models lists the four schematic blocks. With the OTA inputs crossed (run F2), the stored states of the clean circuit were refused ("taken on another circuit") and every run started from the short preset; the figures of that run are in the design notes (Figures that can fail).
 
-Areas of the drawn blocks: ribflo_ota 13,662 um2, ribflo_refnet 150,570 um2. Pictures are in doc/plots (`make layout-plots`); the datasheet's curves were drawn from run I and have not been redrawn from G2.
+Areas of the drawn blocks: ribflo_ota 13,662 um2, ribflo_refnet 150,570 um2. Pictures are in doc/plots (`make layout-plots`); the datasheet's curves are drawn from run C3 (`make plots RUN=...`).
 
 ### Simulation time
 
-Each ngspice run uses one thread. `make signoff` times each configuration with GNU time, and `tools/cpu_table.py` adds each command bench's own ngspice CPU time (its `cpu_minutes` figure). The sign-off's CPU minutes come from run C2 (see its closing lines below); the whole signoff run must stay within 240 CPU minutes, which a two-core machine needs to finish inside CI's 7,200 s.
+Each ngspice run uses one thread. `make signoff` times each configuration with GNU time, and `tools/cpu_table.py` adds each command bench's own ngspice CPU time (its `cpu_minutes` figure). The whole signoff run must stay within 240 CPU minutes, which a two-core machine needs to finish inside CI's 7,200 s. Run C3 took 186.8 CPU minutes and 2,453 s on eight cores:
 
-Run C2 had not finished at the time of writing. Its command benches took the CPU minutes below (each bench's own ngspice time); its step bench at slow_cold failed, because an exact start from a state stored with READY high read 0.045 % off the stored frequency and the step bench then had no long form for the part before the step. The bench now moves the step to 36 us in that case (commit after b232942, not yet through CI). The exact starts that go to the long form put the sign-off above the 240 CPU minutes that a two-core machine allows (signoff/pending, ci-time).
-
-| Bench | Simulated time of one run | CPU minutes, run C2 |
+| Configuration or bench | Simulated time of one run | CPU minutes, run C3 |
 |---|---|---|
-| locked, nominal and 20 mismatch samples | nominal 46 us from the short preset; each sample 5 us from its own stored state | 25.1 |
-| supply, nine points of two runs | 5 us from stored states, 29 us where the exact start disagrees with the stored frequency | 36.3 |
-| trim, three corners | 5 us per stored code, longer as above | 22.7 |
-| step, typical and fast_hot | 5 us, then 48 us after the step | 27.7 (slow_cold failed, not counted) |
-| wake, typical and slow_cold | the trim at 27 C, one acquisition to 21 us after READY, one stored-state run | 41.6 (fast_hot unfinished) |
-| model, three corners | block testbenches, then three stored-state runs | 36.7 |
-| sum of the above | | 190.1, before power-down, start-up, extraction, the faults and the flow (41 CPU minutes in run I) |
+| locked, nominal and 20 mismatch samples | nominal 46 us from the short preset; each sample 5 us from its own stored state | 21.5 |
+| supply, nine points of two runs | 5 us from stored states | 13.3 |
+| trim, three corners | 5 us per stored code | 10.6 |
+| step, three corners | 5 us, then 48 us after the step | 27.2 |
+| wake, three corners | the trim at 27 C, one acquisition to 21 us after READY, one stored-state run | 44.4 |
+| model, three corners | block testbenches, then three stored-state runs | 25.5 |
+| flow | the sequencer's synthesis and timing | 1.0 |
+| ribflo, all of it | the benches above, power-down, start-up, netlists and extraction, and the four planted faults | 182.9 |
+| ribflo_ota | DRC, LVS, extraction and the OTA's gain at three corners | 0.3 |
+| ribflo_refnet | DRC, LVS, extraction, the trim step bench and its fault | 3.6 |
+| all configurations | | 186.8 |
+
+No exact start of C3 fell back to the long form. In the run before the states of S3 were stored, nine exact starts at slow_cold and one at typical did, and the command benches alone took 190 CPU minutes.
 
 ## Use
 
