@@ -86,7 +86,7 @@ A review of the drawn core ran the macro with its OTA inputs crossed at the top 
 
 - The stored states were keyed to a hash of the cells' device lines alone, so a change to spice/ribflo.spice, benches/macro.inc, a .subckt or .param line, the corner libraries or the seed kept the old states, and the 10 pF filter held VCTRL through the 5 us run. The key now covers all the circuit text that a run simulates (ribflo/presets.py): the sign-off header, the cells, the macro, its fixture and the sequencer's RTL, with includes resolved, comments and blank lines left out and the order kept. A copy with the OTA inputs crossed therefore finds no state and starts from the short preset. A mismatch sample without its own state also starts from the short preset, because the nominal states belong to another seed.
 - The first key also hashed the header's .temp and .param vdd lines. Sign-off writes a header for each temperature point of the supply bench, so the first ``make presets`` split each corner's states over three keys, and a merge keeps one key per table. Every run sets its temperature and supply in its condition include, and the table's columns hold them, so the key now leaves those two header lines out. The snapshots of that first pass were re-keyed by computing both keys from each run's own header and cells, with one new key for each old one, before they were merged.
-- With the OTA inputs crossed on a copy that held the clean circuit's stored states (run F2, at typical), every run refused those states as taken on another circuit and started from the short preset. The trim bench failed on the lock check (mean VN 305.8 mV above VP, CLK near 1.91 MHz), and so did mismatch sample 2 (345.8 mV). The supply and step benches gave no figure within their 60-minute limits, which sign-off counts as a failure; their runs had been retried longer because the runaway still drifted (1.881 then 1.880 MHz), and they shared the cores with a CI run at a lower priority. The nominal locked run and sample 1 were stopped unfinished, and the nominal case is the ota_inputs_crossed fault of every sign-off run.
+- With the OTA inputs crossed on a copy that held the clean circuit's stored states (run F3, at typical, ``signoff sim`` of the supply, trim and step benches and of the locked bench with two mismatch samples), every run refused those states as taken on another circuit and started from the short preset. The supply bench failed on the lock check at -20 C and 1.1 V (mean VN 258.0 mV above VP), the trim bench at code 64 (305.8 mV) and the step bench (285.7 mV). The locked bench gave 1.912 MHz for the nominal run (304.9 mV), outside frequency_typical, and 1.811 MHz for mismatch sample 2 (345.8 mV). Sample 1 ran away upward instead (10.30 then 10.72 MHz at 52 us, not settled), and its longer run had twice stopped converging when it was stopped unfinished. The nominal case is the ota_inputs_crossed fault of every sign-off run.
 - The settling test compared two adjacent windows, which bounds the rate of change and not the distance from the final value. A relaxation with a time constant far above the loop's passed it well off its end. A settled figure now carries a distance bound for the slowest time constant of the loop at its corner, TAU. A run that does not start at its own lock compares two 4 us windows 12 us apart, and the bound is their gap divided by exp(12 us / TAU) - 1. A run from its own stored state ends at 5 us, and its last 2 us window is compared with the frequency that was stored with the state: a state off lock relaxes away from it at the loop's rate, so the bound is the stored bound plus the difference divided by 1 - exp(-4 us / TAU). Every bound must stay within 0.03 %, and every window within 0.02 % of the one it is compared with.
 - TAU comes from the step bench. In 125 us runs of the trim step at typical and slow_cold, the tail from 10 % to 1 % of the step had a time constant of 5.0 and 5.1 us, and from 2 % to 0.5 % of 6.3 and 10.4 us, which is near the window noise of about 0.004 %. The frequency after the step was flat within that noise from 40 us on. TAU is 10 us at typical and fast_hot and 12 us at slow_cold, and the step bench fails where its 10 to 1 % tail is slower than that.
 - In the first CI run on the stored states, several exact starts read their last 2 us window 0.028 to 0.055 % away from the frequency stored with the state (slow_cold at 1.1 V and -20 C: 3.41063 against 3.41215 MHz), and the longer run that followed settled back to within 0.0002 % of the stored value. A state stored from a run that started at the short preset has READY high and CLK_OUT running, while an exact start resets the sequencer through RST_N and holds READY low. The check sent these runs to the long form, which cost CPU time but no accuracy: the command benches of that run took 190 CPU minutes. The states of slow_cold and the supply conditions of typical were then stored again from their own exact starts, run on to the near stop of 36 us with READY low throughout (``tools/make_presets supply:slow_cold trim:slow_cold supply:typical``, 18 states). Their settled frequencies moved by at most 0.0021 % against the old ones (slow_cold, 1.1 V, -20 C: 3.412153 to 3.412157 MHz), so the lock point is the same, and the disagreement was a start-up transient of a state taken with READY high. The supply bench at slow_cold then settled from every exact start, with bounds of 0.0011 to 0.0089 %, in 3.8 CPU minutes (one ``signoff sim`` of that bench and corner). The same CI run failed the step bench at typical: the trim step moved the frequency by -3.232 % where the fitted pin weights predicted -2.875 %. The fit misses code 72 less code 64 by 1.15 fF (13.18 fF measured in the refnet bench against 12.03 fF for TRIM3), so the trim table now also holds every code's measured C_S, which predicts -3.146 %.

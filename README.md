@@ -30,7 +30,7 @@ The figures below come from run C3, the whole `.ci/run` of commit b5deaec in a c
 | S3 | `tools/make_presets supply:slow_cold trim:slow_cold supply:typical`: 18 states stored again from their own exact starts, run to 36 us with READY low | as C3 |
 | G2 | `tools/make_presets` for supply, trim, wake and model at the three corners, and locked:typical (the nominal run and the 20 mismatch samples), which stored the other lock states | as C3 |
 | K2 | the step deck at typical and slow_cold for 125 us after a trim step, to find the loop's slowest time constant | as C3, without the sequencer's pin loads |
-| F2 | supply, trim and step at typical and the locked bench with two mismatch samples, on a copy with tests/faults/ota_inputs_crossed.patch applied and the clean circuit's stored states present | as C3, OTA inputs crossed |
+| F3 | supply, trim and step at typical and the locked bench with two mismatch samples (`signoff sim`), on a copy with tests/faults/ota_inputs_crossed.patch applied and the clean circuit's stored states present | as C3, OTA inputs crossed |
 | N2 | the lock model's and the phase margin's testbenches at typical, old Python-string decks against the plain decks | as C3 |
 
 | Row (limit) | Figure, run C3 | Corner | Status |
@@ -55,7 +55,7 @@ The figures below come from run C3, the whole `.ci/run` of commit b5deaec in a c
 
 The planted faults of C3 were each caught by their row: ota_inputs_crossed by frequency_typical at 1.912 MHz (the loop runs away to the VCO's offset frequency, mean VN about 305 mV above VP), trim_msbs_swapped at 4.530 MHz, rhigh_short at 4.237 MHz, and seq_early_ready by sequencer_bench with 10 failures.
 
-Every whole-macro figure above is from a simulation of the extracted OTA and reference network with the other blocks as schematics, except the model rows (the lock model from block testbenches of the same netlist). Sign-off's table words these rows "met on the schematic", because the configuration of kind models lists the four schematic blocks. With the OTA inputs crossed (run F2), the stored states of the clean circuit were refused ("taken on another circuit") and every run started from the short preset; the figures of that run are in the design notes (Figures that can fail).
+Every whole-macro figure above is from a simulation of the extracted OTA and reference network with the other blocks as schematics, except the model rows (the lock model from block testbenches of the same netlist). Sign-off's table words these rows "met on the schematic", because the configuration of kind models lists the four schematic blocks. With the OTA inputs crossed (run F3), the stored states of the clean circuit were refused ("taken on another circuit") and every run started from the short preset; the figures of that run are in the design notes (Figures that can fail).
 
 Areas of the drawn blocks: ribflo_ota 13,662 um2, ribflo_refnet 150,570 um2. Pictures are in doc/plots (`make layout-plots`); the datasheet's curves are drawn from run C3 (`make plots RUN=...`).
 
