@@ -73,6 +73,8 @@ The trim pins are static. The code is chosen once, at the trim temperature, and 
 Operation
 ---------
 
+PD must be held high until VDDA and VDDD are within their operating range, and released only then. The macro has no supply supervisor. RST_N comes from the bias delay alone, so with PD low through a slow supply ramp the sequencer can start its count while the supply is still rising, and READY can come before the loop has locked. The ready time and the accuracy at READY hold for a release of PD with both supplies in range.
+
 After PD falls, the bias starts and releases its internal reset RST_N after a delay (7.0 us at typical, 15.3 us at slow_cold and 1.1 us at fast_hot after a 10 us supply ramp, bias block bench). The VCO starts at its offset frequency (1.5 to 2.3 MHz over the corners, VCO block bench), and the loop pulls it up to lock. The sequencer counts 120 VCO cycles from the release of RST_N and then asserts READY, and the output gate passes CLK from its next rising edge.
 
 The trim code is chosen at 27 C: the trim table gives a first code from a measurement at code 64, and the codes next to it are measured one after another towards 4 MHz until the frequency crosses it. The table (``make trim-table``, the extracted reference network at typical) gives TRIM0 to TRIM6 weights of 1.770, 3.370, 6.537, 12.030, 26.177, 50.561 and 99.352 fF on 307.05 fF at code 0. The drawn array (second layout) steps by at most 0.64, 0.65 and 0.73 % between adjacent codes at typical, slow_cold and fast_hot (run R, extracted), and steps down by 0.34 % from code 63 to 64 at typical (signoff/pending, trim-monotonic).
@@ -117,7 +119,7 @@ The block currents are from each block bench at typical, and the power-down curr
 Results of the whole macro
 --------------------------
 
-The figures below are the worst case over the three corners from run C3 of the README, the whole sign-off run of the present circuit in a clean clone. Extracted core means the whole macro with the OTA and the reference network extracted (capacitance only) and the other blocks as schematics.
+The figures below are the worst case over the three corners from run C3 of the README, the whole sign-off run of the present circuit in a clean clone. Extracted core means the whole macro with the OTA and the reference network extracted (capacitance only) and the other blocks as schematics. The sequencer's leakage comes from the standard-cell library in run Q of the README (``make flow``), because the sequencer runs as logic in the whole-macro benches and draws nothing from VDDD there. The kit's library has no view at 80 C.
 
 .. list-table::
    :header-rows: 1
@@ -167,11 +169,16 @@ The figures below are the worst case over the three corners from run C3 of the R
      - at most 0.5 %
      - slow_cold, code 28
      - extracted core
-   * - Power-down current, 80 C
+   * - VDDA current in power-down, 80 C
      - 20.4 nA
      - at most 50 nA
      - fast_hot
      - extracted core
+   * - Sequencer leakage on VDDD, library
+     - 17.31 nW (14.4 nA at 1.20 V)
+     - reported only
+     - typical library view (typ, 1.20 V, 25 C)
+     - routed sequencer, run Q
    * - Overshoot after a trim step
      - 11.00 %
      - at most 25 %

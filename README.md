@@ -22,7 +22,7 @@ VDDA -> [ribflo_bias] -IREF-> [ribflo_refnet] -VP,VN-> [ribflo_ota] -VCTRL-> [ri
 
 The OTA and the reference network are drawn (Magic Tcl scripts under layout/) and pass DRC and LVS. Every whole-loop bench simulates both extracted (capacitance only), with the other four blocks as schematics, and starts from stored lock states (ribflo/presets) that are keyed to all the circuit text of the run. Rows that are not met, and the review's parts that are not built yet, stand in signoff/pending.
 
-The figures below come from run C3, the whole `.ci/run` of commit b5deaec in a clean clone with an empty HOME, which ended SIGNOFF PASS in all three configurations (ribflo_ota, ribflo_refnet, ribflo). Every settled figure of the whole loop carries a bound on its distance from the final value, which must stay within 0.03 % (the largest printed bound in C3 is 0.0257 %, mismatch sample 7). The lock states that C3 starts from were stored in run G2, and those of slow_cold and of the supply conditions at typical again in run S3.
+The figures below come from run C3, the whole `.ci/run` of commit b5deaec in a clean clone with an empty HOME, which ended SIGNOFF PASS in all three configurations (ribflo_ota, ribflo_refnet, ribflo). The sequencer_leakage row comes from run Q of the same sequencer. Every settled figure of the whole loop carries a bound on its distance from the final value, which must stay within 0.03 % (the largest printed bound in C3 is 0.0257 %, mismatch sample 7). The lock states that C3 starts from were stored in run G2, and those of slow_cold and of the supply conditions at typical again in run S3.
 
 | Run | What was run | Circuit |
 |---|---|---|
@@ -32,6 +32,7 @@ The figures below come from run C3, the whole `.ci/run` of commit b5deaec in a c
 | K2 | the step deck at typical and slow_cold for 125 us after a trim step, to find the loop's slowest time constant | as C3, without the sequencer's pin loads |
 | F3 | supply, trim and step at typical and the locked bench with two mismatch samples (`signoff sim`), on a copy with tests/faults/ota_inputs_crossed.patch applied and the clean circuit's stored states present | as C3, OTA inputs crossed |
 | N2 | the lock model's and the phase margin's testbenches at typical, old Python-string decks against the plain decks | as C3 |
+| Q | `make flow` on commit 2b0452c: the sequencer through the stock OpenROAD flow, with its leakage read from the typical library view | routed sequencer on sg13g2_stdcell |
 
 | Row (limit) | Figure, run C3 | Corner | Status |
 |---|---|---|---|
@@ -43,8 +44,9 @@ The figures below come from run C3, the whole `.ci/run` of commit b5deaec in a c
 | drift (at most 0.5 %) | 0.141 % (typical), 0.252 % (slow_cold), 0.219 % (fast_hot) | every corner | met |
 | ready_time (at most 100 us) | 40.6 us (typical), 54.7 us (slow_cold), 34.3 us (fast_hot), each at its 27 C trim code | every corner | met |
 | ready_accuracy (at most 0.5 %) | worst 2 us window over the 20 us after READY: 0.099 % (typical), 0.424 % (slow_cold), 0.013 % (fast_hot) | every corner | met |
-| loop_stability (overshoot at most 25 %) | 5.69 % (typical), 1.10 % (slow_cold), 11.00 % (fast_hot); the step moved by 1.027, 1.068 and 0.983 times the trim table's prediction, with a 10 to 1 % tail of 5.02, 5.09 and 4.01 us | every corner | met |
-| powerdown_current (at most 50 nA) | 7.16 nA (typical), 3.11 nA (slow_cold), 20.42 nA (fast_hot), at 80 C | every corner | met |
+| loop_stability (overshoot at most 25 %) | 5.69 % (typical), 1.10 % (slow_cold), 11.00 % (fast_hot); the step moved by 1.027, 1.068 and 0.983 times the trim table's prediction, with a tail time constant, from 10 to 1 % of the step, of 5.02, 5.09 and 4.01 us | every corner | met |
+| powerdown_current (VDDA, at most 50 nA) | VDDA current at 80 C of 7.16 nA (typical), 3.11 nA (slow_cold) and 20.42 nA (fast_hot). The sequencer runs as logic in the simulation and draws nothing from VDDD | every corner | met |
+| sequencer_leakage (stretch, no limit) | 17.31 nW on VDDD (14.4 nA at 1.20 V), from the typical library view (typ, 1.20 V, 25 C) of sg13g2_stdcell, run Q. The kit's library has no 80 C view | typical library | reported, gates nothing |
 | bias_startup (at most 20 us) | 7.00 us (typical), 15.34 us (slow_cold), 1.06 us (fast_hot) | every corner | met |
 | model_agreement (at most 0.2 %) | 0.036 % (typical, code 61), 0.011 % (slow_cold, code 28), 0.059 % (fast_hot, code 109) | every corner | met |
 | drift_model (stretch, at most 0.25 %) | 0.140 % (typical), 0.246 % (slow_cold), 0.224 % (fast_hot), model | every corner | met (stretch) |
